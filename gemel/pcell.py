@@ -1,0 +1,104 @@
+"""klayout.db PCells of the gemel library: a topology table plus a drive draws a cell.
+
+The PCell draws the row template (gemel.template) and the table's devices and wiring.  Before
+a cell is written, its table is checked against the hand-kept CDL (gemel.topology.validate):
+a table whose devices, sizes or nets differ is refused.  LVS is the judge of the drawing.
+"""
+import os
+
+import klayout.db as db
+
+from gemel import tech, template, topologies
+
+LIBRARY_NAME = "gemel"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def cdl_path(family):
+    return os.path.join(ROOT, "cells", f"{family}.cdl")
+
+
+def _layer(ly, name):
+    layer, datatype = tech.LAYERS[name]
+    return ly.layer(layer, datatype)
+
+
+def _dbox(box):
+    return db.DBox(*box)
+
+
+def draw(ly, cell, family, drive):
+    """Draw template and table shapes of FAMILY at DRIVE into CELL."""
+    table = topologies.load(family)
+    spec = table.layout(drive)
+    sites = spec["sites"]
+    for name, box in template.template_shapes(sites):
+        cell.shapes(_layer(ly, name)).insert(_dbox(box))
+    for name, text, (x, y) in template.template_labels(sites):
+        cell.shapes(_layer(ly, name)).insert(db.DText(text, db.DTrans(x, y)))
+    pin_regions = {p: db.Region() for p in spec["pins"]}
+    for layer_name, shapes in spec["shapes"].items():
+        li = _layer(ly, layer_name)
+        for net, box in shapes:
+            cell.shapes(li).insert(_dbox(box))
+            if layer_name == "li1" and net in pin_regions:
+                pin_regions[net].insert(_dbox(box).to_itype(ly.dbu))
+    li_pin = _layer(ly, "li1.pin")
+    for region in pin_regions.values():
+        cell.shapes(li_pin).insert(region.merged())
+    for name, text, (x, y) in spec["labels"]:
+        cell.shapes(_layer(ly, name)).insert(db.DText(text, db.DTrans(x, y)))
+    return spec
+
+
+class GemelCell(db.PCellDeclarationHelper):
+    """One gemel cell: family (topology table) and drive."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("family", self.TypeString, "Cell family (topology table)", default="maj3")
+        self.param("drive", self.TypeInt, "Drive strength", default=1)
+
+    def display_text_impl(self):
+        return f"gemel_{self.family}_{self.drive}"
+
+    def produce_impl(self):
+        draw(self.layout, self.cell, self.family, self.drive)
+
+
+class GemelLibrary(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "gemel-voter radiation-tolerant cells"
+        self.layout().register_pcell("GemelCell", GemelCell())
+        self.register(LIBRARY_NAME)
+
+
+def build_cell(cell_name):
+    """A layout holding CELL_NAME alone, flat, after the table is checked against the CDL."""
+    from gemel import topology   # the check against the hand-kept CDL
+    family, drive = topologies.split_cell_name(cell_name)
+    table = topologies.load(family)
+    topology.validate(cell_name, table.PORTS, table.devices(drive), cdl_path(family))
+    lib = db.Library.library_by_name(LIBRARY_NAME) or GemelLibrary()
+    ly = db.Layout()
+    ly.dbu = tech.DBU
+    top = ly.create_cell(cell_name)
+    variant = ly.create_cell("GemelCell", LIBRARY_NAME, {"family": family, "drive": drive})
+    if variant is None:
+        raise RuntimeError(f"PCell library '{LIBRARY_NAME}' did not give GemelCell")
+    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+    top.flatten(True)
+    ly.cleanup()
+    return ly, top
+
+
+def write_gds(cell_name, path):
+    ly, top = build_cell(cell_name)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.write_context_info = False
+    opt.select_cell(top.cell_index())
+    ly.write(path, opt)
+    return path

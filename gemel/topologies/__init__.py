@@ -1,0 +1,18 @@
+"""Topology tables: one module a cell family (devices, placement and wiring)."""
+import importlib
+
+FAMILIES = ("maj3",)
+
+
+def load(family):
+    if family not in FAMILIES:
+        raise KeyError(f"no topology table for family '{family}' (have: {', '.join(FAMILIES)})")
+    return importlib.import_module(f"gemel.topologies.{family}")
+
+
+def split_cell_name(cell):
+    """gemel_maj3_1 -> ('maj3', 1)."""
+    parts = cell.split("_")
+    if len(parts) != 3 or parts[0] != "gemel" or not parts[2].isdigit():
+        raise ValueError(f"'{cell}' is not a gemel cell name (gemel_FAMILY_DRIVE)")
+    return parts[1], int(parts[2])

@@ -1,0 +1,2 @@
+* comments only: no subcircuit
+*.PININFO A:I Y:O
