@@ -14,7 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VIEWS_LEF := $(CELLS:%=views/lef/%.lef)
 
-.PHONY: all gds lef views access extract signoff pytest test clean
+.PHONY: all gds lef views access area extract signoff pytest test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -46,6 +46,13 @@ access: $(GDS)
 	  $(PYTHON) -m gemel.access build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
+# Area: prBoundary and LEF SIZE against the specification's area row (stands in for signoff's
+# bounding-box area; see the tool: row on signoff/pending).
+area: $(GDS) $(LEF)
+	@for cell in $(CELLS); do \
+	  $(PYTHON) -m gemel.area build/gds/$$cell.gds build/lef/$$cell.lef $$cell || exit 1; \
+	done
+
 extract: $(GDS)
 	signoff extract signoff/gemel.toml $(CELLS)
 
@@ -62,6 +69,7 @@ test:
 	$(MAKE) pytest
 	$(MAKE) all
 	$(MAKE) access
+	$(MAKE) area
 	@status=0; $(MAKE) signoff || status=$$?; \
 	echo "== open items: signoff/pending"; cat signoff/pending; exit $$status
 

@@ -2,7 +2,8 @@
 
 Layer numbers are the kit's GDS layer/datatype pairs (libs.tech/klayout/tech/sky130A.map and
 libs.tech/magic/sky130A.tech).  Rule values are named by the kit's rule names as the KLayout
-decks spell them (libs.tech/klayout/drc/sky130A.lydrc and sky130A_mr.drc); all in um.
+decks spell them (libs.tech/klayout/drc/sky130A.lydrc and sky130A_mr.drc), or Magic's deck
+(libs.tech/magic/sky130A.tech) where only it has the rule; all in um.
 """
 
 DBU = 0.001  # um per database unit, as the kit's GDS
@@ -50,17 +51,17 @@ RULES = {
     "licon.1": 0.17,        # licon size
     "licon.2": 0.17,        # licon spacing
     "licon.5": 0.04,        # diff enclosure of licon
-    "licon.5c": 0.06,       # diff enclosure of licon on one of two adjacent sides
+    "licon.5c": 0.06,       # diff enclosure of licon in one direction (Magic's sky130A.tech)
     "licon.8": 0.05,        # poly enclosure of licon
     "licon.8a": 0.08,       # poly enclosure of licon on one of two opposite sides
     "licon.11": 0.055,      # diff licon spacing to gate
     "licon.13": 0.09,       # diff licon spacing to npc
     "licon.14": 0.19,       # poly licon spacing to diff
     "licon.15": 0.10,       # npc enclosure of poly licon
+    "licon.9+psdm.5a": 0.235,  # poly licon spacing to p-diffusion (Magic's sky130A.tech)
     # npc, implants, hvtp
     "npc.1": 0.27,
     "npc.4": 0.09,          # npc spacing to gate
-    "nsd.5a": 0.125,        # implant enclosure of diff
     "hvtp.3": 0.18,         # hvtp enclosure of pfet gate
     # li1
     "li.1": 0.17,           # min width

@@ -64,7 +64,7 @@ PX_LO, PX_HI = 1.485, 2.485    # inverter p, W 1.0
 
 # gate-contact row: poly licons at 1.09..1.26 (template.NPC_Y keeps licon.15)
 GC_Y = (1.09, 1.26)
-I_GC_Y = (1.075, 1.245)
+I_GC_Y = (1.075, 1.245)     # the inverter's: keeps licon.9+psdm.5a from its p-diffusion
 
 C = tech.rule("licon.1")       # 0.17
 # diffusion-contact columns (licon centres)
@@ -126,7 +126,7 @@ def layout(drive):
     add("poly", (X_I, ipad_y[0], i_licon[2] + enc, ipad_y[1]), "y")
     # strip-1 B gate: jogs right between the rows to clear the inverter's pad (poly.2; the
     # straight parts stop 0.125 short of the pad's height, so corners keep 0.21 too)
-    jog_x = i_licon[2] + enc + tech.rule("poly.2")          # 0.945
+    jog_x = i_licon[2] + enc + tech.rule("poly.2")          # 0.915
     jog_lo, jog_hi = N_HI + tech.rule("poly.4"), P_LO - tech.rule("poly.4")
     clear = 0.125
     add("poly", (X_B_S1, y_bot, X_B_S1 + L, ipad_y[0] - clear), "B")

@@ -19,7 +19,8 @@ met yet stands on `signoff/pending`.
 ## Commands
 
     make          builds every cell: build/gds/CELL.gds, build/lef/CELL.lef
-    make test     runs pytest, builds every cell, counts pin access, runs
+    make test     runs pytest, builds every cell, counts pin access, checks each cell's area
+                  against its row (the stand-in for signoff's bounding-box area), runs
                   `signoff run signoff/gemel.toml` whole, prints signoff/pending
 
 One cell while working on it: `make gds CELL=gemel_maj3_1`, `make lef CELL=gemel_maj3_1`.
