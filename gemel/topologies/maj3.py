@@ -85,6 +85,17 @@ TL_Y = (2.295, 2.465)
 YN_RAIL, YN_SIG, YP, YP_Y = 0.36, 0.42, 1.95, 1.87
 
 
+# diffusion contacts beyond X's: (licon centre x, y, net), n-row then p-row of each column
+DIFF_CONTACTS = [
+    (X_B1, YN_RAIL, "VGND"), (X_B1, YP, "VPWR"),
+    (X_B2, YN_SIG, "n2"), (X_B2, YP, "p2"),
+    (X_B3, YN_SIG, "y"), (X_B3, YP_Y, "y"),
+    (X_B4, YN_SIG, "n2"), (X_B4, YP, "p2"),
+    (X_B5, YN_RAIL, "VGND"), (X_B5, YP, "VPWR"),
+    (X_B7, YN_SIG, "y"), (X_B7, YP_Y, "y"),
+]
+
+
 def _box(cx, cy, size=C):
     h = size / 2
     return (cx - h, cy - h, cx + h, cy + h)
@@ -155,18 +166,8 @@ def layout(drive):
     x_p = (1.63, 1.97, 2.31)
     for cy in x_n + x_p:
         add("licon1", _box(X_B0, cy), "X")
-    add("licon1", _box(X_B1, YN_RAIL), "VGND")
-    add("licon1", _box(X_B1, YP), "VPWR")
-    add("licon1", _box(X_B2, YN_SIG), "n2")
-    add("licon1", _box(X_B2, YP), "p2")
-    add("licon1", _box(X_B3, YN_SIG), "y")
-    add("licon1", _box(X_B3, YP_Y), "y")
-    add("licon1", _box(X_B4, YN_SIG), "n2")
-    add("licon1", _box(X_B4, YP), "p2")
-    add("licon1", _box(X_B5, YN_RAIL), "VGND")
-    add("licon1", _box(X_B5, YP), "VPWR")
-    add("licon1", _box(X_B7, YN_SIG), "y")
-    add("licon1", _box(X_B7, YP_Y), "y")
+    for x, y, net in DIFF_CONTACTS:
+        add("licon1", _box(x, y), net)
 
     # X: a strip on the first li1 track (wide enough for an mcon there), widened round each
     # licon (li.5 left and right)
