@@ -16,7 +16,7 @@ def test_track_crossings():
 
 
 # A strip the width of one mcon on track x 0.23, from the bottom of the mcon at y 0.85 to the top
-# of the one at y 1.53: three crossings by hand. 5 nm off its top and the y 1.53 mcon sticks out.
+# of the one at y 1.53: three crossings by hand calculation. 5 nm off its top and the y 1.53 mcon sticks out.
 @pytest.mark.parametrize("top, expected", [(1.615, [(0.23, 0.85), (0.23, 1.19), (0.23, 1.53)]),
                                            (1.610, [(0.23, 0.85), (0.23, 1.19)])])
 def test_mcon_wholly_inside_pin(top, expected):

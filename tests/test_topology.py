@@ -11,7 +11,7 @@ CELL = "gemel_maj3_1"
 PORTS = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"]
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
-# gemel_maj3_1 written out by hand from cells/maj3.cdl: name, d, g, s, b, model, W, L
+# gemel_maj3_1 as cells/maj3.cdl gives it, kept apart from the generator's table: name, d, g, s, b, model, W, L
 ROWS = [
     ("MNA1", "n1", "A", "VGND", "VNB", NFET, 0.42, 0.15),
     ("MNB1", "y", "B", "n1", "VNB", NFET, 0.42, 0.15),
