@@ -20,12 +20,8 @@ def main(argv=None):
         else:
             from gemel import lef
             family, _ = topologies.split_cell_name(a.cell)
-            table = topologies.load(family)
-            pins = {p: {"direction": table.DIRECTIONS[p], "use": table.USES[p]} for p in table.PORTS}
             out = f"{a.build}/lef/{a.cell}.lef"
-            import os
-            os.makedirs(os.path.dirname(out), exist_ok=True)
-            lef.write_lef(gds, a.cell, out, pins)
+            lef.write_lef(gds, a.cell, out, topologies.pin_table(family))
             print(f"wrote {out}")
     except Exception as e:  # any failure is a failed build, named
         print(f"gemel.cli {a.what} {a.cell}: {e}", file=sys.stderr)

@@ -79,9 +79,7 @@ def test_missing_boundary_fails(tmp_path):
 
 def test_gemel_maj3_1_meets_its_row(tmp_path):
     gds = pcell.write_gds("gemel_maj3_1", str(tmp_path / "gemel_maj3_1.gds"))
-    table = topologies.load("maj3")
-    pins = {p: {"direction": table.DIRECTIONS[p], "use": table.USES[p]} for p in table.PORTS}
     lef_path = tmp_path / "gemel_maj3_1.lef"
-    lef.write_lef(gds, "gemel_maj3_1", lef_path, pins)
+    lef.write_lef(gds, "gemel_maj3_1", lef_path, topologies.pin_table("maj3"))
     row, a, limit = area.check(gds, lef_path, "gemel_maj3_1")
     assert row == "gemel_maj3_1_area" and a == pytest.approx(9 * 0.46 * 2.72) and a <= limit

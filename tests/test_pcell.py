@@ -18,7 +18,7 @@ def test_table_differing_from_the_cdl_is_refused(monkeypatch):
 
 
 def test_undrawn_drive_and_family_are_refused():
-    with pytest.raises(Exception, match="drive 3|gemel_maj3_3"):
+    with pytest.raises(ValueError, match="drive 3"):
         pcell.build_cell("gemel_maj3_3")
     with pytest.raises(KeyError, match="nokit"):
         topologies.load("nokit")

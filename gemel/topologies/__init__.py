@@ -16,3 +16,9 @@ def split_cell_name(cell):
     if len(parts) != 3 or parts[0] != "gemel" or not parts[2].isdigit():
         raise ValueError(f"'{cell}' is not a gemel cell name (gemel_FAMILY_DRIVE)")
     return parts[1], int(parts[2])
+
+
+def pin_table(family):
+    """{pin: {"direction", "use"}} of a family, as the LEF writer takes it."""
+    table = load(family)
+    return {p: {"direction": table.DIRECTIONS[p], "use": table.USES[p]} for p in table.PORTS}
