@@ -3,8 +3,8 @@ import re
 import klayout.db as db
 import pytest
 
-from gemel import tech
-from gemel.lef import LefError, write_lef
+from gemel import pcell, tech, topologies
+from gemel.lef import LefError, cell_size, read_cell, write_lef
 from cases.synthcell import SynthCell, box
 
 PINS = {
@@ -126,3 +126,20 @@ def test_non_manhattan_pin_fails(tmp_path):
     c.polygon("li1", [(0.145, 1.615), (0.315, 1.615), (0.415, 1.715), (0.245, 1.715)])
     with pytest.raises(LefError, match="pin A on li1: non-Manhattan"):
         lef_of(tmp_path, c)
+
+
+def test_gemel_maj3_1_size_is_its_boundary(tmp_path):
+    gds = pcell.write_gds("gemel_maj3_1", str(tmp_path / "gemel_maj3_1.gds"))
+    layout, top = read_cell(gds, "gemel_maj3_1")
+    width, height = cell_size(layout, top)
+    assert (width * layout.dbu, height * layout.dbu) == pytest.approx((9 * 0.46, 2.72))
+    out = write_lef(gds, "gemel_maj3_1", tmp_path / "gemel_maj3_1.lef", topologies.pin_table("maj3"))
+    _, size = parse_lef(out.read_text())
+    assert size == ("4.140", "2.720")
+
+
+def test_cell_without_boundary_fails(tmp_path):
+    c = SynthCell()
+    c.pin("A", 0.145, 0.765, 0.315, 1.615)
+    with pytest.raises(LefError, match="no prBoundary"):
+        lef_of(tmp_path, c, {"A": PINS["A"]})

@@ -1,0 +1,232 @@
+Design review
+=============
+
+The plan in "gemel-voter: architecture" was reviewed three times before and during the first
+landings (see "gemel-voter: design review of the architecture"). Each finding is kept here with
+the case that fails without its fix, how serious that case is, what was changed, and the test or
+run that shows the fix holds. A finding whose part is not built yet is open under that part's
+row in signoff/pending, and the row is named.
+
+Steps are those of "gemel-voter: architecture", section 12. States:
+
+- covered: the named test or run passes on main.
+- open: the part is not built yet; its pending row is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR1
+     - Block and pin-access figures written as sign-off command benches: "bench tmr4 needs cell",
+       then "never read $SIGNOFF_NETLIST", so those rows could never pass.
+     - high
+     - Pin access and routed blocks are judged by the project's routing check against
+       spec/routing.toml; kitcmp, hyst and seu are one bench per cell.
+     - kitcmp_maj3_1 in ``signoff run`` (step 2); routecheck (step 4)
+     - open: gemel:spec:gemel_maj3_1_delay_ratio*, routing:pin_access
+   * - DR2
+     - A TH23 whose hold-0 branch is Z'.(complement) stays a dynamic gate when its hold branches
+       are deleted; 216 steps at tt and ss give 0 errors for both the gate and the fault.
+     - high
+     - Topology fixed so that deleting the Z device (opens) and the Z' device (shorted) leaves a
+       static majority gate.
+     - hyst_th23_1 catching fault th23_no_hysteresis (step 7)
+     - open: fault:th23_no_hysteresis
+   * - DR3
+     - Writing 1010 to 0101 on x0 and x1 only: x1 reaches 0.72 V and the store returns to 1010
+       after GATE falls, at tt and ss.
+     - high
+     - GATE writes all four nodes (x0, x2 from D; x1, x3 from its complement) or a same-parity
+       pair.
+     - write test of gemel_dicelat_1: both values, GATE closed, x0..x3 and Q checked (step 5)
+     - open: gemel:spec:gemel_dicelat_1*
+   * - DR4
+     - 100 fC on x0 of an intact DICE store: Q dips to -0.03 V and recovers, so counting any
+       excursion gives flips; with one interlock cut, x1 and x2 stay upset while Q ends
+       unchanged, so counting Q alone misses the fault.
+     - medium
+     - A flip is any storage node or Q more than 10 % of vdd off its pre-strike rail 5 ns after
+       the strike; glitches are counted apart; the cut gate of the fault is tied to a rail.
+     - seu_dicelat_1 and fault dicelat_cut_interlock (step 8)
+     - open: fault:dicelat_cut_interlock
+   * - DR5
+     - A TH22 struck with the wrong polarity never flips, and a bisection capped at 100 fC
+       prints about 100 fC, which passes ``max = 100``.
+     - medium
+     - Strike at the cap first; no flip there is an error with no figure; the figure is a charge
+       seen to flip.
+     - seu_th22_1; a test with a stub that never flips must fail (step 8)
+     - open: gemel:spec:gemel_th22_1*
+   * - DR6
+     - In Icarus every statetable cell of the NCL-E pipeline starts at X, each xnor2 enable
+       stays X and no handshake completes.
+     - high
+     - ncle has an RST input that forces every stage enable high and opens the latches while
+       the inputs are NULL; the bench asserts RST first.
+     - Icarus handshakes of all eight codes on the routed ncle (step 9)
+     - open: routing:ncle
+   * - DR7
+     - One ngspice session a table point is about 7 hours on 2 cores, because loading the
+       models takes about 10 s a session.
+     - high
+     - One session per cell and corner with the loops in ``.control``, 5 ps step checked
+       against 1 ps, side state chosen at one point, 3 x 3 setup and hold tables.
+     - characteriser tests; tt and ss of the library within 15 minutes on 2 cores, in the runs
+       table (step 2)
+     - open: gemel:liberty:run, gemel:arcs:run
+   * - DR8
+     - Benches run in ``make all``, again in sign-off and again per fault; 216 hysteresis
+       sessions a pass take about 18 minutes on 2 cores.
+     - medium
+     - Benches run only inside ``signoff run``, one session per bench, cell and corner, all 36
+       sequences in one transient.
+     - ``make all`` builds GDS and LEF only (Makefile); kitcmp benches (step 2); hyst_th23_1
+       (step 7)
+     - open: gemel:spec:gemel_maj3_1_delay_ratio*, fault:th23_no_hysteresis
+   * - DR9
+     - gcd at CORE_UTILIZATION 70: port buffering adds 53 eight-site buffers and placement
+       stops at 115.6 %.
+     - medium
+     - DONT_BUFFER_PORTS = 1; CORE_UTILIZATION and PLACE_DENSITY set from a measured run.
+     - routecheck's placed utilisation against spec/routing.toml (step 4)
+     - open: routing:tmr4
+   * - DR10
+     - tmr4 needs the Liberty of cells characterised later, and from step 9 only ncle uses
+       every cell, so tmr4 would lose its DRC and LVS.
+     - medium
+     - Blocks read the committed views and fresh GDS; [[rebuilt]] proves the views; ncle
+       becomes the [routed] block and signoff/tmr4.toml keeps tmr4 signed off.
+     - [[rebuilt]] on the LEF now, Liberty at step 2; tmr4 routed (step 4); ncle (step 9)
+     - open: gemel:routed
+   * - DR11
+     - Internal li1 and the li1 rails under no PIN or OBS, so ``lef`` fails on every cell.
+     - high
+     - The LEF writer puts every non-pin li1, mcon and met1 shape, the li1 rails included,
+       under OBS.
+     - tests/test_lef.py; sign-off's lef check on gemel_maj3_1 (runs table)
+     - covered
+   * - DR12
+     - Issue 1 held the template, generator, two cells, LEF writer, CI and tests.
+     - low
+     - One issue a part or a cell, about three hours each.
+     - the order of work in "gemel-voter: architecture", section 12
+     - covered
+   * - DR13
+     - th23e holds with EN low, so data changing as EN falls is unjudged without setup and hold
+       arcs.
+     - medium
+     - th23e carries setup and hold of A, B and C against EN falling.
+     - sign-off's liberty and arcs checks on gemel_th23e_1 (step 9)
+     - open: gemel:spec:gemel_th23e_1*
+   * - DR14
+     - The kit's maj3_1 B and C pins cover 2 track crossings and dlxtp_1's D one; a count that
+       includes off-grid points measures another thing.
+     - medium
+     - Access points are counted at li1/met1 track crossings only; narrow first-stage devices
+       and staggered gate contacts keep tracks free.
+     - gemel/access.py with tests/test_access.py and tests/test_pcell.py (geometric count);
+       OpenROAD's count in routecheck (step 4)
+     - geometric count covered; OpenROAD's count open: routing:pin_access
+
+Second review
+-------------
+
+Cases found by reading the plan and the specification; nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - SR1
+     - The EN-high set of hyst_th23e_1 ends at NULL, so the EN-low set only checks a held 0; a
+       th23e whose reset ignores EN passes 216 steps with 0 errors.
+     - medium
+     - The EN-low set runs twice, closed on X = 0 and closed on X = 1 with the inputs at DATA;
+       errors counted per set; steps at least 648 (limits row hyst_th23e_1).
+     - hyst_th23e_1 (step 9)
+     - open: gemel:spec:gemel_th23e_1*
+   * - SR2
+     - Setup of th23e bisected at 10 fF; with 150 fF on X, EN falling just after the tabulated
+       setup turns the set path off before X rises, and STA reports nothing.
+     - medium
+     - Superseded by CR1: setup, hold and EN's pulse width tabulated against output load.
+     - sign-off's liberty and arcs checks on gemel_th23e_1 (step 9)
+     - open: gemel:spec:gemel_th23e_1*
+   * - SR3
+     - gemel_dicelat_1 and dlxtp_1 share pins and function; repair swaps one on a failing path,
+       DRC, LVS and logic still pass, and the block loses its hardening.
+     - high
+     - dont_touch on every gemel instance in the block flows and in the README; routecheck
+       counts swapped gemel instances (swapped_cells_max = 0 in spec/routing.toml).
+     - routecheck on tmr4 (step 4) and ncle (step 9)
+     - open: routing:tmr4, routing:ncle
+   * - SR4
+     - A wrong interlock in dicec22's B branch flips only at A=0 B=1; strikes at A=1 B=0 show 0
+       flips and the row passes.
+     - medium
+     - Both holding input states are struck for th22 and dicec22; seu_dicec22_1 single_strikes
+       at least 160.
+     - seu_th22_1 (step 8), seu_dicec22_1 (step 9)
+     - open: gemel:spec:gemel_th22_1*, gemel:spec:gemel_dicec22_1*
+
+Review of the changes at the first landing
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - CR1
+     - A th23e setup written as the max-load worst is re-simulated at the smallest load of the
+       table; the cell stores 30 % short of it, so ``arcs`` fails.
+     - medium
+     - Setup, hold and pulse width tabulated against output load
+       (related_out_total_output_net_capacitance), max_capacitance among the indices.
+     - sign-off's arcs check on gemel_th23e_1 (step 9)
+     - open: gemel:spec:gemel_th23e_1*
+   * - CR2
+     - The width rows turn ``make test`` red on the landing that copies the lock, because the
+       area stand-in finds no area row.
+     - medium
+     - The area stand-in, its test, ``make area`` and its 'tool:' row are gone; sign-off judges
+       the width row; the LEF writer's tests keep SIZE equal to the prBoundary (9 x 0.46 by 2.72
+       on gemel_maj3_1).
+     - ``signoff run signoff/gemel.toml``: gemel_maj3_1_width passes (runs table);
+       tests/test_lef.py
+     - covered
+   * - CR3
+     - A th23e whose reset ignores EN holds 0 at every step of the set closed on X = 0; only the
+       set closed on X = 1 catches it.
+     - low
+     - The set closed on X = 1 is named in the plan; errors are counted per set.
+     - hyst_th23e_1 (step 9)
+     - open: gemel:spec:gemel_th23e_1*
+   * - CR4
+     - With maj3_1 one site over, ``gemel:spec:gemel_maj3_1*`` keeps the verdict OPEN and CI
+       green.
+     - low
+     - The pending row is narrowed to ``gemel:spec:gemel_maj3_1_delay_ratio*``.
+     - ``signoff run signoff/gemel.toml``: gemel_maj3_1_width judged and under no pending row
+       (runs table)
+     - covered

@@ -19,19 +19,22 @@ met yet stands on `signoff/pending`.
 ## Commands
 
     make          builds every cell: build/gds/CELL.gds, build/lef/CELL.lef
-    make test     runs pytest, builds every cell, counts pin access, checks each cell's area
-                  against its row (the stand-in for signoff's bounding-box area), runs
-                  `signoff run signoff/gemel.toml` whole, prints signoff/pending
+    make test     runs pytest, builds every cell, counts pin access, runs
+                  `signoff run signoff/gemel.toml` whole and prints signoff/pending
+
+Both start by building the project's venv (.venv) from pyproject.toml when it is missing or
+older than pyproject.toml. `make BASE_PYTHON=/path/to/python3` picks the interpreter it is built
+from (Python 3.11 or newer with the venv module).
 
 One cell while working on it: `make gds CELL=gemel_maj3_1`, `make lef CELL=gemel_maj3_1`.
 `make views` copies the built LEF to the committed views/lef/.
 
 ## Tools
 
-- `signoff`, the installed sign-off command. Only a last line of `SIGNOFF PASS` is signed off;
-  `SIGNOFF OPEN` means everything failing is listed on signoff/pending.
-- Python >= 3.11 with the pinned packages of pyproject.toml (`pip install -e .`): KLayout's
-  Python module (klayout.db), numpy, pytest.
+- `signoff`, the installed sign-off command. Only a last line of `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that everything failing is listed on signoff/pending.
+- Python 3.11 or newer with the venv module. The Makefile installs the pinned packages of
+  pyproject.toml (KLayout's Python module, numpy, pytest) into .venv from PyPI.
 - Magic, Netgen and ngspice, used by signoff.
 - `PDK_ROOT` pointing at the kit, with sky130A under it (`PDK=sky130A`).
 
@@ -43,4 +46,9 @@ of the specification. The limits files are refreshed with
 `rsync -rl --exclude pending ../shared/lock/ .`; signoff/pending may only lose or narrow rows, or
 gain 'tool:' rows. `signoff run` checks the copies (its lock check).
 
-CI runs `.ci/run`: installs what it uses, builds a venv from pyproject.toml, runs `make test`.
+CI runs `.ci/run`, which installs the system packages it uses and runs `make test`.
+
+## Documents
+
+doc/design_review.rst holds the findings of the design reviews, each with the test or run that
+covers it. doc/runs.md holds every figure with the commit and command that made it.
