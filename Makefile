@@ -10,16 +10,32 @@ VENV_STAMP := $(VENV)/installed
 PYTHON := $(VENV)/bin/python
 
 GENERATOR := $(wildcard gemel/*.py gemel/topologies/*.py cells/*.cdl)
+CHARACTERIZER := $(wildcard gemel/characterize/*.py) gemel/logic.py gemel/liberty.py \
+  gemel/verilog.py
+
+# CORNERS may also hold ff; the committed views are tt and ss.
+CORNERS ?= tt ss
+VIEW_CORNERS := tt ss
+KIT_CELLS := sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dlxtp_1
+STEP_CHECK_CELL := gemel_maj3_1
+JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/characterize/%/$(corner).json))
+LIBS := $(CORNERS:%=build/lib/gemel_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 VIEWS_LEF := $(CELLS:%=views/lef/%.lef)
+VIEWS_LIB := $(VIEW_CORNERS:%=views/lib/gemel_%.lib)
+VIEWS_VERILOG := $(CELLS:%=views/verilog/%.v)
 
-.PHONY: all venv gds lef views access extract signoff pytest test clean
+.PHONY: all venv gds lef views access extract characterize kitref signoff pytest test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(LEF)
+all: $(GDS) $(LEF) $(LIBS) $(VERILOG)
 
 venv: $(VENV_STAMP)
 
@@ -44,10 +60,41 @@ build/lef/%.lef: build/gds/%.gds $(GENERATOR) $(VENV_STAMP)
 gds: build/gds/$(CELL).gds
 lef: build/lef/$(CELL).lef
 
+# EXTRACTION
+# signoff extract writes the netlists that sign-off simulates, the kit's cells too.
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
+
+$(EXTRACTED) &: $(GDS)
+	signoff extract signoff/gemel.toml $(CELLS)
+
+$(KIT_EXTRACTED) &:
+	signoff extract signoff/gemel.toml $(KIT_CELLS)
+
+# CHARACTERISATION
+characterize: $(LIBS) $(VERILOG)
+
+$(RESULTS) &: $(EXTRACTED) $(CHARACTERIZER) $(VENV_STAMP)
+	$(PYTHON) -m gemel.characterize $(CELLS) --corners $(CORNERS) --jobs $(JOBS) \
+	  --step-check $(STEP_CHECK_CELL)
+
+build/lib/gemel_%.lib: $(RESULTS)
+	$(PYTHON) -m gemel.liberty --out $@ $(CELLS:%=build/characterize/%/$*.json)
+
+build/verilog/%.v: build/characterize/%/tt.json
+	$(PYTHON) -m gemel.verilog --out $@ $<
+
 # COMMITTED VIEWS
-views: $(VIEWS_LEF)
+views: $(VIEWS_LEF) $(VIEWS_LIB) $(VIEWS_VERILOG)
 
 views/lef/%.lef: build/lef/%.lef
+	@mkdir -p $(@D)
+	cp $< $@
+
+views/lib/%.lib: build/lib/%.lib
+	@mkdir -p $(@D)
+	cp $< $@
+
+views/verilog/%.v: build/verilog/%.v
 	@mkdir -p $(@D)
 	cp $< $@
 
@@ -58,12 +105,14 @@ access: $(GDS) $(VENV_STAMP)
 	  $(PYTHON) -m gemel.access build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
-# SIGN-OFF
-extract: $(GDS)
-	signoff extract signoff/gemel.toml $(CELLS)
+# SECOND SOURCE
+# kitcmp's delays and energy beside the kit's Liberty and our own.
+kitref: $(EXTRACTED) $(KIT_EXTRACTED) $(VENV_STAMP)
+	$(PYTHON) -m gemel.kitref gemel_maj3_1 --corners $(VIEW_CORNERS)
 
+# SIGN-OFF
 # Benches and faults run here only, never in all.
-signoff: all
+signoff: all extract
 	signoff run signoff/gemel.toml
 
 pytest: $(VENV_STAMP)
@@ -74,6 +123,7 @@ test:
 	$(MAKE) pytest
 	$(MAKE) all
 	$(MAKE) access
+	$(MAKE) kitref
 	@status=0; $(MAKE) signoff || status=$$?; \
 	echo "== open items: signoff/pending"; cat signoff/pending; exit $$status
 

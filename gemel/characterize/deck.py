@@ -1,0 +1,83 @@
+import os
+import re
+from pathlib import Path
+
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+SUPPLIES = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+
+
+class DeckError(Exception):
+    pass
+
+
+def models_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeckError("PDK_ROOT is not set")
+    path = Path(root) / MODELS
+    if not path.is_file():
+        raise DeckError(f"no models at {path}")
+    return path
+
+
+def subckt_ports(netlist, cell):
+    """The port list of CELL's .subckt line in a flat netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as err:
+        raise DeckError(f"cannot read {netlist}: {err}") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not match:
+        raise DeckError(f"{netlist}: no .subckt {cell}")
+    return match.group(1).split()
+
+
+def level_param(pin, index):
+    return f"lvl_{pin.lower()}_{index}"
+
+
+def edge_param(index):
+    return f"t{index + 1}"
+
+
+def source_line(pin, edges):
+    """A PWL source at level 0, ramping at each edge time to the next level."""
+    points = [f"0 {{{level_param(pin, 0)}}}"]
+    for k in range(edges):
+        time = edge_param(k)
+        points.append(f"{{{time}}} {{{level_param(pin, k)}}}")
+        points.append(f"{{{time}+ramp}} {{{level_param(pin, k + 1)}}}")
+    return f"V{pin} {pin} 0 pwl({' '.join(points)})"
+
+
+def parameters(inputs, edges):
+    times = " ".join(f"{edge_param(k)}={(k + 1) * 1e-9:g}" for k in range(edges))
+    levels = " ".join(f"{level_param(pin, k)}=0" for pin in inputs for k in range(edges + 1))
+    return [f".param cload=1e-15 ramp=1e-10 {times}", f".param {levels}"]
+
+
+def circuit(cell, corner, netlist, inputs, outputs, edges=2):
+    ports = subckt_ports(netlist, cell)
+    unknown = [p for p in ports if p not in SUPPLIES and p not in inputs and p not in outputs]
+    missing = [p for p in (*inputs, *outputs, "VPWR", "VGND") if p not in ports]
+    if unknown or missing:
+        raise DeckError(f"{netlist}: ports {' '.join(ports)} do not match inputs "
+                        f"{' '.join(inputs)} and outputs {' '.join(outputs)}")
+    connections = " ".join(SUPPLIES.get(p, p) for p in ports)
+    lines = [
+        f"* {cell} at {corner.name}: characterisation circuit",
+        f'.lib "{models_path()}" {corner.process}',
+        f'.include "{Path(netlist).resolve()}"',
+        f".temp {corner.temp:g}",
+        ".option seed=1",
+        f".param vdd={corner.vdd:g}",
+        *parameters(inputs, edges),
+        "",
+        "VVPWR VPWR 0 {vdd}",
+        "VVGND VGND 0 0",
+        *(source_line(pin, edges) for pin in inputs),
+        f"XDUT {connections} {cell}",
+        *(f"CLOAD{k} {pin} 0 {{cload}}" for k, pin in enumerate(outputs)),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,32 @@
+# INDICES
+# The kit's sky130_fd_sc_hd__maj3_1 tables, rounded to 0.1 ps and 0.1 fF.
+SLEWS_NS = (0.01, 0.0231, 0.0531, 0.1225, 0.2823, 0.6507, 1.5)
+LOADS_PF = (0.0005, 0.0013, 0.0034, 0.0088, 0.023, 0.0598, 0.1556)
+
+# The side state of an arc is chosen at this point, and pin capacitance is measured there.
+PROBE = (3, 3)
+
+MAX_TRANSITION_NS = SLEWS_NS[-1]
+MAX_CAPACITANCE_PF = LOADS_PF[-1]
+
+# Time step of every transient (at most 5 ps), and of the check against it.
+STEP_S = 5e-12
+CHECK_STEP_S = 1e-12
+STEP_AGREEMENT_S = 0.5e-12
+
+# RAMP AND WINDOWS
+# A straight ramp: the 20-80 % slew is 0.6 of the 0-100 % ramp.
+RAMP_PER_SLEW = 1 / 0.6
+LEAD_S = 0.1e-9
+SETTLE_S = 1.0e-9
+SETTLE_S_PER_PF = 60e-9
+SETTLED_FRACTION = 0.01
+
+
+def ramp_s(slew_ns):
+    return slew_ns * 1e-9 * RAMP_PER_SLEW
+
+
+def window_s(slew_ns, load_pf):
+    """Time allowed from the start of an input ramp to a settled output."""
+    return ramp_s(slew_ns) + SETTLE_S + SETTLE_S_PER_PF * load_pf

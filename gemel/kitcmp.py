@@ -1,0 +1,190 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from gemel import logic, topologies
+from gemel.characterize import measure
+from gemel.characterize.combinational import Bench
+from gemel.characterize.deck import DeckError, parameters, source_line, subckt_ports
+from gemel.characterize.ngspice import Session, SessionError
+
+KIT = "sky130_fd_sc_hd__"
+SLEW_NS = 0.1
+LOAD_PF = 0.01
+
+# the kit's cell of the same function and pins, and the kit's latch beside them
+TWINS = {"gemel_maj3_1": "maj3_1"}
+LATCH = "dlxtp_1"
+LATCH_INPUTS = ("D", "GATE")
+
+# LATCH SEQUENCE
+# GATE high: D rises and falls (D to Q). Then GATE closes, D rises, GATE opens (GATE to Q
+# rise), GATE closes, D falls, GATE opens (GATE to Q fall).
+LATCH_D = (0, 1, 0, 0, 1, 1, 1, 0, 0)
+LATCH_GATE = (1, 1, 1, 0, 0, 1, 0, 0, 1)
+LATCH_EDGES = {"d_q_rise": (0, "D", True), "d_q_fall": (1, "D", False),
+               "gate_q_rise": (4, "GATE", True), "gate_q_fall": (7, "GATE", True)}
+EDGE_SLOTS = len(LATCH_D) - 1
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+class KitcmpError(Exception):
+    pass
+
+
+def instance(name, cell, netlist, suffix, inputs):
+    """An instance line: inputs on the shared sources, its own supply and output nodes."""
+    pins = []
+    for port in subckt_ports(netlist, cell):
+        if port in SUPPLIES:
+            pins.append(f"{SUPPLIES[port]}_{suffix}" if SUPPLIES[port] != "0" else "0")
+        elif port in inputs:
+            pins.append(port)
+        else:
+            pins.append(f"{port.lower()}_{suffix}")
+    return f"{name} {' '.join(pins)} {cell}"
+
+
+def deck_text(cell, header, netlist, kit_netlists, inputs, output):
+    twin = KIT + TWINS[cell]
+    latch = KIT + LATCH
+    all_inputs = (*inputs, *LATCH_INPUTS)
+    lines = [
+        f"* kitcmp {cell}: {cell} beside {twin} and {latch}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        *(f'.include "{path}"' for path in kit_netlists),
+        *parameters(all_inputs, EDGE_SLOTS),
+        "",
+        *(f"VVPWR_{suffix} vpwr_{suffix} 0 {{vdd}}" for suffix in ("g", "k", "l")),
+        *(source_line(pin, EDGE_SLOTS) for pin in all_inputs),
+        instance("XG", cell, netlist, "g", inputs),
+        instance("XK", twin, kit_netlists[0], "k", inputs),
+        instance("XL", latch, kit_netlists[1], "l", LATCH_INPUTS),
+        f"CG {output.lower()}_g 0 {{cload}}",
+        f"CK {output.lower()}_k 0 {{cload}}",
+        "CL q_l 0 {cload}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def slowest_input(delays):
+    """{pin: {"rise": ps, "fall": ps}} -> (pin, tpd) of the largest mean of rise and fall."""
+    if not delays:
+        raise KitcmpError("no input to compare")
+    means = {pin: 0.5 * (d["rise"] + d["fall"]) for pin, d in delays.items()}
+    pin = max(means, key=lambda p: (means[p], p))
+    return pin, means[pin]
+
+
+def combinational(bench, inputs, output, expression, suffixes):
+    """Per cell: each input's slowest rise and fall over its side states, and their energy."""
+    found = {suffix: {} for suffix in suffixes}
+    node = output.lower()
+    for arc in logic.arcs(inputs, expression):
+        pin, positive = arc["pin"], arc["sense"] == "positive_unate"
+        for side in arc["sides"]:
+            levels = {p: (v,) for p, v in side.items()}
+            levels.update({pin: (0, 1, 0), "D": (0,), "GATE": (0,)})
+            vectors = [f"v({pin.lower()})"]
+            for suffix in suffixes:
+                vectors += [f"v({node}_{suffix})", f"vvpwr_{suffix}#branch"]
+            waves = bench.drive(levels, SLEW_NS, LOAD_PF, vectors)
+            for suffix in suffixes:
+                for k, in_rising in ((0, True), (1, False)):
+                    out_rising = in_rising == positive
+                    edge = waves.edge(k, pin, in_rising, f"{node}_{suffix}", f"vvpwr_{suffix}",
+                                      out_rising)
+                    key = "rise" if out_rising else "fall"
+                    slot = found[suffix].setdefault(pin, {})
+                    if edge["delay_ns"] * 1e3 > slot.get(key, -1.0):
+                        slot[key] = edge["delay_ns"] * 1e3
+                        slot[f"{key}_energy_fj"] = edge["supplied_pj"] * 1e3
+    return found
+
+
+def latch(bench, inputs):
+    levels = {pin: (0,) for pin in inputs}
+    levels.update({"D": LATCH_D, "GATE": LATCH_GATE})
+    waves = bench.drive(levels, SLEW_NS, LOAD_PF, ["v(d)", "v(gate)", "v(q_l)", "vvpwr_l#branch"])
+    figures = {}
+    for name, (k, pin, in_rising) in LATCH_EDGES.items():
+        edge = waves.edge(k, pin, in_rising, "q_l", "vvpwr_l", name.endswith("rise"))
+        figures[name] = edge["delay_ns"] * 1e3
+        figures[f"{name}_energy_fj"] = edge["supplied_pj"] * 1e3
+    return figures
+
+
+def figures_of(cell, found, latch_figures):
+    twin = TWINS[cell]
+    printed = {}
+    for suffix, prefix in (("g", ""), ("k", f"{twin}_kit_")):
+        pin, tpd = slowest_input(found[suffix])
+        slot = found[suffix][pin]
+        printed[f"{prefix}tpd_ps"] = tpd
+        printed[f"{prefix}tpd_rise_ps"] = slot["rise"]
+        printed[f"{prefix}tpd_fall_ps"] = slot["fall"]
+        printed[f"{prefix}energy_fj"] = 0.5 * (slot["rise_energy_fj"] + slot["fall_energy_fj"])
+        for name, value in sorted(found[suffix].items()):
+            printed[f"{prefix}{name.lower()}_rise_ps"] = value["rise"]
+            printed[f"{prefix}{name.lower()}_fall_ps"] = value["fall"]
+            printed[f"{prefix}{name.lower()}_energy_fj"] = 0.5 * (value["rise_energy_fj"]
+                                                                 + value["fall_energy_fj"])
+    d_q = 0.5 * (latch_figures["d_q_rise"] + latch_figures["d_q_fall"])
+    gate_q = 0.5 * (latch_figures["gate_q_rise"] + latch_figures["gate_q_fall"])
+    prefix = f"{LATCH}_kit_"
+    printed[f"{prefix}d_q_ps"] = d_q
+    printed[f"{prefix}gate_q_ps"] = gate_q
+    printed[f"{prefix}tpd_ps"] = max(d_q, gate_q)
+    printed[f"{prefix}energy_fj"] = 0.5 * (latch_figures["d_q_rise_energy_fj"]
+                                           + latch_figures["d_q_fall_energy_fj"])
+    printed["delay_ratio"] = printed["tpd_ps"] / printed[f"{twin}_kit_tpd_ps"]
+    printed["energy_ratio"] = printed["energy_fj"] / printed[f"{twin}_kit_energy_fj"]
+    return printed
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise KitcmpError(f"{name} is not set: kitcmp runs as a sign-off command bench")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gemel.kitcmp")
+    parser.add_argument("cell", choices=sorted(TWINS))
+    parser.add_argument("--kit-netlists", default="build/extracted")
+    args = parser.parse_args(argv)
+    try:
+        header = Path(environment("SIGNOFF_HEADER")).resolve()
+        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
+        vdd = float(environment("SIGNOFF_VDD"))
+        kit_netlists = [Path(args.kit_netlists, f"{KIT}{name}.spice").resolve()
+                        for name in (TWINS[args.cell], LATCH)]
+        for path in kit_netlists:
+            if not path.is_file():
+                raise KitcmpError(f"no kit netlist {path} (make extract)")
+        family, _ = topologies.split_cell_name(args.cell)
+        facts = logic.family_logic(family)
+        inputs, output = facts["inputs"], facts["output"]
+        deck = folder / "kitcmp.cir"
+        deck.write_text(deck_text(args.cell, header, netlist, kit_netlists, inputs, output))
+        os.chdir(folder)
+        session = Session(deck, folder)
+        bench = Bench(session, vdd, (*inputs, *LATCH_INPUTS), edges=EDGE_SLOTS)
+        found = combinational(bench, inputs, output, facts["function"], ("g", "k"))
+        printed = figures_of(args.cell, found, latch(bench, inputs))
+        session.close()
+    except (KitcmpError, DeckError, SessionError, measure.MeasureError, logic.LogicError) as err:
+        print(f"kitcmp: {err}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

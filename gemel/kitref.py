@@ -1,0 +1,198 @@
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from bisect import bisect_right
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from gemel import kitcmp, logic, topologies
+from gemel.characterize.corners import corner as find_corner
+from gemel.characterize.deck import DeckError, models_path
+from gemel.liberty_reader import LibertyError, read_cell
+
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib"
+TOLERANCE_PCT = 15.0
+
+# The kit's ss_100C_1v60 tables run slower than its combined models at ss, so at ss the kit
+# comparison is recorded and gates nothing.
+KIT_GATED_CORNERS = ("tt",)
+
+
+class KitrefError(Exception):
+    pass
+
+
+def interpolate(index_1, index_2, rows, x, y):
+    """Bilinear value of a table at (x, y), which must lie inside its indices."""
+    def bracket(index, value):
+        if not index[0] <= value <= index[-1]:
+            raise KitrefError(f"{value} lies outside the index {index[0]} to {index[-1]}")
+        k = min(bisect_right(index, value), len(index) - 1)
+        return k - 1, (value - index[k - 1]) / (index[k] - index[k - 1])
+
+    i, u = bracket(index_1, x)
+    j, v = bracket(index_2, y)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def table_delays_ps(liberty, cell, output, pins, slew_ns, load_pf):
+    """{pin: {"rise", "fall"}} of each arc's cell_rise and cell_fall at one point."""
+    group = read_cell(liberty, cell).find("pin", output)
+    delays = {}
+    for pin in pins:
+        timing = group.find("timing", related_pin=pin)
+        delays[pin] = {edge: interpolate(*timing.table(f"cell_{edge}"), slew_ns, load_pf) * 1e3
+                       for edge in ("rise", "fall")}
+    return delays
+
+
+def table_energy_fj(liberty, cell, output, pins, slew_ns, load_pf):
+    """{pin: {"energy": fJ}}: rise_power plus fall_power of each arc at one point."""
+    group = read_cell(liberty, cell).find("pin", output)
+    return {pin: {"energy": sum(interpolate(*group.find("internal_power", related_pin=pin).table(
+        f"{edge}_power"), slew_ns, load_pf) for edge in ("rise", "fall")) * 1e3} for pin in pins}
+
+
+def compare(measured, table, gated):
+    """Rows of (pin, figure, measured, table, error %, gated, pass), the worst first."""
+    rows = []
+    for pin in sorted(table):
+        for edge in table[pin]:
+            if pin not in measured or edge not in measured[pin]:
+                raise KitrefError(f"no measured {edge} of {pin}")
+            error = 100.0 * (measured[pin][edge] - table[pin][edge]) / table[pin][edge]
+            rows.append((pin, edge, measured[pin][edge], table[pin][edge], error, gated,
+                         abs(error) <= TOLERANCE_PCT))
+    return sorted(rows, key=lambda row: -abs(row[4]))
+
+
+def figure(figures, name):
+    if name not in figures:
+        raise KitrefError(f"kitcmp printed no {name}")
+    return figures[name]
+
+
+def measured_delays(figures, prefix, pins):
+    return {pin: {edge: figure(figures, f"{prefix}{pin.lower()}_{edge}_ps")
+                  for edge in ("rise", "fall")} for pin in pins}
+
+
+def measured_energy(figures, prefix, pins, vdd, load_pf):
+    """Rise plus fall energy from the supplies, less the load's CV2 (fJ)."""
+    load_fj = load_pf * vdd ** 2 * 1e3
+    return {pin: {"energy": 2 * figure(figures, f"{prefix}{pin.lower()}_energy_fj") - load_fj}
+            for pin in pins}
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise KitrefError(f"unparsed line from kitcmp: '{line}'")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise KitrefError(f"unparsed value from kitcmp: '{line}'") from None
+    if not figures:
+        raise KitrefError("kitcmp printed no figures")
+    return figures
+
+
+def run_kitcmp(cell, corner, netlists, folder):
+    """kitcmp at one corner, outside sign-off: the same deck on the combined models."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text(f'* {corner.name}\n.lib "{models_path()}" {corner.process}\n'
+                      f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str((Path(netlists) / f"{cell}.spice").resolve()),
+                       SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_VDD=f"{corner.vdd:g}")
+    done = subprocess.run([sys.executable, "-m", "gemel.kitcmp", cell, "--kit-netlists",
+                           str(Path(netlists).resolve())],
+                          env=environment, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise KitrefError(f"kitcmp {cell} at {corner.name} failed: {done.stderr.strip()}")
+    return parse_figures(done.stdout)
+
+
+def report(cell, corner_names, netlists, views, runs, slew_ns=kitcmp.SLEW_NS,
+           load_pf=kitcmp.LOAD_PF):
+    family, _ = topologies.split_cell_name(cell)
+    facts = logic.family_logic(family)
+    pins, output = facts["inputs"], facts["output"]
+    twin = kitcmp.KIT + kitcmp.TWINS[cell]
+    corners = [find_corner(name) for name in corner_names]
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        runs_done = list(pool.map(lambda c: run_kitcmp(cell, c, netlists, Path(runs) / c.name),
+                                  corners))
+    sections = []
+    for corner, figures in zip(corners, runs_done):
+        name = corner.name
+        kit_liberty = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBERTY.format(
+            conditions=corner.conditions)
+        own_liberty = Path(views) / f"gemel_{name}.lib"
+        for title, prefix, liberty, library_cell, gated in (
+                (twin, f"{kitcmp.TWINS[cell]}_kit_", kit_liberty, twin,
+                 name in KIT_GATED_CORNERS),
+                (cell, "", own_liberty, cell, True)):
+            where = f"{title} at {name}, against {liberty.name}"
+            delays = compare(measured_delays(figures, prefix, pins),
+                             table_delays_ps(liberty, library_cell, output, pins, slew_ns,
+                                             load_pf), gated)
+            energy = compare(measured_energy(figures, prefix, pins, corner.vdd, load_pf),
+                             table_energy_fj(liberty, library_cell, output, pins, slew_ns,
+                                             load_pf), gated)
+            sections.append((where, delays + energy))
+    return sections
+
+
+def markdown(sections, command):
+    lines = [f"Made by `{command}`. Delays in ps; energy in fJ, rise plus fall less the "
+             "load's CV2.", ""]
+    for title, rows in sections:
+        lines += [f"{title}:", "",
+                  "| pin | figure | kitcmp | Liberty | difference | gated | result |",
+                  "|---|---|---|---|---|---|---|"]
+        for pin, edge, measured, table, error, gated, passed in rows:
+            result = ("pass" if passed else "FAIL") if gated else "recorded"
+            lines.append(f"| {pin} | {edge} | {measured:.1f} | {table:.1f} | {error:+.1f} % "
+                         f"| {'yes' if gated else 'no'} | {result} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gemel.kitref")
+    parser.add_argument("cell", choices=sorted(kitcmp.TWINS))
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--views", default="views/lib")
+    parser.add_argument("--runs", default="build/kitref")
+    parser.add_argument("--out", default="build/reports/kitref.md")
+    args = parser.parse_args(argv)
+    command = f"python -m gemel.kitref {args.cell} --corners {' '.join(args.corners)}"
+    try:
+        sections = report(args.cell, args.corners, args.netlists, args.views, args.runs)
+    except (KitrefError, LibertyError, DeckError, KeyError) as err:
+        print(f"kitref: {err}", file=sys.stderr)
+        return 1
+    text = markdown(sections, command)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text)
+    failed = [row for _, rows in sections for row in rows if row[5] and not row[6]]
+    if failed:
+        print(f"kitref: {len(failed)} delays differ from their Liberty by more than "
+              f"{TOLERANCE_PCT:g} %", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

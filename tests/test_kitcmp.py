@@ -1,0 +1,65 @@
+import pytest
+
+from gemel import kitcmp
+
+NETLIST = """* nokit
+.subckt nokit_maj3 A B C VGND VNB VPB VPWR X
+.ends
+"""
+
+
+def test_slowest_input_in_both_orders():
+    assert kitcmp.slowest_input({"A": {"rise": 200, "fall": 400},
+                                 "B": {"rise": 220, "fall": 410}}) == ("B", 315)
+    assert kitcmp.slowest_input({"A": {"rise": 220, "fall": 410},
+                                 "B": {"rise": 200, "fall": 400}}) == ("A", 315)
+    with pytest.raises(kitcmp.KitcmpError):
+        kitcmp.slowest_input({})
+
+
+def test_instance_keeps_the_port_order_and_its_own_supply(tmp_path):
+    netlist = tmp_path / "nokit.spice"
+    netlist.write_text(NETLIST)
+    line = kitcmp.instance("XG", "nokit_maj3", netlist, "g", ("A", "B", "C"))
+    assert line == "XG A B C 0 0 vpwr_g vpwr_g x_g nokit_maj3"
+
+
+def test_ratios_against_hand_figures():
+    found = {
+        "g": {"A": {"rise": 200.0, "fall": 400.0, "rise_energy_fj": 40.0, "fall_energy_fj": 20.0}},
+        "k": {"A": {"rise": 250.0, "fall": 450.0, "rise_energy_fj": 50.0, "fall_energy_fj": 10.0},
+              "B": {"rise": 100.0, "fall": 300.0, "rise_energy_fj": 1.0, "fall_energy_fj": 1.0}},
+    }
+    latch = {"d_q_rise": 300.0, "d_q_fall": 320.0, "gate_q_rise": 340.0, "gate_q_fall": 380.0,
+             "d_q_rise_energy_fj": 42.0, "d_q_fall_energy_fj": 40.0}
+    printed = kitcmp.figures_of("gemel_maj3_1", found, latch)
+    assert printed["tpd_ps"] == pytest.approx(300.0)
+    assert printed["maj3_1_kit_tpd_ps"] == pytest.approx(350.0)
+    assert printed["delay_ratio"] == pytest.approx(300.0 / 350.0)
+    assert printed["energy_ratio"] == pytest.approx(30.0 / 30.0)
+    assert printed["dlxtp_1_kit_d_q_ps"] == pytest.approx(310.0)
+    assert printed["dlxtp_1_kit_tpd_ps"] == pytest.approx(360.0)
+    assert printed["dlxtp_1_kit_energy_fj"] == pytest.approx(41.0)
+
+
+def test_latch_sequence_opens_on_a_changed_d():
+    for name, (k, pin, rising) in kitcmp.LATCH_EDGES.items():
+        levels = kitcmp.LATCH_D if pin == "D" else kitcmp.LATCH_GATE
+        assert (levels[k], levels[k + 1]) == ((0, 1) if rising else (1, 0))
+        d_after = kitcmp.LATCH_D[k + 1]
+        assert d_after == (1 if name.endswith("rise") else 0)
+        assert kitcmp.LATCH_GATE[k + 1] == 1
+
+
+def test_outside_sign_off_it_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert kitcmp.main(["gemel_maj3_1"]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_missing_kit_netlist_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert kitcmp.main(["gemel_maj3_1", "--kit-netlists", str(tmp_path)]) == 1
+    assert "no kit netlist" in capsys.readouterr().err

@@ -1,0 +1,77 @@
+import pytest
+
+from gemel import kitref
+from gemel.liberty_reader import LibertyError
+
+INDEX_1 = [0.05, 0.1, 0.2]
+INDEX_2 = [0.005, 0.02]
+ROWS = [[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]]
+
+
+def test_interpolation_against_hand_figures():
+    assert kitref.interpolate(INDEX_1, INDEX_2, ROWS, 0.1, 0.005) == pytest.approx(3.0)
+    # halfway in both: the mean of the four corners
+    assert kitref.interpolate(INDEX_1, INDEX_2, ROWS, 0.15, 0.0125) == pytest.approx(4.5)
+    assert kitref.interpolate(INDEX_1, INDEX_2, ROWS, 0.2, 0.02) == pytest.approx(6.0)
+    assert kitref.interpolate(INDEX_1, INDEX_2, ROWS, 0.075, 0.02) == pytest.approx(3.0)
+
+
+def test_point_outside_the_table_fails():
+    with pytest.raises(kitref.KitrefError, match="outside"):
+        kitref.interpolate(INDEX_1, INDEX_2, ROWS, 0.25, 0.01)
+    with pytest.raises(kitref.KitrefError, match="outside"):
+        kitref.interpolate(INDEX_1, INDEX_2, ROWS, 0.1, 0.001)
+
+
+def test_fifteen_percent_passes_and_just_past_fails():
+    table = {"A": {"rise": 200.0, "fall": 400.0}}
+    rows = kitref.compare({"A": {"rise": 229.9, "fall": 400.0}}, table, True)
+    assert all(row[6] for row in rows)
+    rows = kitref.compare({"A": {"rise": 230.1, "fall": 400.0}}, table, True)
+    assert rows[0][:2] == ("A", "rise") and not rows[0][6]
+
+
+def test_swapped_edges_fail():
+    table = {"A": {"rise": 214.6, "fall": 409.7}}
+    rows = kitref.compare({"A": {"rise": 409.7, "fall": 214.6}}, table, True)
+    assert not any(row[6] for row in rows)
+
+
+def test_worst_first_in_both_orders():
+    table = {"A": {"rise": 100.0, "fall": 100.0}}
+    assert kitref.compare({"A": {"rise": 105.0, "fall": 90.0}}, table, True)[0][1] == "fall"
+    assert kitref.compare({"A": {"rise": 90.0, "fall": 105.0}}, table, True)[0][1] == "rise"
+
+
+def test_missing_measurement_fails():
+    with pytest.raises(kitref.KitrefError, match="no measured fall of A"):
+        kitref.compare({"A": {"rise": 100.0}}, {"A": {"rise": 100.0, "fall": 100.0}}, True)
+    with pytest.raises(kitref.KitrefError, match="printed no b_rise_ps"):
+        kitref.measured_delays({"a_rise_ps": 1.0, "a_fall_ps": 2.0}, "", ["A", "B"])
+
+
+def test_energy_less_the_load_against_hand_figures():
+    # 2 x 30 fJ a transition, less 0.01 pF x 1.8 V x 1.8 V = 32.4 fJ
+    energy = kitref.measured_energy({"a_energy_fj": 30.0}, "", ["A"], 1.8, 0.01)
+    assert energy["A"]["energy"] == pytest.approx(27.6)
+
+
+def test_kitcmp_output_is_parsed_strictly():
+    assert kitref.parse_figures("tpd_ps = 327.1\ndelay_ratio = 0.98\n") == {
+        "tpd_ps": 327.1, "delay_ratio": 0.98}
+    for garbled in ("", "tpd_ps 327.1", "tpd_ps = fast"):
+        with pytest.raises(kitref.KitrefError):
+            kitref.parse_figures(garbled)
+
+
+def test_missing_and_garbled_liberty_fail(tmp_path):
+    with pytest.raises(LibertyError, match="cannot read"):
+        kitref.table_delays_ps(tmp_path / "none.lib", "nokit_cell", "X", ["A"], 0.1, 0.01)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library (nokit) {\n cell ("nokit_cell") {\n pin (X) {\n')
+    with pytest.raises(LibertyError, match="not closed"):
+        kitref.table_delays_ps(garbled, "nokit_cell", "X", ["A"], 0.1, 0.01)
+    empty = tmp_path / "empty.lib"
+    empty.write_text('library (nokit) {\n cell ("nokit_cell") {\n pin (X) { }\n }\n}\n')
+    with pytest.raises(LibertyError, match="0 groups timing"):
+        kitref.table_delays_ps(empty, "nokit_cell", "X", ["A"], 0.1, 0.01)

@@ -18,8 +18,11 @@ met yet stands on `signoff/pending`.
 
 ## Commands
 
-    make          builds every cell: build/gds/CELL.gds, build/lef/CELL.lef
-    make test     runs pytest, builds every cell, counts pin access, runs
+    make          builds the library: GDS and LEF of every cell, the netlists that
+                  `signoff extract` writes, and the characterised views (Liberty at tt and
+                  ss in build/lib/, a Verilog model of each cell in build/verilog/)
+    make test     runs pytest, builds the library, counts pin access, compares kitcmp's
+                  figures with the Liberty tables (build/reports/kitref.md), runs
                   `signoff run signoff/gemel.toml` whole and prints signoff/pending
 
 Both start by building the project's venv (.venv) from pyproject.toml when it is missing or
@@ -27,7 +30,22 @@ older than pyproject.toml. `make BASE_PYTHON=/path/to/python3` picks the interpr
 from (Python 3.11 or newer with the venv module).
 
 One cell while working on it: `make gds CELL=gemel_maj3_1`, `make lef CELL=gemel_maj3_1`.
-`make views` copies the built LEF to the committed views/lef/.
+`make characterize CORNERS="tt ss ff"` characterises at any of the three corners (one ngspice
+session per cell and corner, `JOBS` sessions at once, `nproc` by default). `make views` copies
+the built LEF, Liberty (tt and ss) and Verilog to the committed views/, which sign-off's
+[[rebuilt]] check compares with build/.
+
+## Liberty
+
+| library | file | process, voltage, temperature |
+|---|---|---|
+| gemel_tt_025C_1v80 | views/lib/gemel_tt.lib | tt, 1.80 V, 25 C |
+| gemel_ss_100C_1v60 | views/lib/gemel_ss.lib | ss, 1.60 V, 100 C |
+
+The tables are characterised on the netlist that `signoff extract` writes, with the kit's
+combined models, by the kit's thresholds (delay at 50 %, slew 20-80 %, a straight ramp). Each
+cell has the footprint of its own family (gemel_maj3), never the kit's: OpenROAD's resizer
+swaps cells of one footprint, and the kit's maj3 has the same pins and function as ours.
 
 ## Tools
 
@@ -35,7 +53,8 @@ One cell while working on it: `make gds CELL=gemel_maj3_1`, `make lef CELL=gemel
   `SIGNOFF OPEN` means that everything failing is listed on signoff/pending.
 - Python 3.11 or newer with the venv module. The Makefile installs the pinned packages of
   pyproject.toml (KLayout's Python module, numpy, pytest) into .venv from PyPI.
-- Magic, Netgen and ngspice, used by signoff.
+- Magic, Netgen and ngspice, used by signoff; libngspice (the shared library of ngspice), used
+  by the characteriser and the kitcmp bench.
 - `PDK_ROOT` pointing at the kit, with sky130A under it (`PDK=sky130A`).
 
 ## Specification
