@@ -31,8 +31,9 @@ First review
      - high
      - Pin access and routed blocks are judged by the project's routing check against
        spec/routing.toml; kitcmp, hyst and seu are one bench per cell.
-     - kitcmp_maj3_1 in ``signoff run`` (step 2); routecheck (step 4)
-     - open: gemel:spec:gemel_maj3_1_delay_ratio*, routing:pin_access
+     - kitcmp_maj3_1, a command bench of cell gemel_maj3_1, in ``signoff run`` (runs table);
+       routecheck (step 4)
+     - kitcmp covered; routecheck open: routing:pin_access
    * - DR2
      - A TH23 whose hold-0 branch is Z'.(complement) stays a dynamic gate when its hold branches
        are deleted; 216 steps at tt and ss give 0 errors for both the gate and the fault.
@@ -80,18 +81,20 @@ First review
      - high
      - One session per cell and corner with the loops in ``.control``, 5 ps step checked
        against 1 ps, side state chosen at one point, 3 x 3 setup and hold tables.
-     - characteriser tests; tt and ss of the library within 15 minutes on 2 cores, in the runs
-       table (step 2)
-     - open: gemel:liberty:run, gemel:arcs:run
+     - ``make characterize``: one libngspice session per cell and corner; the step check of
+       arc A at 5 ps against 1 ps (0.11 ps apart); gemel_maj3_1 at tt and ss in 88 s on 2
+       cores, ten such cells projected at 13.5 minutes (runs table)
+     - covered for gemel_maj3_1; the margin is thin and is measured again as each cell lands
    * - DR8
      - Benches run in ``make all``, again in sign-off and again per fault; 216 hysteresis
        sessions a pass take about 18 minutes on 2 cores.
      - medium
      - Benches run only inside ``signoff run``, one session per bench, cell and corner, all 36
        sequences in one transient.
-     - ``make all`` builds GDS and LEF only (Makefile); kitcmp benches (step 2); hyst_th23_1
-       (step 7)
-     - open: gemel:spec:gemel_maj3_1_delay_ratio*, fault:th23_no_hysteresis
+     - ``make all`` runs no bench (Makefile); kitcmp_maj3_1 is one session per corner in
+       ``signoff run``; ``make kitref`` repeats its deck once per corner (about 20 s) as the
+       second source of its figures; hyst_th23_1 (step 7)
+     - kitcmp covered; hysteresis open: fault:th23_no_hysteresis
    * - DR9
      - gcd at CORE_UTILIZATION 70: port buffering adds 53 eight-site buffers and placement
        stops at 115.6 %.
@@ -105,8 +108,9 @@ First review
      - medium
      - Blocks read the committed views and fresh GDS; [[rebuilt]] proves the views; ncle
        becomes the [routed] block and signoff/tmr4.toml keeps tmr4 signed off.
-     - [[rebuilt]] on the LEF now, Liberty at step 2; tmr4 routed (step 4); ncle (step 9)
-     - open: gemel:routed
+     - [[rebuilt]] on the LEF, both libraries and the Verilog model (runs table); tmr4 routed
+       (step 4); ncle (step 9)
+     - views covered; blocks open: gemel:routed
    * - DR11
      - Internal li1 and the li1 rails under no PIN or OBS, so ``lef`` fails on every cell.
      - high
@@ -172,9 +176,10 @@ Cases found by reading the plan and the specification; nothing was simulated.
        DRC, LVS and logic still pass, and the block loses its hardening.
      - high
      - dont_touch on every gemel instance in the block flows and in the README; routecheck
-       counts swapped gemel instances (swapped_cells_max = 0 in spec/routing.toml).
-     - routecheck on tmr4 (step 4) and ncle (step 9)
-     - open: routing:tmr4, routing:ncle
+       counts swapped gemel instances (swapped_cells_max = 0 in spec/routing.toml); the Liberty
+       gives each cell its own family's footprint (gemel_maj3), never the kit's.
+     - footprint: tests/test_liberty.py; routecheck on tmr4 (step 4) and ncle (step 9)
+     - footprint covered; open: routing:tmr4, routing:ncle
    * - SR4
      - A wrong interlock in dicec22's B branch flips only at A=0 B=1; strikes at A=1 B=0 show 0
        flips and the row passes.

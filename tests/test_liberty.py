@@ -1,4 +1,3 @@
-import json
 import math
 import re
 import shutil
@@ -9,24 +8,14 @@ import pytest
 
 from gemel.liberty import ResultError, library_text, main, write_library
 from gemel.liberty_reader import read_library as read_liberty
+from cases.results import CASES, GOOD, good, saved
 
-CASES = Path(__file__).parent / "cases" / "characterize"
-GOOD = CASES / "maj3_tt.json"
 COMPLAINT = re.compile(r"\b(Warning|WARNING|Error|ERROR)\b")
 TIMING_TABLES = (("cell_rise", "rise", "delay_ns"), ("cell_fall", "fall", "delay_ns"),
                  ("rise_transition", "rise", "transition_ns"),
                  ("fall_transition", "fall", "transition_ns"))
 POWER_TABLES = (("rise_power", "rise", "energy_pj"), ("fall_power", "fall", "energy_pj"))
 
-
-def good():
-    return json.loads(GOOD.read_text())
-
-
-def saved(tmp_path, result, name="maj3_tt.json"):
-    path = tmp_path / name
-    path.write_text(json.dumps(result))
-    return path
 
 
 def close(left, right):

@@ -2,7 +2,6 @@ import json
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
@@ -10,20 +9,10 @@ from gemel import logic
 from gemel.liberty import ResultError, write_library
 from gemel.verilog import main, model_text, write_model
 from gemel.liberty_reader import read_library as read_liberty
+from cases.results import CASES, GOOD, good, saved
 
-CASES = Path(__file__).parent / "cases" / "characterize"
-GOOD = CASES / "maj3_tt.json"
 SPECIFY = re.compile(r"^\s*\((\w+) (=>|-=>) (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
 
-
-def good():
-    return json.loads(GOOD.read_text())
-
-
-def saved(tmp_path, result, name="tt.json"):
-    path = tmp_path / name
-    path.write_text(json.dumps(result))
-    return path
 
 
 def minority(tmp_path):

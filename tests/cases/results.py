@@ -1,0 +1,15 @@
+import json
+from pathlib import Path
+
+CASES = Path(__file__).parent / "characterize"
+GOOD = CASES / "maj3_tt.json"
+
+
+def good():
+    return json.loads(GOOD.read_text())
+
+
+def saved(tmp_path, result, name="maj3_tt.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(result))
+    return path

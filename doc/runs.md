@@ -12,6 +12,8 @@ Wall time is in seconds and the result is the last line of the run.
 | `make` on a fresh clone, bare environment | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=$(mktemp -d) PDK_ROOT=/opt/pdk make` | 28884c2 | 8 | not timed | exit 0 |
 | sign-off, whole | `signoff run signoff/gemel.toml` (after `make`) | 28884c2 | 8 | 10.8 | SIGNOFF OPEN gemel: 9 passed (lock among them); open: routed, liberty, arcs, spec |
 | pytest | `make pytest` | 28884c2 | 8 | 0.6 | 96 passed |
+| CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 194268c | 8 | 156 | exit 0; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 10 passed, open: routed, spec |
+| pytest | `make pytest` | 194268c | 8 | 3.2 | 170 passed |
 
 ## Cells
 
@@ -42,3 +44,80 @@ build/gds/gemel_maj3_1.gds gemel_maj3_1`, commit 28884c2.
 
 The geometric count is not yet compared with OpenROAD's pin access (routing:pin_access, the
 routing check's step).
+
+## Characterisation of gemel_maj3_1 (commit 194268c)
+
+One libngspice session per cell and corner, each in its own run folder, with one thread.
+Each session holds 8 leakage states, 6 side-state probes (3 arcs x 2 side states, at slew
+0.1225 ns and load 8.8 fF) and 3 x 49 transients of the chosen states, each transient a rise
+and a fall of the input. The step check is one more session that runs the probe point of
+arc A at 5 ps and at 1 ps.
+
+| run | command | cores used | wall time |
+|---|---|---|---|
+| tt and ss and the step check | `make characterize JOBS=2` | 2 of 8 | 88 s |
+| session gemel_maj3_1 at tt | (within the run above) | 1 | 82 s |
+| session gemel_maj3_1 at ss | (within the run above) | 1 | 75 s |
+| step check (arc A at tt, 5 ps and 1 ps) | (within the run above) | 1 | 12 s |
+
+About 10 s of each session is the loading of the models. Ten cells of this size at tt and ss
+make 20 sessions of about 80 s, which is about 800 s on 2 cores, or 13.5 minutes with the step
+check, against the budget of 15 minutes. The margin is thin, and the latch and the state-holding
+cells carry more arcs and the setup and hold bisections, so the budget is to be measured again
+as each of them lands. The sessions' time goes mostly into the transients at the largest loads,
+whose windows are set to let the output settle at ss (60 ns/pF beyond the ramp and 1 ns).
+
+The step check (build/characterize/step_check.json) found the largest difference between the
+5 ps and 1 ps steps in the fall transition, 0.11 ps, against the limit of 0.5 ps. The rise
+delay differed by 0.04 ps, the fall delay by 0.05 ps and the rise transition by 0.05 ps.
+
+Sign-off's checks of the views, from `signoff run signoff/gemel.toml -v` at 194268c:
+
+| check | result |
+|---|---|
+| liberty | 19 of 19: OpenSTA and Yosys read both libraries without complaint; pins, area (11.261 um2), senses and arcs agree |
+| arcs | 40 of 40: delays and slews at one grid point within 5 % or 2 ps of ngspice, at tt and ss; capacitance, three leakage states and energy within a factor of 1.35 |
+| logic | 29 steps agree at tt and ss, for Liberty and Verilog |
+| rebuilt | the committed LEF, both libraries and the Verilog model equal the ones just built |
+
+## kitcmp_maj3_1 (commit 194268c, `signoff run signoff/gemel.toml`)
+
+Input ramp 100 ps (20-80 %), 10 fF on each output, the kit's cells extracted by `signoff
+extract`. tpd is the mean of the rise and fall delays of the slowest input, each the slowest over
+its side states. Energy is the supply energy per output transition, the load's included.
+
+| figure | tt | ss |
+|---|---|---|
+| gemel_maj3_1 tpd (ps) | 327.1 | 539.0 |
+| sky130_fd_sc_hd__maj3_1 tpd (ps) | 333.7 | 547.2 |
+| delay_ratio (spec row at most 1.25; stretch 1.0) | 0.980 | 0.985 |
+| gemel_maj3_1 energy per transition (fJ) | 30.6 | 24.4 |
+| sky130_fd_sc_hd__maj3_1 energy per transition (fJ) | 31.0 | 24.0 |
+| sky130_fd_sc_hd__dlxtp_1 D to Q, GATE to Q (ps) | 352.7, 361.0 | 554.6, 582.0 |
+| sky130_fd_sc_hd__dlxtp_1 energy per transition, D to Q (fJ) | 41.4 | 34.2 |
+
+## Second source for kitcmp (commit 194268c, `make kitref`)
+
+`python -m gemel.kitref gemel_maj3_1 --corners tt ss` runs kitcmp's deck outside sign-off and
+compares each pin's rise and fall delays and its energy (rise plus fall, less the load's CV2)
+with the Liberty tables interpolated at 0.1 ns and 10 fF. A difference over 15 % fails, so a
+factor of 2 or a swapped edge (rise about 220 ps, fall about 420 ps) is caught.
+
+| comparison | largest difference | gated |
+|---|---|---|
+| kit maj3_1 against sky130_fd_sc_hd__tt_025C_1v80.lib | +7.3 % (C fall), energy +8.2 % (B) | yes |
+| gemel_maj3_1 against views/lib/gemel_tt.lib | +0.3 % (A fall), energy -0.6 % (A) | yes |
+| kit maj3_1 against sky130_fd_sc_hd__ss_100C_1v60.lib | -21.5 % (B fall), energy +7.5 % (B) | no |
+| gemel_maj3_1 against views/lib/gemel_ss.lib | +0.3 % (A fall), energy +2.0 % (A) | yes |
+
+At ss the kit's cell simulates 6 to 22 % faster than the kit's ss_100C_1v60 Liberty (B fall 665
+against 847 ps), so that comparison is recorded and gates nothing; the tolerance is not widened
+to take it in.
+
+## The fast corner (commit 194268c)
+
+`make characterize CORNERS="tt ss ff"` wrote build/lib/gemel_ff.lib (gemel_ff_n40C_1v95, ff,
+1.95 V, -40 C) in 105 s on 8 cores. A configuration made for the run, with the three corners and
+their libraries and not committed, passed sign-off's liberty (28 of 28), logic (7 of 7) and arcs
+(60 of 60) checks at all three corners (`signoff run CONFIG --only liberty,arcs,logic`). No
+committed configuration judges ff yet, so corner:ff stays on signoff/pending.
