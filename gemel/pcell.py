@@ -27,10 +27,10 @@ def _dbox(box):
     return db.DBox(*box)
 
 
-def draw(ly, cell, family, drive):
-    """Draw template and table shapes of FAMILY at DRIVE into CELL."""
+def draw(ly, cell, family, params):
+    """Draw template and table shapes of FAMILY with the parameter set PARAMS into CELL."""
     table = topologies.load(family)
-    spec = table.layout(drive)
+    spec = table.layout(params)
     sites = spec["sites"]
     for name, box in template.template_shapes(sites):
         cell.shapes(_layer(ly, name)).insert(_dbox(box))
@@ -51,19 +51,31 @@ def draw(ly, cell, family, drive):
     return spec
 
 
+PARAMETERS = (
+    ("w_n", "First-stage nfet W (um)", 0.42),
+    ("w_p", "First-stage pfet W (um)", 0.42),
+    ("w_out_n", "Output-stage nfet W (um)", 0.65),
+    ("w_out_p", "Output-stage pfet W (um)", 1.0),
+)
+
+
 class GemelCell(db.PCellDeclarationHelper):
-    """One gemel cell: family (topology table) and drive."""
+    """One gemel cell: a family's topology table, the W of each stage and the output fingers."""
 
     def __init__(self):
         super().__init__()
         self.param("family", self.TypeString, "Cell family (topology table)", default="maj3")
-        self.param("drive", self.TypeInt, "Drive strength", default=1)
+        for name, description, default in PARAMETERS:
+            self.param(name, self.TypeDouble, description, default=default)
+        self.param("fingers", self.TypeInt, "Output-stage fingers", default=1)
 
     def display_text_impl(self):
-        return f"gemel_{self.family}_{self.drive}"
+        return f"gemel_{self.family} {self.w_out_n}/{self.w_out_p} x{self.fingers}"
 
     def produce_impl(self):
-        draw(self.layout, self.cell, self.family, self.drive)
+        params = {name: getattr(self, name) for name, _, _ in PARAMETERS}
+        params["fingers"] = self.fingers
+        draw(self.layout, self.cell, self.family, params)
 
 
 class GemelLibrary(db.Library):
@@ -79,12 +91,16 @@ def build_cell(cell_name):
     from gemel import topology   # the check against the hand-kept CDL
     family, drive = topologies.split_cell_name(cell_name)
     table = topologies.load(family)
-    topology.validate(cell_name, table.PORTS, table.devices(drive), cdl_path(family))
-    lib = db.Library.library_by_name(LIBRARY_NAME) or GemelLibrary()
+    if drive not in table.DRIVES:
+        raise ValueError(f"{family} has no drive {drive} (drawn: "
+                         f"{', '.join(map(str, table.DRIVES))})")
+    params = table.DRIVES[drive]
+    topology.validate(cell_name, table.PORTS, table.devices(params), cdl_path(family))
+    db.Library.library_by_name(LIBRARY_NAME) or GemelLibrary()
     ly = db.Layout()
     ly.dbu = tech.DBU
     top = ly.create_cell(cell_name)
-    variant = ly.create_cell("GemelCell", LIBRARY_NAME, {"family": family, "drive": drive})
+    variant = ly.create_cell("GemelCell", LIBRARY_NAME, {"family": family, **params})
     if variant is None:
         raise RuntimeError(f"PCell library '{LIBRARY_NAME}' did not give GemelCell")
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))

@@ -8,8 +8,8 @@ def test_table_differing_from_the_cdl_is_refused(monkeypatch):
     table = topologies.load("maj3")
     good = table.devices
 
-    def wider(drive):
-        devs = good(drive)
+    def wider(params):
+        devs = good(params)
         devs[0] = dict(devs[0], w=0.43)
         return devs
     monkeypatch.setattr(table, "devices", wider)
@@ -26,12 +26,34 @@ def test_undrawn_drive_and_family_are_refused():
         topologies.split_cell_name("maj3_1")
 
 
-def test_every_signal_pin_reaches_the_minimum_of_track_crossings(tmp_path):
-    gds = pcell.write_gds("gemel_maj3_1", str(tmp_path / "gemel_maj3_1.gds"))
-    counts = access.count_from_gds(gds, "gemel_maj3_1")
-    assert set(counts) == {"A", "B", "C", "X"}
+@pytest.mark.parametrize("cell, pins", [("gemel_maj3_1", {"A", "B", "C", "X"}),
+                                        ("gemel_th22_1", {"A", "B", "X"})])
+def test_every_signal_pin_reaches_the_minimum_of_track_crossings(tmp_path, cell, pins):
+    gds = pcell.write_gds(cell, str(tmp_path / f"{cell}.gds"))
+    counts = access.count_from_gds(gds, cell)
+    assert set(counts) == pins
     minimum = access.min_access_points(access.DEFAULT_SPEC)
     assert all(len(points) >= minimum for points in counts.values()), counts
+
+
+def test_parameters_the_layout_cannot_draw_are_refused():
+    table = topologies.load("th22")
+    params = dict(table.DRIVES[1])
+    with pytest.raises(ValueError, match="2 fingers is not drawn"):
+        table.layout(dict(params, fingers=2))
+    with pytest.raises(ValueError, match="first stage is drawn at W 0.42"):
+        table.layout(dict(params, w_n=0.5))
+
+
+def test_output_stage_width_reaches_the_devices_and_the_drawing():
+    table = topologies.load("maj3")
+    narrower = dict(table.DRIVES[1], w_out_n=0.55)
+    assert [d["w"] for d in table.devices(narrower) if d["name"] == "MNX"] == [0.55]
+    boxes = [box for net, box in table.layout(narrower)["shapes"]["diff"]]
+    assert max(box[3] for box in boxes) == 2.485
+    assert any(abs(box[3] - (0.235 + 0.55)) < 1e-9 for box in boxes)
+    with pytest.raises(ValueError, match="at most 0.65/1.0"):
+        table.layout(dict(table.DRIVES[1], w_out_n=0.651))
 
 
 def test_pins_are_the_labelled_li1(tmp_path):
