@@ -1,4 +1,4 @@
-CELLS = gemel_maj3_1
+CELLS = gemel_maj3_1 gemel_th22_1
 CELL ?= gemel_maj3_1
 
 # PYTHON ENVIRONMENT
@@ -109,6 +109,7 @@ access: $(GDS) $(VENV_STAMP)
 # kitcmp's delays and energy beside the kit's Liberty and our own.
 kitref: $(EXTRACTED) $(KIT_EXTRACTED) $(VENV_STAMP)
 	$(PYTHON) -m gemel.kitref gemel_maj3_1 --corners $(VIEW_CORNERS)
+	$(PYTHON) -m gemel.kitref gemel_th22_1 --corners $(VIEW_CORNERS) --out build/reports/kitref_th22.md
 
 # SIGN-OFF
 # Benches and faults run here only, never in all.

@@ -1,10 +1,11 @@
 import argparse
+import itertools
 import os
 import sys
 from pathlib import Path
 
 from gemel import logic, topologies
-from gemel.characterize import measure
+from gemel.characterize import measure, sequential
 from gemel.characterize.combinational import Bench
 from gemel.characterize.deck import DeckError, parameters, source_line, subckt_ports
 from gemel.characterize.ngspice import Session, SessionError
@@ -13,8 +14,9 @@ KIT = "sky130_fd_sc_hd__"
 SLEW_NS = 0.1
 LOAD_PF = 0.01
 
-# the kit's cell of the same function and pins, and the kit's latch beside them
-TWINS = {"gemel_maj3_1": "maj3_1"}
+# the kit's cell compared with each of ours, the family of its function, and the kit's latch
+TWINS = {"gemel_maj3_1": "maj3_1", "gemel_th22_1": "maj3_1"}
+TWIN_FAMILIES = {"maj3_1": "maj3"}
 LATCH = "dlxtp_1"
 LATCH_INPUTS = ("D", "GATE")
 
@@ -46,21 +48,26 @@ def instance(name, cell, netlist, suffix, inputs):
     return f"{name} {' '.join(pins)} {cell}"
 
 
-def deck_text(cell, header, netlist, kit_netlists, inputs, output):
+def sources(inputs, twin_inputs):
+    """One source for each input name: our cell and the kit's twin share those they both have."""
+    return tuple(dict.fromkeys((*inputs, *twin_inputs, *LATCH_INPUTS)))
+
+
+def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin_inputs, slots):
     twin = KIT + TWINS[cell]
     latch = KIT + LATCH
-    all_inputs = (*inputs, *LATCH_INPUTS)
+    all_inputs = sources(inputs, twin_inputs)
     lines = [
         f"* kitcmp {cell}: {cell} beside {twin} and {latch}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         *(f'.include "{path}"' for path in kit_netlists),
-        *parameters(all_inputs, EDGE_SLOTS),
+        *parameters(all_inputs, slots),
         "",
         *(f"VVPWR_{suffix} vpwr_{suffix} 0 {{vdd}}" for suffix in ("g", "k", "l")),
-        *(source_line(pin, EDGE_SLOTS) for pin in all_inputs),
+        *(source_line(pin, slots) for pin in all_inputs),
         instance("XG", cell, netlist, "g", inputs),
-        instance("XK", twin, kit_netlists[0], "k", inputs),
+        instance("XK", twin, kit_netlists[0], "k", twin_inputs),
         instance("XL", latch, kit_netlists[1], "l", LATCH_INPUTS),
         f"CG {output.lower()}_g 0 {{cload}}",
         f"CK {output.lower()}_k 0 {{cload}}",
@@ -86,8 +93,9 @@ def combinational(bench, inputs, output, expression, suffixes):
     for arc in logic.arcs(inputs, expression):
         pin, positive = arc["pin"], arc["sense"] == "positive_unate"
         for side in arc["sides"]:
-            levels = {p: (v,) for p, v in side.items()}
-            levels.update({pin: (0, 1, 0), "D": (0,), "GATE": (0,)})
+            levels = {p: (0,) for p in bench.inputs}
+            levels.update({p: (v,) for p, v in side.items()})
+            levels[pin] = (0, 1, 0)
             vectors = [f"v({pin.lower()})"]
             for suffix in suffixes:
                 vectors += [f"v({node}_{suffix})", f"vvpwr_{suffix}#branch"]
@@ -105,8 +113,24 @@ def combinational(bench, inputs, output, expression, suffixes):
     return found
 
 
-def latch(bench, inputs):
-    levels = {pin: (0,) for pin in inputs}
+def state_holding(bench, output, suffix):
+    """Each input's slowest set and reset of our state-holding cell, and their energy."""
+    found = {suffix: {}}
+    for arc in logic.state_arcs(bench.table):
+        pin = arc["pin"]
+        for rise, fall in itertools.product(arc["sides"]["rise"], arc["sides"]["fall"]):
+            edges = bench.arc_pair(pin, arc["sense"], {"rise": rise, "fall": fall}, SLEW_NS,
+                                   LOAD_PF, f"{output}_{suffix}", f"vvpwr_{suffix}")
+            slot = found[suffix].setdefault(pin, {})
+            for key, edge in edges.items():
+                if edge["delay_ns"] * 1e3 > slot.get(key, -1.0):
+                    slot[key] = edge["delay_ns"] * 1e3
+                    slot[f"{key}_energy_fj"] = edge["supplied_pj"] * 1e3
+    return found
+
+
+def latch(bench):
+    levels = {pin: (0,) for pin in bench.inputs}
     levels.update({"D": LATCH_D, "GATE": LATCH_GATE})
     waves = bench.drive(levels, SLEW_NS, LOAD_PF, ["v(d)", "v(gate)", "v(q_l)", "vvpwr_l#branch"])
     figures = {}
@@ -169,14 +193,25 @@ def main(argv=None):
                 raise KitcmpError(f"no kit netlist {path} (make extract)")
         family, _ = topologies.split_cell_name(args.cell)
         facts = logic.family_logic(family)
+        twin = logic.family_logic(TWIN_FAMILIES[TWINS[args.cell]])
         inputs, output = facts["inputs"], facts["output"]
+        table = logic.state_table(facts) if "statetable" in facts else None
+        slots = max(EDGE_SLOTS, sequential.edge_slots(table)) if table else EDGE_SLOTS
         deck = folder / "kitcmp.cir"
-        deck.write_text(deck_text(args.cell, header, netlist, kit_netlists, inputs, output))
+        deck.write_text(deck_text(args.cell, header, netlist, kit_netlists, inputs, output,
+                                  twin["inputs"], slots))
         os.chdir(folder)
         session = Session(deck, folder)
-        bench = Bench(session, vdd, (*inputs, *LATCH_INPUTS), edges=EDGE_SLOTS)
-        found = combinational(bench, inputs, output, facts["function"], ("g", "k"))
-        printed = figures_of(args.cell, found, latch(bench, inputs))
+        if table:
+            bench = sequential.Bench(session, vdd, table, sources(inputs, twin["inputs"]),
+                                     edges=slots)
+            found = combinational(bench, twin["inputs"], twin["output"], twin["function"],
+                                  ("k",))
+            found.update(state_holding(bench, output, "g"))
+        else:
+            bench = Bench(session, vdd, sources(inputs, twin["inputs"]), edges=slots)
+            found = combinational(bench, inputs, output, facts["function"], ("g", "k"))
+        printed = figures_of(args.cell, found, latch(bench))
         session.close()
     except (KitcmpError, DeckError, SessionError, measure.MeasureError, logic.LogicError) as err:
         print(f"kitcmp: {err}", file=sys.stderr)

@@ -125,7 +125,7 @@ def report(cell, corner_names, netlists, views, runs, slew_ns=kitcmp.SLEW_NS,
            load_pf=kitcmp.LOAD_PF):
     family, _ = topologies.split_cell_name(cell)
     facts = logic.family_logic(family)
-    pins, output = facts["inputs"], facts["output"]
+    twin_facts = logic.family_logic(kitcmp.TWIN_FAMILIES[kitcmp.TWINS[cell]])
     twin = kitcmp.KIT + kitcmp.TWINS[cell]
     corners = [find_corner(name) for name in corner_names]
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
@@ -137,10 +137,10 @@ def report(cell, corner_names, netlists, views, runs, slew_ns=kitcmp.SLEW_NS,
         kit_liberty = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBERTY.format(
             conditions=corner.conditions)
         own_liberty = Path(views) / f"gemel_{name}.lib"
-        for title, prefix, liberty, library_cell, gated in (
+        for title, prefix, liberty, library_cell, gated, pins, output in (
                 (twin, f"{kitcmp.TWINS[cell]}_kit_", kit_liberty, twin,
-                 name in KIT_GATED_CORNERS),
-                (cell, "", own_liberty, cell, True)):
+                 name in KIT_GATED_CORNERS, twin_facts["inputs"], twin_facts["output"]),
+                (cell, "", own_liberty, cell, True, facts["inputs"], facts["output"])):
             where = f"{title} at {name}, against {liberty.name}"
             delays = compare(measured_delays(figures, prefix, pins),
                              table_delays_ps(liberty, library_cell, output, pins, slew_ns,

@@ -105,9 +105,27 @@ def _function(expression, inputs, where):
         raise ResultError(f"{where}: {err}") from None
 
 
-def _check_arcs(result, source):
+def _state_table(result, source):
+    """The cell's statetable, or None for a combinational cell."""
+    if "statetable" not in result:
+        return None
+    where = f"{source}: statetable"
+    node = _text(_section(result["statetable"], "node", where), f"{where} node")
+    rows = _section(result["statetable"], "table", where)
+    if not isinstance(rows, list) or not rows:
+        raise ResultError(f"{where}: table: expected a list of rows")
+    if node in result["inputs"] or node == result["output"]:
+        raise ResultError(f"{where}: node {node} is also a pin")
+    try:
+        return logic.StateTable(result["inputs"], node, rows, result["function"])
+    except logic.LogicError as err:
+        raise ResultError(f"{where}: {err}") from None
+
+
+def _check_arcs(result, source, table):
     inputs, output = result["inputs"], result["output"]
-    expected = {arc["pin"]: arc["sense"] for arc in logic.arcs(inputs, result["function"])}
+    found = logic.state_arcs(table) if table else logic.arcs(inputs, result["function"])
+    expected = {arc["pin"]: arc["sense"] for arc in found}
     arcs = result["arcs"]
     if not isinstance(arcs, list) or not arcs:
         raise ResultError(f"{source}: arcs: expected a list of arcs")
@@ -157,7 +175,9 @@ def check_result(result, source):
         _text(pin, f"{source}: inputs")
     if len(set(inputs)) != len(inputs) or result["output"] in inputs:
         raise ResultError(f"{source}: pin names repeat in {inputs} and {result['output']}")
-    _function(result["function"], inputs, f"{source}: function")
+    table = _state_table(result, source)
+    _function(result["function"], [*inputs, *([table.node] if table else [])],
+              f"{source}: function")
 
     corner = result["corner"]
     for key in CORNER_KEYS:
@@ -177,7 +197,8 @@ def check_result(result, source):
         raise ResultError(f"{source}: leakage: expected a list of states")
     for state in leakage:
         when = _text(_section(state, "when", f"{source}: leakage"), f"{source}: leakage when")
-        _function(when, inputs, f"{source}: leakage when")
+        _function(when, [*inputs, *([result["output"]] if table else [])],
+                  f"{source}: leakage when")
         _number(_section(state, "value_nw", f"{source}: leakage {when}"),
                 f"{source}: leakage {when}")
 
@@ -191,7 +212,7 @@ def check_result(result, source):
         if pin not in inputs:
             raise ResultError(f"{source}: pins: {pin} is not an input ({' '.join(inputs)})")
 
-    _check_arcs(result, source)
+    _check_arcs(result, source, table)
 
 
 def read_result(path):
@@ -323,6 +344,15 @@ def cell_lines(result):
             lines.append('            physical_connection : "device_layer";')
         lines.append("        }")
 
+    # STATE
+    if "statetable" in result:
+        pad = " " * len('            table : "')
+        rows = f", \\\n{pad}".join(result["statetable"]["table"])
+        lines += [f'        statetable ("{" ".join(result["inputs"])}", '
+                  f'"{result["statetable"]["node"]}") {{',
+                  f'            table : "{rows}";',
+                  "        }"]
+
     # INPUTS
     for pin in result["inputs"]:
         rise = result["pins"][pin]["rise_capacitance_pf"]
@@ -341,6 +371,8 @@ def cell_lines(result):
     lines += [f'        pin ("{result["output"]}") {{',
               '            direction : "output";',
               f'            function : "{result["function"]}";',
+              *([f'            internal_node : "{result["statetable"]["node"]}";']
+                if "statetable" in result else []),
               f"            max_capacitance : {number(result['max_capacitance_pf'])};",
               f"            max_transition : {number(result['max_transition_ns'])};",
               '            power_down_function : "(!VPWR + VGND)";',

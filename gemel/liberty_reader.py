@@ -15,6 +15,7 @@ class Group:
     attributes: dict = field(default_factory=dict)  # simple attributes, unquoted
     complex: dict = field(default_factory=dict)  # name -> [argument list of each use]
     groups: list = field(default_factory=list)
+    arguments: list = field(default_factory=list)  # every name in the group's parentheses
 
     def find(self, kind, name=None, **attributes):
         """The one child group of this kind and name whose attributes match."""
@@ -83,7 +84,7 @@ def read_liberty(text):
                 group.complex.setdefault(name, []).append(arguments)
             else:
                 take("{")
-                child = Group(name, arguments[0] if arguments else "")
+                child = Group(name, arguments[0] if arguments else "", arguments=arguments)
                 body(child)
                 take("}")
                 group.groups.append(child)

@@ -1,6 +1,6 @@
 import pytest
 
-from gemel import kitcmp
+from gemel import kitcmp, logic
 
 NETLIST = """* nokit
 .subckt nokit_maj3 A B C VGND VNB VPB VPWR X
@@ -63,3 +63,69 @@ def test_missing_kit_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert kitcmp.main(["gemel_maj3_1", "--kit-netlists", str(tmp_path)]) == 1
     assert "no kit netlist" in capsys.readouterr().err
+
+
+# STATE-HOLDING CELLS
+TH22_NETLIST = """* nokit
+.subckt nokit_th22 A B VGND VNB VPB VPWR X
+.ends
+"""
+
+
+def test_th22_deck_gives_the_kit_twin_its_own_third_input(tmp_path):
+    ours, kit, latch = tmp_path / "ours.spice", tmp_path / "kit.spice", tmp_path / "latch.spice"
+    ours.write_text(TH22_NETLIST.replace("nokit_th22", "gemel_th22_1"))
+    kit.write_text(NETLIST.replace("nokit_maj3", kitcmp.KIT + "maj3_1"))
+    latch.write_text(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\n.ends\n")
+    text = kitcmp.deck_text("gemel_th22_1", tmp_path / "header.spice", ours, [kit, latch],
+                            ("A", "B"), "X", ("A", "B", "C"), 8)
+    assert "XG A B 0 0 vpwr_g vpwr_g x_g gemel_th22_1" in text
+    assert "XK A B C 0 0 vpwr_k vpwr_k x_k sky130_fd_sc_hd__maj3_1" in text
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("V") and
+            "pwl" in line] == ["VA", "VB", "VC", "VD", "VGATE"]
+    assert kitcmp.sources(("A", "B"), ("A", "B", "C")) == ("A", "B", "C", "D", "GATE")
+
+
+class ScriptedBench:
+    """TH23-like sides: two for the rise of A, so the slowest must be kept."""
+
+    def __init__(self, delays):
+        rows = ("H H - : - : H", "H - H : - : H", "- H H : - : H", "L L L : - : L",
+                "H L L : - : N", "L H L : - : N", "L L H : - : N")
+        self.table = logic.StateTable(("A", "B", "C"), "IQ", rows, "IQ")
+        self.delays = delays
+
+    def arc_pair(self, pin, sense, sides, slew_ns, load_pf, output, supply):
+        assert (slew_ns, load_pf, output, supply) == (0.1, 0.01, "X_g", "vvpwr_g")
+        return {edge: {"delay_ns": self.delays.get((pin, logic.when(sides[edge])), 0.2),
+                       "supplied_pj": 0.02 if edge == "rise" else 0.01}
+                for edge in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("first, second", [(0.21, 0.23), (0.23, 0.21)])
+def test_state_holding_keeps_the_slowest_set_in_both_orders(first, second):
+    found = kitcmp.state_holding(ScriptedBench({("A", "!B&C&!IQ"): first,
+                                                ("A", "B&!C&!IQ"): second}), "X", "g")
+    assert found["g"]["A"]["rise"] == pytest.approx(1e3 * max(first, second))
+    assert found["g"]["A"]["fall"] == pytest.approx(200.0)
+    assert found["g"]["A"]["rise_energy_fj"] == pytest.approx(20.0)
+    assert sorted(found["g"]) == ["A", "B", "C"]
+
+
+def test_th22_figures_sit_beside_the_kit_maj3_and_latch():
+    found = {
+        "g": {"A": {"rise": 180.0, "fall": 290.0, "rise_energy_fj": 30.0, "fall_energy_fj": 10.0},
+              "B": {"rise": 170.0, "fall": 280.0, "rise_energy_fj": 1.0, "fall_energy_fj": 1.0}},
+        "k": {"A": {"rise": 220.0, "fall": 440.0, "rise_energy_fj": 40.0, "fall_energy_fj": 20.0},
+              "C": {"rise": 210.0, "fall": 430.0, "rise_energy_fj": 1.0, "fall_energy_fj": 1.0}},
+    }
+    latch = {"d_q_rise": 300.0, "d_q_fall": 320.0, "gate_q_rise": 340.0, "gate_q_fall": 380.0,
+             "d_q_rise_energy_fj": 42.0, "d_q_fall_energy_fj": 40.0}
+    printed = kitcmp.figures_of("gemel_th22_1", found, latch)
+    assert printed["tpd_ps"] == pytest.approx(235.0)
+    assert printed["maj3_1_kit_tpd_ps"] == pytest.approx(330.0)
+    assert printed["delay_ratio"] == pytest.approx(235.0 / 330.0)
+    assert printed["energy_fj"] == pytest.approx(20.0)
+    assert printed["energy_ratio"] == pytest.approx(20.0 / 30.0)
+    assert printed["b_rise_ps"] == 170.0 and printed["maj3_1_kit_c_fall_ps"] == 430.0
+    assert printed["dlxtp_1_kit_tpd_ps"] == pytest.approx(360.0)

@@ -1,7 +1,9 @@
 import pytest
 
 from gemel import kitref
+from gemel.liberty import write_library
 from gemel.liberty_reader import LibertyError
+from cases.results import TH22, th22
 
 INDEX_1 = [0.05, 0.1, 0.2]
 INDEX_2 = [0.005, 0.02]
@@ -75,3 +77,26 @@ def test_missing_and_garbled_liberty_fail(tmp_path):
     empty.write_text('library (nokit) {\n cell ("nokit_cell") {\n pin (X) { }\n }\n}\n')
     with pytest.raises(LibertyError, match="0 groups timing"):
         kitref.table_delays_ps(empty, "nokit_cell", "X", ["A"], 0.1, 0.01)
+
+
+def test_th22_is_read_against_its_own_liberty_and_the_kit_maj3_against_the_kit(
+        monkeypatch, tmp_path):
+    write_library([TH22], tmp_path / "gemel_tt.lib")
+    figures = {f"{prefix}{pin}_{edge}_ps": 100.0 for prefix, pins in (("", "ab"),
+                                                                      ("maj3_1_kit_", "abc"))
+               for pin in pins for edge in ("rise", "fall")}
+    figures.update({f"{prefix}{pin}_energy_fj": 20.0 for prefix, pins in (("", "ab"),
+                                                                          ("maj3_1_kit_", "abc"))
+                    for pin in pins})
+    monkeypatch.setattr(kitref, "run_kitcmp", lambda cell, corner, netlists, folder: figures)
+    sections = kitref.report("gemel_th22_1", ["tt"], tmp_path, tmp_path, tmp_path / "runs")
+    (kit_title, kit_rows), (own_title, own_rows) = sections
+    assert kit_title.startswith("sky130_fd_sc_hd__maj3_1 at tt")
+    assert {row[0] for row in kit_rows} == {"A", "B", "C"}
+    assert own_title == "gemel_th22_1 at tt, against gemel_tt.lib"
+    assert {row[0] for row in own_rows} == {"A", "B"}
+    # 0.1 ns and 10 fF lie between slews 2 and 3 and between loads 3 and 4
+    table = th22()["arcs"][0]["tables"]["rise"]["delay_ns"]
+    around = [table[i][j] * 1e3 for i in (2, 3) for j in (3, 4)]
+    rise_a = next(row for row in own_rows if row[:2] == ("A", "rise"))
+    assert min(around) < rise_a[3] < max(around)

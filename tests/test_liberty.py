@@ -8,14 +8,13 @@ import pytest
 
 from gemel.liberty import ResultError, library_text, main, write_library
 from gemel.liberty_reader import read_library as read_liberty
-from cases.results import CASES, GOOD, good, saved
+from cases.results import CASES, GOOD, TH22, good, saved, th22
 
 COMPLAINT = re.compile(r"\b(Warning|WARNING|Error|ERROR)\b")
 TIMING_TABLES = (("cell_rise", "rise", "delay_ns"), ("cell_fall", "fall", "delay_ns"),
                  ("rise_transition", "rise", "transition_ns"),
                  ("fall_transition", "fall", "transition_ns"))
 POWER_TABLES = (("rise_power", "rise", "energy_pj"), ("fall_power", "fall", "energy_pj"))
-
 
 
 def close(left, right):
@@ -213,3 +212,122 @@ def test_one_corner_per_library(tmp_path):
         library_text([GOOD, saved(tmp_path, slow, "ss.json")])
     with pytest.raises(ResultError, match=r"both hold gemel_maj3_1"):
         library_text([GOOD, saved(tmp_path, good())])
+
+
+# STATE-HOLDING CELLS
+def test_statetable_reads_back(tmp_path):
+    result = th22()
+    out = write_library([TH22], tmp_path / "gemel_tt.lib")
+    cell = read_liberty(out.read_text()).find("cell", "gemel_th22_1")
+    statetable = cell.find("statetable")
+    assert statetable.arguments == ["A B", "IQ"]
+    rows = [" ".join(row.split()) for row in statetable.attributes["table"].split(",")]
+    assert rows == result["statetable"]["table"]
+    assert float(cell.attributes["area"]) == 11.2608
+
+    output = cell.find("pin", "X")
+    assert output.attributes["function"] == "IQ"
+    assert output.attributes["internal_node"] == "IQ"
+    whens = [group.attributes["when"] for group in cell.groups if group.kind == "leakage_power"]
+    assert whens == ["!A&!B&!X", "!A&B&!X", "!A&B&X", "A&!B&!X", "A&!B&X", "A&B&X"]
+    for arc in result["arcs"]:
+        timing = output.find("timing", related_pin=arc["pin"])
+        assert timing.attributes["timing_sense"] == "positive_unate"
+        assert "when" not in timing.attributes
+        for kind, edge, key in TIMING_TABLES:
+            _, _, rows = timing.table(kind)
+            for row, expected in zip(rows, arc["tables"][edge][key], strict=True):
+                assert close(row, expected), (arc["pin"], kind)
+
+
+def test_maj3_beside_th22_keeps_its_own_text(tmp_path):
+    alone = write_library([GOOD], tmp_path / "maj3.lib").read_text()
+    both = write_library([GOOD, TH22], tmp_path / "both.lib").read_text()
+    maj3 = alone[alone.index('    cell ("gemel_maj3_1")'):alone.rindex("}")]
+    assert maj3 in both
+    assert "statetable" not in maj3 and "internal_node" not in maj3
+
+
+def test_readers_take_the_statetable_cell_without_warning(tmp_path):
+    assert shutil.which("sta") and shutil.which("yosys"), "sta or yosys is not on PATH"
+    lib = write_library([GOOD, TH22], tmp_path / "gemel_tt.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\n"
+                      "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not complaints(output), output
+    assert "cell gemel_th22_1" in output
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"],
+                         capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not complaints(output), output
+    assert "Imported 2 cell types" in output
+
+
+def table_rows(result):
+    return result["statetable"]["table"]
+
+
+def missing_row(result):
+    del table_rows(result)[3]
+
+
+def unknown_next_state(result):
+    table_rows(result)[2] = "L H : - : Q"
+
+
+def unknown_input_symbol(result):
+    table_rows(result)[2] = "L R : - : N"
+
+
+def rows_that_disagree(result):
+    table_rows(result).append("H L : L : H")
+
+
+def node_named_as_a_pin(result):
+    result["statetable"]["node"] = "X"
+
+
+def no_rows(result):
+    result["statetable"]["table"] = "L L : - : L"
+
+
+def function_of_an_unknown_node(result):
+    result["function"] = "IQ2"
+
+
+def leakage_when_of_an_unknown_pin(result):
+    result["leakage"][0]["when"] = "!A&!B&!Y"
+
+
+def falling_sense(result):
+    result["arcs"][0]["sense"] = "negative_unate"
+
+
+STATE_REFUSALS = [
+    (missing_row, r"th22_tt.json: statetable: statetable of IQ: no row for A&!B with IQ=0"),
+    (unknown_next_state, r"statetable: .*unknown next state 'Q'"),
+    (unknown_input_symbol, r"statetable: .*unknown symbol 'R'"),
+    (rows_that_disagree, r"statetable: .*rows disagree for A&!B with IQ=0"),
+    (node_named_as_a_pin, r"statetable: node X is also a pin"),
+    (no_rows, r"statetable: table: expected a list of rows"),
+    (function_of_an_unknown_node, r"IQ2 is not a pin \(A B IQ\)"),
+    (leakage_when_of_an_unknown_pin, r"leakage when: .*Y is not a pin \(A B X\)"),
+    (falling_sense, r"arc A: sense negative_unate, the function gives positive_unate"),
+]
+
+
+@pytest.mark.parametrize("change, message", STATE_REFUSALS,
+                         ids=[case[0].__name__ for case in STATE_REFUSALS])
+def test_statetable_refusal(tmp_path, capsys, change, message):
+    result = th22()
+    change(result)
+    path = saved(tmp_path, result, "th22_tt.json")
+    with pytest.raises(ResultError, match=message):
+        library_text([path])
+    out = tmp_path / "gemel_tt.lib"
+    assert main(["--out", str(out), str(path)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()

@@ -43,3 +43,72 @@ def test_garbled_functions_fail(expression):
 def test_unknown_family_fails():
     with pytest.raises(logic.LogicError, match="nokit"):
         logic.family_logic("nokit")
+
+
+# STATE-HOLDING CELLS
+TH22 = ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")
+TH23 = ("H H - : - : H", "H - H : - : H", "- H H : - : H", "L L L : - : L",
+        "H L L : - : N", "L H L : - : N", "L L H : - : N")
+
+
+def test_c_element_next_state_and_power_up():
+    table = logic.state_table(logic.family_logic("th22"))
+    assert table.power_up() == ({"A": 0, "B": 0}, 0)
+    assert table.settle({"A": 1, "B": 1}, 0) == 1
+    assert table.settle({"A": 0, "B": 1}, 1) == 1
+    assert table.settle({"A": 0, "B": 1}, 0) == 0
+    assert table.settle({"A": 0, "B": 0}, 1) == 0
+    assert len(table.reachable()) == 6
+
+
+def test_c_element_arcs_set_and_reset_from_the_held_state():
+    arcs = logic.state_arcs(logic.state_table(logic.family_logic("th22")))
+    assert arcs == [
+        {"pin": "A", "sense": "positive_unate",
+         "sides": {"rise": [{"B": 1, "IQ": 0}], "fall": [{"B": 0, "IQ": 1}]}},
+        {"pin": "B", "sense": "positive_unate",
+         "sides": {"rise": [{"A": 1, "IQ": 0}], "fall": [{"A": 0, "IQ": 1}]}}]
+
+
+def test_th23_as_data_sets_on_a_majority_and_resets_on_all_low():
+    table = logic.StateTable(("A", "B", "C"), "IQ", TH23, "IQ")
+    arcs = {arc["pin"]: arc for arc in logic.state_arcs(table)}
+    assert sorted(arcs) == ["A", "B", "C"]
+    assert all(arc["sense"] == "positive_unate" for arc in arcs.values())
+    assert arcs["A"]["sides"] == {"rise": [{"B": 0, "C": 1, "IQ": 0}, {"B": 1, "C": 0, "IQ": 0}],
+                                  "fall": [{"B": 0, "C": 0, "IQ": 1}]}
+    assert arcs["C"]["sides"]["fall"] == [{"A": 0, "B": 0, "IQ": 1}]
+    # one input high holds either value
+    assert table.settle({"A": 1, "B": 0, "C": 0}, 1) == 1
+    assert table.settle({"A": 1, "B": 0, "C": 0}, 0) == 0
+
+
+def test_inverted_output_gives_negative_arcs():
+    table = logic.StateTable(("A", "B"), "IQ", TH22, "!IQ")
+    assert {arc["sense"] for arc in logic.state_arcs(table)} == {"negative_unate"}
+
+
+@pytest.mark.parametrize("rows, message", [
+    (TH22[:3], r"no row for A&!B with IQ=0"),
+    ((*TH22[:3], "H L : - : H", "H L : L : L"), r"rows disagree for A&!B with IQ=0"),
+    ((*TH22[:3], "H L : - : Q"), r"unknown next state 'Q'"),
+    ((*TH22[:3], "H R : - : N"), r"unknown symbol 'R'"),
+    ((*TH22[:3], "H L : N"), r"expected inputs : IQ : next IQ"),
+    ((*TH22[:3], "H L H : - : N"), r"expected 2 input symbols"),
+])
+def test_garbled_statetables_fail(rows, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.StateTable(("A", "B"), "IQ", rows, "IQ")
+
+
+def test_table_that_never_rests_fails():
+    rows = ("L L : - : L", "H H : - : H", "L H : L : H", "L H : H : L", "H L : - : N")
+    table = logic.StateTable(("A", "B"), "IQ", rows, "IQ")
+    with pytest.raises(logic.LogicError, match=r"does not rest at !A&B"):
+        table.settle({"A": 0, "B": 1}, 0)
+
+
+def test_table_with_no_setting_vector_fails():
+    table = logic.StateTable(("A", "B"), "IQ", ("- - : - : N",), "IQ")
+    with pytest.raises(logic.LogicError, match=r"no input vector sets the state"):
+        table.power_up()

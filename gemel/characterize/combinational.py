@@ -73,12 +73,21 @@ class Bench:
         point = self.session.operating_point([f"{supply}#branch"])
         return -point[f"{supply}#branch"] * self.vdd * 1e9
 
-    def drive(self, pin_levels, slew_ns, load_pf, vectors):
-        """One transient: input edges one window apart, each pin through its list of levels."""
+    def drive(self, pin_levels, slew_ns, load_pf, vectors, windows=None):
+        """One transient: input edges one window apart, each pin through its list of levels.
+
+        `windows`, when given, holds the time after each edge in seconds.
+        """
         edges = max(len(levels) for levels in pin_levels.values()) - 1
         window = grid.window_s(slew_ns, load_pf)
-        times = [grid.LEAD_S + k * window for k in range(edges)]
-        stop = times[-1] + window
+        if windows is None:
+            times = [grid.LEAD_S + k * window for k in range(edges)]
+            stop = times[-1] + window
+        else:
+            if len(windows) != edges:
+                raise ValueError(f"{len(windows)} windows for {edges} edges")
+            times = [grid.LEAD_S + sum(windows[:k]) for k in range(edges)]
+            stop = times[-1] + windows[-1]
         spare = [stop + (k + 1) * window for k in range(self.edges - edges)]
         self.session.alter(ramp=grid.ramp_s(slew_ns), cload=load_pf * 1e-12,
                            **{edge_param(k): t for k, t in enumerate(times + spare)},

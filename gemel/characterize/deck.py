@@ -40,6 +40,10 @@ def edge_param(index):
     return f"t{index + 1}"
 
 
+def rest_param(pin):
+    return f"rest_{pin.lower()}"
+
+
 def source_line(pin, edges):
     """A PWL source at level 0, ramping at each edge time to the next level."""
     points = [f"0 {{{level_param(pin, 0)}}}"]
@@ -56,7 +60,8 @@ def parameters(inputs, edges):
     return [f".param cload=1e-15 ramp=1e-10 {times}", f".param {levels}"]
 
 
-def circuit(cell, corner, netlist, inputs, outputs, edges=2):
+def circuit(cell, corner, netlist, inputs, outputs, edges=2, held=()):
+    """The cell, its sources and loads; each output in `held` gets a nodeset by parameter."""
     ports = subckt_ports(netlist, cell)
     unknown = [p for p in ports if p not in SUPPLIES and p not in inputs and p not in outputs]
     missing = [p for p in (*inputs, *outputs, "VPWR", "VGND") if p not in ports]
@@ -78,6 +83,8 @@ def circuit(cell, corner, netlist, inputs, outputs, edges=2):
         *(source_line(pin, edges) for pin in inputs),
         f"XDUT {connections} {cell}",
         *(f"CLOAD{k} {pin} 0 {{cload}}" for k, pin in enumerate(outputs)),
+        *(f".param {rest_param(pin)}=0" for pin in held),
+        *(f".nodeset v({pin})={{{rest_param(pin)}}}" for pin in held),
         ".end",
     ]
     return "\n".join(lines) + "\n"

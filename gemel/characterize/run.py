@@ -5,7 +5,7 @@ import shutil
 from pathlib import Path
 
 from gemel import logic, tech, topologies
-from gemel.characterize import combinational, grid
+from gemel.characterize import combinational, grid, sequential
 from gemel.characterize.corners import corner as find_corner
 from gemel.characterize.deck import circuit
 from gemel.characterize.ngspice import Session
@@ -20,8 +20,12 @@ class CharacterizeError(Exception):
 def cell_facts(cell):
     family, drive = topologies.split_cell_name(cell)
     facts = logic.family_logic(family)
-    sites = topologies.load(family).layout(drive)["sites"]
-    return {
+    try:
+        sites = topologies.load(family).layout(drive)["sites"]
+    except KeyError as err:
+        raise CharacterizeError(f"{cell}: no drawn layout to take the area from "
+                                f"({err.args[0] if err.args else err})") from None
+    found = {
         "family": family,
         "inputs": list(facts["inputs"]),
         "output": facts["output"],
@@ -29,14 +33,21 @@ def cell_facts(cell):
         "footprint": f"gemel_{family}",
         "area_um2": round(sites * tech.SITE_W * ROW_HEIGHT_UM, 4),
     }
+    if "statetable" in facts:
+        found["statetable"] = {"node": facts["statetable"]["node"],
+                               "table": list(facts["statetable"]["table"])}
+    return found
 
 
-def _open(cell, corner, netlist, folder, facts):
+def _open(cell, corner, netlist, folder, facts, table=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     deck = folder / "circuit.cir"
-    deck.write_text(circuit(cell, corner, netlist, facts["inputs"], [facts["output"]]))
+    edges = sequential.edge_slots(table) if table else 2
+    held = [facts["output"]] if table else []
+    deck.write_text(circuit(cell, corner, netlist, facts["inputs"], [facts["output"]], edges,
+                            held))
     # ngspice writes model notes (bsim4v5.out) to the working folder
     os.chdir(folder)
     return Session(deck, folder)
@@ -46,9 +57,14 @@ def characterize_cell(cell, corner_name, netlist, out, runs):
     """One session: every table of CELL at one corner, written as JSON under `out`."""
     corner = find_corner(corner_name)
     facts = cell_facts(cell)
-    session = _open(cell, corner, netlist, Path(runs) / cell / corner_name, facts)
-    bench = combinational.Bench(session, corner.vdd, facts["inputs"])
-    tables = combinational.characterize(bench, facts["function"], facts["output"])
+    table = logic.state_table(facts) if "statetable" in facts else None
+    session = _open(cell, corner, netlist, Path(runs) / cell / corner_name, facts, table)
+    if table:
+        bench = sequential.Bench(session, corner.vdd, table)
+        tables = sequential.characterize(bench, facts["output"])
+    else:
+        bench = combinational.Bench(session, corner.vdd, facts["inputs"])
+        tables = combinational.characterize(bench, facts["function"], facts["output"])
     session.close()
     result = {
         "cell": cell, **facts,
@@ -72,21 +88,31 @@ def step_check(cell, corner_name, netlist, out, runs):
     """The probe point of the first arc at the table's step and at the finer one, in one session."""
     corner = find_corner(corner_name)
     facts = cell_facts(cell)
-    session = _open(cell, corner, netlist, Path(runs) / cell / f"{corner_name}_step", facts)
-    arc = logic.arcs(facts["inputs"], facts["function"])[0]
+    table = logic.state_table(facts) if "statetable" in facts else None
+    session = _open(cell, corner, netlist, Path(runs) / cell / f"{corner_name}_step", facts, table)
     slew = grid.SLEWS_NS[grid.PROBE[0]]
     load = grid.LOADS_PF[grid.PROBE[1]]
-    positive = arc["sense"] == "positive_unate"
     figures = {}
-    for step in (grid.STEP_S, grid.CHECK_STEP_S):
-        bench = combinational.Bench(session, corner.vdd, facts["inputs"], step=step)
-        figures[step] = bench.edge_pair(arc["pin"], arc["sides"][0], positive, slew, load,
-                                        facts["output"])
+    if table:
+        arc = logic.state_arcs(table)[0]
+        sides = {edge: arc["sides"][edge][0] for edge in sequential.EDGES}
+        side = " then ".join(logic.when(sides[edge]) for edge in sequential.EDGES)
+        for step in (grid.STEP_S, grid.CHECK_STEP_S):
+            bench = sequential.Bench(session, corner.vdd, table, step=step)
+            figures[step] = bench.arc_pair(arc["pin"], arc["sense"], sides, slew, load,
+                                           facts["output"])
+    else:
+        arc = logic.arcs(facts["inputs"], facts["function"])[0]
+        side = logic.when(arc["sides"][0])
+        positive = arc["sense"] == "positive_unate"
+        for step in (grid.STEP_S, grid.CHECK_STEP_S):
+            bench = combinational.Bench(session, corner.vdd, facts["inputs"], step=step)
+            figures[step] = bench.edge_pair(arc["pin"], arc["sides"][0], positive, slew, load,
+                                            facts["output"])
     session.close()
     report = compare_steps(figures[grid.STEP_S], figures[grid.CHECK_STEP_S])
     report.update(cell=cell, corner=corner_name, pin=arc["pin"], slew_ns=slew, load_pf=load,
-                  side=logic.when(arc["sides"][0]), step_s=grid.STEP_S,
-                  check_step_s=grid.CHECK_STEP_S)
+                  side=side, step_s=grid.STEP_S, check_step_s=grid.CHECK_STEP_S)
     path = Path(out) / "step_check.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=1) + "\n")

@@ -3,10 +3,15 @@ from pathlib import Path
 
 CASES = Path(__file__).parent / "characterize"
 GOOD = CASES / "maj3_tt.json"
+TH22 = CASES / "th22_tt.json"
 
 
 def good():
     return json.loads(GOOD.read_text())
+
+
+def th22():
+    return json.loads(TH22.read_text())
 
 
 def saved(tmp_path, result, name="maj3_tt.json"):
