@@ -82,9 +82,9 @@ First review
      - One session per cell and corner with the loops in ``.control``, 5 ps step checked
        against 1 ps, side state chosen at one point, 3 x 3 setup and hold tables.
      - ``make characterize``: one libngspice session per cell and corner; the step check of
-       arc A at 5 ps against 1 ps (0.11 ps apart); gemel_maj3_1 at tt and ss in 88 s on 2
-       cores, ten such cells projected at 13.5 minutes (runs table)
-     - covered for gemel_maj3_1; the margin is thin and is measured again as each cell lands
+       arc A at 5 ps against 1 ps (0.11 ps apart); gemel_maj3_1 and gemel_th22_1 at tt and ss
+       in 158 s on 2 workers, ten cells projected at 12.7 minutes (runs table)
+     - covered for gemel_maj3_1 and gemel_th22_1; measured again as the latch lands
    * - DR8
      - Benches run in ``make all``, again in sign-off and again per fault; 216 hysteresis
        sessions a pass take about 18 minutes on 2 cores.
@@ -137,8 +137,9 @@ First review
      - medium
      - Access points are counted at li1/met1 track crossings only; narrow first-stage devices
        and staggered gate contacts keep tracks free.
-     - gemel/access.py with tests/test_access.py and tests/test_pcell.py (geometric count);
-       OpenROAD's count in routecheck (step 4)
+     - gemel/access.py with tests/test_access.py and tests/test_pcell.py (geometric count:
+       gemel_maj3_1 A 3, B 5, C 3, X 6; gemel_th22_1 A 3, B 5, X 8); OpenROAD's count in
+       routecheck (step 4)
      - geometric count covered; OpenROAD's count open: routing:pin_access
 
 Second review

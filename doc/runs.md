@@ -14,12 +14,16 @@ Wall time is in seconds and the result is the last line of the run.
 | pytest | `make pytest` | 28884c2 | 8 | 0.6 | 96 passed |
 | CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 194268c | 8 | 156 | exit 0; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 10 passed, open: routed, spec |
 | pytest | `make pytest` | 194268c | 8 | 3.2 | 170 passed |
+| CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | b553295 | 8 | 145 | exit 0; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 10 passed, open: routed, spec |
+| sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`) | b553295 | 8 | 16 | SIGNOFF OPEN gemel: 11 passed; open: routed, spec (the open spec rows are cells not drawn yet and gemel_th22_1_qcrit) |
+| pytest | `make pytest` | b553295 | 8 | 3.1 | 230 passed |
 
 ## Cells
 
 | cell | sites | area in sites (um2) | width, bounding box (um) | kit cell | kit area (um2) |
 |---|---|---|---|---|---|
 | gemel_maj3_1 | 9 | 11.261 | 4.52 (row gemel_maj3_1_width: at most 4.52) | sky130_fd_sc_hd__maj3_1, 8 sites | 10.01 |
+| gemel_th22_1 | 9 | 11.261 | 4.52 (row gemel_th22_1_width: at most 4.52; stretch 3.60, 7 sites, missed) | none (the kit has no C-element) | |
 
 The area is lvs's figure gemel_maj3_1.area_um2 and the width is the spec row's figure, both from
 `signoff run signoff/gemel.toml -v` at 28884c2. The stretch row gemel_maj3_1_width_kit (at most
@@ -121,3 +125,55 @@ to take it in.
 their libraries and not committed, passed sign-off's liberty (28 of 28), logic (7 of 7) and arcs
 (60 of 60) checks at all three corners (`signoff run CONFIG --only liberty,arcs,logic`). No
 committed configuration judges ff yet, so corner:ff stays on signoff/pending.
+
+## gemel_th22_1 (commit b553295)
+
+The C-element is the maj3 mirror stage with its third input taken from X, drawn on the shared
+strip routine in the same two strips as gemel_maj3_1. X reaches the third column's gate through
+an li1 lane above the gate-contact row, and strip 2's first y p-contact joins y on the met1
+jumper, which the lane passes under. Figures from `signoff run signoff/gemel.toml -v` and
+`python -m gemel.access build/gds/gemel_th22_1.gds gemel_th22_1`.
+
+| figure | value | source |
+|---|---|---|
+| drc, abutment | no violation; abutment judged with gemel_maj3_1 and the kit's cells | signoff drc, abutment |
+| lvs | 12 devices and 7 ports match | signoff lvs |
+| pex | 6.067 fF of wiring | signoff pex |
+| width | 4.52 um, 9 sites (the stretch of 7 sites is missed) | signoff spec, row gemel_th22_1_width |
+| pin access, geometric count | A 3, B 5, X 8 track crossings (least A 3; min_access_points 3) | gemel.access |
+| liberty, logic, arcs | pass at tt and ss with gemel_maj3_1 (30, 9 and 69 items for both cells) | signoff |
+
+gemel_maj3_1 moved onto the strip routine with its layout unchanged: the GDS written at b553295
+and the one written at 194268c have no difference on any layer (a layer-by-layer XOR in
+KLayout), so its LVS, width and delay are those of the earlier runs.
+
+kitcmp_th22_1 (100 ps ramp, 10 fF; tpd is the mean of the set and reset delays of the slowest
+input), from `signoff run signoff/gemel.toml -v` at b553295:
+
+| figure | tt | ss |
+|---|---|---|
+| gemel_th22_1 tpd (ps) | 346.8 | 570.5 |
+| sky130_fd_sc_hd__maj3_1 tpd (ps) | 333.7 | 547.2 |
+| delay_ratio (stretch row at most 1.0, missed) | 1.039 | 1.042 |
+| gemel_th22_1 energy per transition (fJ) | 34.1 | 27.3 |
+| sky130_fd_sc_hd__maj3_1 energy per transition (fJ) | 31.0 | 24.0 |
+
+Second source, `make kitref` at b553295 (build/reports/kitref_th22.md): th22's measured delays
+lie within 0.3 % of its own Liberty tables interpolated at 0.1 ns and 10 fF at tt and ss, and its
+energy within 0.7 %.
+
+### Characterisation time, both cells (commit b553295, `make characterize JOBS=2`)
+
+| session | wall time |
+|---|---|
+| gemel_maj3_1 at tt | 101 s |
+| gemel_maj3_1 at ss | 85 s |
+| gemel_th22_1 at tt | 55 s |
+| gemel_th22_1 at ss | 55 s |
+| step check (maj3_1, arc A, tt) | 12 s |
+| the whole run, 2 workers on a machine of 8 cores | 158 s |
+
+A th22 session holds 101 transients and 6 operating points. The maj3 sessions ran the same
+decks in 82 and 75 s at 194268c; we have not found the cause of the difference. Ten cells averaging these sessions (about 75 s) make about 750 s on 2 cores,
+12.7 minutes with the step check, within the 15-minute budget; the latch and the setup and hold
+bisections are still to be measured.
