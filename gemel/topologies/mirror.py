@@ -63,6 +63,33 @@ Y_P_RAIL_FEEDBACK = 2.0        # strip 1's VPWR contact, whose li1 starts one li
 C = tech.rule("licon.1")
 
 
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def devices(third, names, params):
+    """The mirror stage with its third input on net `third` (devices named `names`), then the
+    output inverter, as the family's CDL lists them."""
+    w_n, w_p = params["w_n"], params["w_p"]
+
+    def dev(name, model, d, g, s, b, w):
+        return dict(name=name, model=model, d=d, g=g, s=s, b=b, w=w, l=L)
+    return [
+        dev("MNA1", NFET, "n1", "A", "VGND", "VNB", w_n),
+        dev("MNB1", NFET, "y", "B", "n1", "VNB", w_n),
+        dev("MNA2", NFET, "n2", "A", "VGND", "VNB", w_n),
+        dev("MNB2", NFET, "n2", "B", "VGND", "VNB", w_n),
+        dev(names[0], NFET, "y", third, "n2", "VNB", w_n),
+        dev("MPA1", PFET, "p1", "A", "VPWR", "VPB", w_p),
+        dev("MPB1", PFET, "y", "B", "p1", "VPB", w_p),
+        dev("MPA2", PFET, "p2", "A", "VPWR", "VPB", w_p),
+        dev("MPB2", PFET, "p2", "B", "VPWR", "VPB", w_p),
+        dev(names[1], PFET, "y", third, "p2", "VPB", w_p),
+        dev("MNX", NFET, "X", "y", "VGND", "VNB", params["w_out_n"]),
+        dev("MPX", PFET, "X", "y", "VPWR", "VPB", params["w_out_p"]),
+    ]
+
+
 def strips(params):
     """The two placements: x of every gate and contact from the rules and the pin tracks."""
     first = strip.place(
