@@ -9,7 +9,8 @@ VENV := .venv
 VENV_STAMP := $(VENV)/installed
 PYTHON := $(VENV)/bin/python
 
-GENERATOR := $(wildcard gemel/*.py gemel/topologies/*.py cells/*.cdl)
+GENERATOR := $(addprefix gemel/,cdl.py cli.py lef.py pcell.py strip.py tech.py template.py \
+  topology.py) $(wildcard gemel/topologies/*.py cells/*.cdl)
 CHARACTERIZER := $(wildcard gemel/characterize/*.py) gemel/logic.py gemel/liberty.py \
   gemel/verilog.py
 
@@ -31,7 +32,8 @@ VIEWS_LEF := $(CELLS:%=views/lef/%.lef)
 VIEWS_LIB := $(VIEW_CORNERS:%=views/lib/gemel_%.lib)
 VIEWS_VERILOG := $(CELLS:%=views/verilog/%.v)
 
-.PHONY: all venv gds lef views access extract characterize kitref signoff pytest test clean
+.PHONY: all venv gds lef views access extract characterize kitref block routecheck signoff \
+  pytest test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -111,9 +113,21 @@ kitref: $(EXTRACTED) $(KIT_EXTRACTED) $(VENV_STAMP)
 	$(PYTHON) -m gemel.kitref gemel_maj3_1 --corners $(VIEW_CORNERS)
 	$(PYTHON) -m gemel.kitref gemel_th22_1 --corners $(VIEW_CORNERS) --out build/reports/kitref_th22.md
 
+# BLOCKS
+# The flow starts afresh each time, because ORFS does not rerun a step when config.mk, the
+# Liberty or a hook changes.
+block: $(GDS)
+	rm -rf build/blocks/tmr4
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/tmr4/config.mk
+
+# ROUTING CHECK
+routecheck: $(GDS) $(VENV_STAMP)
+	$(PYTHON) -m gemel.routecheck
+
 # SIGN-OFF
 # Benches and faults run here only, never in all.
 signoff: all extract
+	test -f build/blocks/tmr4/results/sky130hd/tmr4/base/6_final.odb || $(MAKE) block
 	signoff run signoff/gemel.toml
 
 pytest: $(VENV_STAMP)
@@ -124,8 +138,10 @@ test:
 	$(MAKE) pytest
 	$(MAKE) all
 	$(MAKE) access
+	$(MAKE) block
 	$(MAKE) kitref
-	@status=0; $(MAKE) signoff || status=$$?; \
+	@status=0; $(MAKE) routecheck || status=$$?; \
+	$(MAKE) signoff || status=$$?; \
 	echo "== open items: signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -47,12 +47,32 @@ combined models, by the kit's thresholds (delay at 50 %, slew 20-80 %, a straigh
 cell has the footprint of its own family (gemel_maj3), never the kit's: OpenROAD's resizer
 swaps cells of one footprint, and the kit's maj3 has the same pins and function as ours.
 
+## Using the cells in an OpenROAD flow
+
+A block designer adds our views to an ORFS design's config.mk (platform sky130hd), as
+blocks/tmr4/config.mk does:
+
+    export ADDITIONAL_LEFS = $(GEMEL)/views/lef/gemel_maj3_1.lef $(GEMEL)/views/lef/gemel_th22_1.lef
+    export ADDITIONAL_LIBS = $(GEMEL)/views/lib/gemel_tt.lib
+    export ADDITIONAL_GDS  = $(GEMEL)/build/gds/gemel_maj3_1.gds $(GEMEL)/build/gds/gemel_th22_1.gds
+
+where GEMEL is this repository after `make`. Set dont_touch on every gemel instance before the
+first repair step (blocks/dont_touch.tcl, run as PRE_SYNTH_TCL). A hardened cell has an
+unhardened twin in the kit with the same pins and function (gemel_maj3_1 and
+sky130_fd_sc_hd__maj3_1), and OpenROAD's repair may otherwise swap one for the other. Note that
+`global_connect` skips dont_touch instances, which leaves their supply pins open: lift the flag
+around it, as blocks/connect_power.tcl does after the PDN. Our cells carry footprints of their
+own (gemel_maj3, gemel_th22) for the same reason.
+
+`make block` runs tmr4 (`FLOW_HOME` must name ORFS's flow folder) into build/blocks/tmr4/.
+
 ## Tools
 
 - `signoff`, the installed sign-off command. Only a last line of `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that everything failing is listed on signoff/pending.
 - Python 3.11 or newer with the venv module. The Makefile installs the pinned packages of
   pyproject.toml (KLayout's Python module, numpy, pytest) into .venv from PyPI.
+- OpenROAD-flow-scripts in `FLOW_HOME`, with OpenROAD and Yosys, for the blocks.
 - Magic, Netgen and ngspice, used by signoff; libngspice (the shared library of ngspice), used
   by the characteriser and the kitcmp bench.
 - `PDK_ROOT` pointing at the kit, with sky130A under it (`PDK=sky130A`).

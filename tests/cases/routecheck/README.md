@@ -1,0 +1,5 @@
+# Cases of the routing check
+
+route_one_violation_log.txt and route_drc_one_violation.rpt are written by hand from the fixture
+route_overlap_log.txt and route_drc_overlap.rpt: the pin access summary as the router printed it, then
+a detailed routing that ends with one violation, the first of the fixture's two.
