@@ -286,7 +286,7 @@ def test_unparsed_router_report_fails(damage):
 def flow_tree(tmp_path):
     inputs = routecheck.BlockInputs.of(tmp_path / "build", tmp_path / "blocks", "mini")
     copies = {inputs.route_log: FIXTURES / "route_mini_log.txt", inputs.metrics: FIXTURES / "place_dp_mini.json",
-              inputs.drc_report: FIXTURES / "route_drc_mini.rpt", inputs.source: FIXTURES / "mini" / "mini.v"}
+              inputs.drc_report: FIXTURES / "route_drc_mini.rpt", inputs.source: CASES / "mini" / "mini.v"}
     for target, origin in copies.items():
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text(origin))
