@@ -31,9 +31,9 @@ First review
      - high
      - Pin access and routed blocks are judged by the project's routing check against
        spec/routing.toml; kitcmp, hyst and seu are one bench per cell.
-     - kitcmp_maj3_1, a command bench of cell gemel_maj3_1, in ``signoff run`` (runs table);
-       routecheck (step 4)
-     - kitcmp covered; routecheck open: routing:pin_access
+     - kitcmp_maj3_1 and kitcmp_th22_1, command benches of one cell each, in ``signoff run``;
+       routecheck against spec/routing.toml (runs table, doc/routing.md)
+     - covered
    * - DR2
      - A TH23 whose hold-0 branch is Z'.(complement) stays a dynamic gate when its hold branches
        are deleted; 216 steps at tt and ss give 0 errors for both the gate and the fault.
@@ -100,17 +100,21 @@ First review
        stops at 115.6 %.
      - medium
      - DONT_BUFFER_PORTS = 1; CORE_UTILIZATION and PLACE_DENSITY set from a measured run.
-     - routecheck's placed utilisation against spec/routing.toml (step 4)
-     - open: routing:tmr4
+     - routecheck's placed utilisation against spec/routing.toml: tmr4 76.45 % with
+       DONT_BUFFER_PORTS = 1 and the core set by DIE_AREA and CORE_AREA (runs table);
+       tests/test_routecheck.py at and just below the limit
+     - covered for the first form of tmr4; ncle open: routing:ncle
    * - DR10
      - tmr4 needs the Liberty of cells characterised later, and from step 9 only ncle uses
        every cell, so tmr4 would lose its DRC and LVS.
      - medium
      - Blocks read the committed views and fresh GDS; [[rebuilt]] proves the views; ncle
        becomes the [routed] block and signoff/tmr4.toml keeps tmr4 signed off.
-     - [[rebuilt]] on the LEF, both libraries and the Verilog model (runs table); tmr4 routed
-       (step 4); ncle (step 9)
-     - views covered; blocks open: gemel:routed
+     - [[rebuilt]] on the LEF, both libraries and the Verilog model; tmr4 routed from the
+       committed views and fresh GDS, sign-off's routed check passes (runs table); ncle
+       (step 9)
+     - covered for the first form of tmr4; ncle and the complete tmr4 open: routing:ncle,
+       routing:tmr4
    * - DR11
      - Internal li1 and the li1 rails under no PIN or OBS, so ``lef`` fails on every cell.
      - high
@@ -138,9 +142,10 @@ First review
      - Access points are counted at li1/met1 track crossings only; narrow first-stage devices
        and staggered gate contacts keep tracks free.
      - gemel/access.py with tests/test_access.py and tests/test_pcell.py (geometric count:
-       gemel_maj3_1 A 3, B 5, C 3, X 6; gemel_th22_1 A 3, B 5, X 8); OpenROAD's count in
-       routecheck (step 4)
-     - geometric count covered; OpenROAD's count open: routing:pin_access
+       gemel_maj3_1 A 3, B 5, C 3, X 6; gemel_th22_1 A 3, B 5, X 8); routecheck counts
+       FlexPA's points at track crossings, alone and in tmr4, equal to the geometric count at
+       every pin (doc/routing.md); tests/test_routecheck.py compares one pin with the LEF
+     - covered
 
 Second review
 -------------
@@ -179,8 +184,10 @@ Cases found by reading the plan and the specification; nothing was simulated.
      - dont_touch on every gemel instance in the block flows and in the README; routecheck
        counts swapped gemel instances (swapped_cells_max = 0 in spec/routing.toml); the Liberty
        gives each cell its own family's footprint (gemel_maj3), never the kit's.
-     - footprint: tests/test_liberty.py; routecheck on tmr4 (step 4) and ncle (step 9)
-     - footprint covered; open: routing:tmr4, routing:ncle
+     - footprint: tests/test_liberty.py; routecheck on tmr4: 0 swapped cells, dont_touch on
+       every gemel instance in the routed database (doc/routing.md); tests/test_routecheck.py
+       counts a swapped cell; ncle (step 9)
+     - covered for tmr4; ncle open: routing:ncle
    * - SR4
      - A wrong interlock in dicec22's B branch flips only at A=0 B=1; strikes at A=1 B=0 show 0
        flips and the row passes.

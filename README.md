@@ -21,9 +21,10 @@ not met yet stands on `signoff/pending`.
     make          builds the library: GDS and LEF of every cell, the netlists that
                   `signoff extract` writes, and the characterised views (Liberty at tt and
                   ss in build/lib/, a Verilog model of each cell in build/verilog/)
-    make test     runs pytest, builds the library, counts pin access, compares kitcmp's
-                  figures with the Liberty tables (build/reports/kitref.md), runs
-                  `signoff run signoff/gemel.toml` whole and prints signoff/pending
+    make test     runs pytest, builds the library, counts pin access, routes the tmr4 block,
+                  compares kitcmp's figures with the Liberty tables (build/reports/kitref.md),
+                  runs the routing check and `signoff run signoff/gemel.toml` whole, and
+                  prints signoff/pending
 
 Both start by building the project's venv (.venv) from pyproject.toml when it is missing or
 older than pyproject.toml. `make BASE_PYTHON=/path/to/python3` picks the interpreter it is built
@@ -65,6 +66,10 @@ around it, as blocks/connect_power.tcl does after the PDN. Our cells carry footp
 own (gemel_maj3, gemel_th22) for the same reason.
 
 `make block` runs tmr4 (`FLOW_HOME` must name ORFS's flow folder) into build/blocks/tmr4/.
+`make routecheck` judges what sign-off does not: placed utilisation, router and pin-access
+violations, swapped cells and each pin's access points, against spec/routing.toml, and writes
+build/reports/routing.md (a copy from a commit is doc/routing.md). A miss fails it unless
+signoff/pending lists it as `routing:BLOCK` or `routing:BLOCK:ITEM`.
 
 ## Tools
 

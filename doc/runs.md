@@ -177,3 +177,50 @@ A th22 session holds 101 transients and 6 operating points. The maj3 sessions ra
 decks in 82 and 75 s at 194268c; we have not found the cause of the difference. Ten cells averaging these sessions (about 75 s) make about 750 s on 2 cores,
 12.7 minutes with the step check, within the 15-minute budget; the latch and the setup and hold
 bisections are still to be measured.
+
+## tmr4, first form (commit 92c32d2)
+
+Twelve of the kit's dlxtp_1 as replica latches, four gemel_maj3_1 voters and a completion tree
+of three gemel_th22_1, routed by ORFS (sky130hd) from the committed LEF and tt Liberty and the
+GDS just built, with DONT_BUFFER_PORTS = 1, OR_SEED = 1 and dont_touch on every gemel instance.
+
+| run | command | commit | cores | wall time | result |
+|---|---|---|---|---|---|
+| the flow | `make block` | 92c32d2 | 8 | 124 to 129 | routed, 0 violations after detailed route |
+| the flow on 2 cores (`taskset -c 0,1`, so nproc = 2) | `make block` in a clone | 92c32d2, before commit | 2 | 118 | routed, the same 6_final.odb byte for byte |
+| `make test` whole | `make test` | 92c32d2 | 8 | 327 | exit 0; routecheck PASS; SIGNOFF OPEN gemel: 12 passed (routed among them); open: spec |
+| routecheck | `python -m gemel.routecheck --doc doc/routing.md` | a4ce673 | 8 | 70 | PASS (doc/routing.md) |
+
+The placed utilisation is OpenROAD's after detailed placement (cells and taps over the core, no
+fill; 3_5_place_dp), 76.45 %, against the limit of 70 %. The stretch of 80 % was not reached.
+The core is set by DIE_AREA and CORE_AREA (6 rows of 46 sites), because CORE_UTILIZATION snaps
+the core to whole rows and the placed figure then jumps from 68.5 % (60 and below) to 81.8 % or
+more (61 and above), where detailed placement fails. Trials of the floorplan, all with
+DONT_BUFFER_PORTS = 1 and OR_SEED = 1 (the figures of runs that did not place are cells and taps
+over the core):
+
+| floorplan | PLACE_DENSITY | placed utilisation | result |
+|---|---|---|---|
+| CORE_UTILIZATION 70, the platform's PDN | 0.80 | | PDN-0185: its 27 um straps need a core of about 29 um |
+| CORE_UTILIZATION 70, 65, 61 | 0.70 to 0.90 | 87.9, 83.7, 81.8 % | DPL-0036 |
+| CORE_UTILIZATION 60 | 0.80 | 68.5 % | placed, below the limit |
+| 8 x 33, 7 x 37, 6 x 44, 7 x 38, 6 x 45 sites | 0.80 to 0.98 | 80.3 to 78.1 % | DPL-0036 |
+| 8 x 34, 7 x 39, 8 x 35, 5 x 51 to 53, 4 x 65 | 0.85 | 77.9 to 75.7 %, 82.4 to 79.2 % | DPL-0036 |
+| 7 x 40 | 0.80 | 75.4 % | placed, not routed |
+| 6 x 46 | 0.78 | 76.4 % | DPL-0036 |
+| 6 x 46 | 0.82 to 1.0 (0.90 kept) | 76.4 % | placed; 0.85 and 0.90 routed |
+
+The taps sit 13.8 um into the rows that have them and split those rows, so the 12-site latches
+and 9-site voters do not pack above about 77 %. Cores 30 sites wide or narrower get no taps from
+the platform's tapcell. The block's power grid (blocks/tmr4/pdn.tcl) has met1 rails and met4
+straps at a pitch of 13.8 um and no met5.
+
+Sign-off's routed check at 92c32d2: every row cell used as now drawn, LVS 300 devices match,
+DRC in Magic and KLayout with no violation (51 instances).
+
+routecheck (doc/routing.md): utilisation 76.449 % (the same from the routed database,
+report_design_area and ORFS's metric), 0 route violations, 0 pin-access violations, 0 swapped
+cells, every gemel instance with dont_touch in the routed database, and the least access-point
+count 3 (pin A of every cell), alone in each row orientation and in the block. OpenROAD's
+on-track count equals gemel.access's geometric count at every pin; its count of every valid
+point (half-track and pin-centre points too) is higher (A 8, B 26).
