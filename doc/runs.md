@@ -17,6 +17,8 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | b553295 | 8 | 145 | exit 0; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 10 passed, open: routed, spec |
 | sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`) | b553295 | 8 | 16 | SIGNOFF OPEN gemel: 11 passed; open: routed, spec (the open spec rows are cells not drawn yet and gemel_th22_1_qcrit) |
 | pytest | `make pytest` | b553295 | 8 | 3.1 | 230 passed |
+| CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 503e568 | 8 | 428 (characterisation 97, the flow and routecheck about 200) | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
+| pytest | `make pytest` | 503e568 | 8 | 18.6 | 286 passed |
 
 ## Cells
 
