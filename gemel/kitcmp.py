@@ -15,7 +15,7 @@ SLEW_NS = 0.1
 LOAD_PF = 0.01
 
 # the kit's cell compared with each of ours, the family of its function, and the kit's latch
-TWINS = {"gemel_maj3_1": "maj3_1", "gemel_th22_1": "maj3_1"}
+TWINS = {"gemel_maj3_1": "maj3_1", "gemel_th22_1": "maj3_1", "gemel_dicelat_1": "maj3_1"}
 TWIN_FAMILIES = {"maj3_1": "maj3"}
 LATCH = "dlxtp_1"
 LATCH_INPUTS = ("D", "GATE")
@@ -53,12 +53,13 @@ def sources(inputs, twin_inputs):
     return tuple(dict.fromkeys((*inputs, *twin_inputs, *LATCH_INPUTS)))
 
 
-def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin_inputs, slots):
-    twin = KIT + TWINS[cell]
+def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin, slots):
+    """Our cell, the kit's twin ({"inputs", "output"}) and the kit's latch on shared sources."""
+    twin_cell = KIT + TWINS[cell]
     latch = KIT + LATCH
-    all_inputs = sources(inputs, twin_inputs)
+    all_inputs = sources(inputs, twin["inputs"])
     lines = [
-        f"* kitcmp {cell}: {cell} beside {twin} and {latch}",
+        f"* kitcmp {cell}: {cell} beside {twin_cell} and {latch}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         *(f'.include "{path}"' for path in kit_netlists),
@@ -67,10 +68,10 @@ def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin_inputs, 
         *(f"VVPWR_{suffix} vpwr_{suffix} 0 {{vdd}}" for suffix in ("g", "k", "l")),
         *(source_line(pin, slots) for pin in all_inputs),
         instance("XG", cell, netlist, "g", inputs),
-        instance("XK", twin, kit_netlists[0], "k", twin_inputs),
+        instance("XK", twin_cell, kit_netlists[0], "k", twin["inputs"]),
         instance("XL", latch, kit_netlists[1], "l", LATCH_INPUTS),
         f"CG {output.lower()}_g 0 {{cload}}",
-        f"CK {output.lower()}_k 0 {{cload}}",
+        f"CK {twin['output'].lower()}_k 0 {{cload}}",
         "CL q_l 0 {cload}",
         ".end",
     ]
@@ -119,8 +120,8 @@ def state_holding(bench, output, suffix):
     for arc in logic.state_arcs(bench.table):
         pin = arc["pin"]
         for rise, fall in itertools.product(arc["sides"]["rise"], arc["sides"]["fall"]):
-            edges = bench.arc_pair(pin, arc["sense"], {"rise": rise, "fall": fall}, SLEW_NS,
-                                   LOAD_PF, f"{output}_{suffix}", f"vvpwr_{suffix}")
+            edges = bench.arc_pair(pin, {"rise": rise, "fall": fall}, SLEW_NS, LOAD_PF,
+                                   f"{output}_{suffix}", f"vvpwr_{suffix}")
             slot = found[suffix].setdefault(pin, {})
             for key, edge in edges.items():
                 if edge["delay_ns"] * 1e3 > slot.get(key, -1.0):
@@ -129,41 +130,78 @@ def state_holding(bench, output, suffix):
     return found
 
 
-def latch(bench):
+def latch(bench, suffixes=("l",)):
+    """Each latch's D to Q and GATE to Q edges of the latch sequence, and their energy."""
     levels = {pin: (0,) for pin in bench.inputs}
     levels.update({"D": LATCH_D, "GATE": LATCH_GATE})
-    waves = bench.drive(levels, SLEW_NS, LOAD_PF, ["v(d)", "v(gate)", "v(q_l)", "vvpwr_l#branch"])
-    figures = {}
-    for name, (k, pin, in_rising) in LATCH_EDGES.items():
-        edge = waves.edge(k, pin, in_rising, "q_l", "vvpwr_l", name.endswith("rise"))
-        figures[name] = edge["delay_ns"] * 1e3
-        figures[f"{name}_energy_fj"] = edge["supplied_pj"] * 1e3
+    vectors = ["v(d)", "v(gate)"]
+    for suffix in suffixes:
+        vectors += [f"v(q_{suffix})", f"vvpwr_{suffix}#branch"]
+    waves = bench.drive(levels, SLEW_NS, LOAD_PF, vectors)
+    figures = {suffix: {} for suffix in suffixes}
+    for suffix in suffixes:
+        for name, (k, pin, in_rising) in LATCH_EDGES.items():
+            edge = waves.edge(k, pin, in_rising, f"q_{suffix}", f"vvpwr_{suffix}",
+                              name.endswith("rise"))
+            figures[suffix][name] = edge["delay_ns"] * 1e3
+            figures[suffix][f"{name}_energy_fj"] = edge["supplied_pj"] * 1e3
     return figures
+
+
+def latch_printed(figures, prefix, pins=False):
+    """Mean D to Q and GATE to Q delays, the slower as tpd, and the energy of D to Q; with
+    `pins`, each edge and each pin's energy as kitref reads them.
+    """
+    d_q = 0.5 * (figures["d_q_rise"] + figures["d_q_fall"])
+    gate_q = 0.5 * (figures["gate_q_rise"] + figures["gate_q_fall"])
+    printed = {f"{prefix}d_q_ps": d_q, f"{prefix}gate_q_ps": gate_q,
+               f"{prefix}tpd_ps": max(d_q, gate_q),
+               f"{prefix}energy_fj": 0.5 * (figures["d_q_rise_energy_fj"]
+                                            + figures["d_q_fall_energy_fj"])}
+    if pins:
+        for pin in ("d", "gate"):
+            printed[f"{prefix}{pin}_rise_ps"] = figures[f"{pin}_q_rise"]
+            printed[f"{prefix}{pin}_fall_ps"] = figures[f"{pin}_q_fall"]
+            printed[f"{prefix}{pin}_energy_fj"] = 0.5 * (figures[f"{pin}_q_rise_energy_fj"]
+                                                         + figures[f"{pin}_q_fall_energy_fj"])
+    return printed
+
+
+def twin_printed(found, prefix):
+    """The slowest input's mean delay as tpd, its edges and energy, then every input's."""
+    printed = {}
+    pin, tpd = slowest_input(found)
+    slot = found[pin]
+    printed[f"{prefix}tpd_ps"] = tpd
+    printed[f"{prefix}tpd_rise_ps"] = slot["rise"]
+    printed[f"{prefix}tpd_fall_ps"] = slot["fall"]
+    printed[f"{prefix}energy_fj"] = 0.5 * (slot["rise_energy_fj"] + slot["fall_energy_fj"])
+    for name, value in sorted(found.items()):
+        printed[f"{prefix}{name.lower()}_rise_ps"] = value["rise"]
+        printed[f"{prefix}{name.lower()}_fall_ps"] = value["fall"]
+        printed[f"{prefix}{name.lower()}_energy_fj"] = 0.5 * (value["rise_energy_fj"]
+                                                             + value["fall_energy_fj"])
+    return printed
+
+
+def latch_figures_of(cell, found, latches):
+    """Our latch beside the kit's latch, and the kit's twin beside both."""
+    kit = f"{LATCH}_kit_"
+    printed = latch_printed(latches["g"], "", pins=True)
+    printed.update(twin_printed(found["k"], f"{TWINS[cell]}_kit_"))
+    printed.update(latch_printed(latches["l"], kit, pins=True))
+    printed["d_q_ratio"] = printed["d_q_ps"] / printed[f"{kit}d_q_ps"]
+    printed["gate_q_ratio"] = printed["gate_q_ps"] / printed[f"{kit}gate_q_ps"]
+    printed["energy_ratio"] = printed["energy_fj"] / printed[f"{kit}energy_fj"]
+    return printed
 
 
 def figures_of(cell, found, latch_figures):
     twin = TWINS[cell]
     printed = {}
     for suffix, prefix in (("g", ""), ("k", f"{twin}_kit_")):
-        pin, tpd = slowest_input(found[suffix])
-        slot = found[suffix][pin]
-        printed[f"{prefix}tpd_ps"] = tpd
-        printed[f"{prefix}tpd_rise_ps"] = slot["rise"]
-        printed[f"{prefix}tpd_fall_ps"] = slot["fall"]
-        printed[f"{prefix}energy_fj"] = 0.5 * (slot["rise_energy_fj"] + slot["fall_energy_fj"])
-        for name, value in sorted(found[suffix].items()):
-            printed[f"{prefix}{name.lower()}_rise_ps"] = value["rise"]
-            printed[f"{prefix}{name.lower()}_fall_ps"] = value["fall"]
-            printed[f"{prefix}{name.lower()}_energy_fj"] = 0.5 * (value["rise_energy_fj"]
-                                                                 + value["fall_energy_fj"])
-    d_q = 0.5 * (latch_figures["d_q_rise"] + latch_figures["d_q_fall"])
-    gate_q = 0.5 * (latch_figures["gate_q_rise"] + latch_figures["gate_q_fall"])
-    prefix = f"{LATCH}_kit_"
-    printed[f"{prefix}d_q_ps"] = d_q
-    printed[f"{prefix}gate_q_ps"] = gate_q
-    printed[f"{prefix}tpd_ps"] = max(d_q, gate_q)
-    printed[f"{prefix}energy_fj"] = 0.5 * (latch_figures["d_q_rise_energy_fj"]
-                                           + latch_figures["d_q_fall_energy_fj"])
+        printed.update(twin_printed(found[suffix], prefix))
+    printed.update(latch_printed(latch_figures, f"{LATCH}_kit_"))
     printed["delay_ratio"] = printed["tpd_ps"] / printed[f"{twin}_kit_tpd_ps"]
     printed["energy_ratio"] = printed["energy_fj"] / printed[f"{twin}_kit_energy_fj"]
     return printed
@@ -198,20 +236,26 @@ def main(argv=None):
         table = logic.state_table(facts) if "statetable" in facts else None
         slots = max(EDGE_SLOTS, sequential.edge_slots(table)) if table else EDGE_SLOTS
         deck = folder / "kitcmp.cir"
-        deck.write_text(deck_text(args.cell, header, netlist, kit_netlists, inputs, output,
-                                  twin["inputs"], slots))
+        deck.write_text(deck_text(args.cell, header, netlist, kit_netlists, inputs, output, twin,
+                                  slots))
         os.chdir(folder)
         session = Session(deck, folder)
-        if table:
+        if "latch" in facts:
+            bench = Bench(session, vdd, sources(inputs, twin["inputs"]), edges=slots)
+            found = combinational(bench, twin["inputs"], twin["output"], twin["function"],
+                                  ("k",))
+            printed = latch_figures_of(args.cell, found, latch(bench, ("g", "l")))
+        elif table:
             bench = sequential.Bench(session, vdd, table, sources(inputs, twin["inputs"]),
                                      edges=slots)
             found = combinational(bench, twin["inputs"], twin["output"], twin["function"],
                                   ("k",))
             found.update(state_holding(bench, output, "g"))
+            printed = figures_of(args.cell, found, latch(bench)["l"])
         else:
             bench = Bench(session, vdd, sources(inputs, twin["inputs"]), edges=slots)
             found = combinational(bench, inputs, output, facts["function"], ("g", "k"))
-        printed = figures_of(args.cell, found, latch(bench))
+            printed = figures_of(args.cell, found, latch(bench)["l"])
         session.close()
     except (KitcmpError, DeckError, SessionError, measure.MeasureError, logic.LogicError) as err:
         print(f"kitcmp: {err}", file=sys.stderr)

@@ -24,16 +24,23 @@ class KitrefError(Exception):
     pass
 
 
+def _bracket(index, value):
+    if not index[0] <= value <= index[-1]:
+        raise KitrefError(f"{value} lies outside the index {index[0]} to {index[-1]}")
+    k = min(bisect_right(index, value), len(index) - 1)
+    return k - 1, (value - index[k - 1]) / (index[k] - index[k - 1])
+
+
+def interpolate_line(index, values, x):
+    """Linear value of a one-dimensional table at x, which must lie inside its index."""
+    i, u = _bracket(index, x)
+    return (1 - u) * values[i] + u * values[i + 1]
+
+
 def interpolate(index_1, index_2, rows, x, y):
     """Bilinear value of a table at (x, y), which must lie inside its indices."""
-    def bracket(index, value):
-        if not index[0] <= value <= index[-1]:
-            raise KitrefError(f"{value} lies outside the index {index[0]} to {index[-1]}")
-        k = min(bisect_right(index, value), len(index) - 1)
-        return k - 1, (value - index[k - 1]) / (index[k] - index[k - 1])
-
-    i, u = bracket(index_1, x)
-    j, v = bracket(index_2, y)
+    i, u = _bracket(index_1, x)
+    j, v = _bracket(index_2, y)
     return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
 
@@ -49,11 +56,29 @@ def table_delays_ps(liberty, cell, output, pins, slew_ns, load_pf):
     return delays
 
 
-def table_energy_fj(liberty, cell, output, pins, slew_ns, load_pf):
-    """{pin: {"energy": fJ}}: rise_power plus fall_power of each arc at one point."""
-    group = read_cell(liberty, cell).find("pin", output)
-    return {pin: {"energy": sum(interpolate(*group.find("internal_power", related_pin=pin).table(
-        f"{edge}_power"), slew_ns, load_pf) for edge in ("rise", "fall")) * 1e3} for pin in pins}
+def own_energy_fj(cell_group, pin, timing_type, slew_ns):
+    """The input's own energy over its arc's two edges (both rises of a rising_edge arc), from
+    the input's own table."""
+    power = cell_group.find("pin", pin).find("internal_power")
+    edges = ("rise", "rise") if timing_type == "rising_edge" else ("rise", "fall")
+    return sum(interpolate_line(*power.line(f"{edge}_power"), slew_ns) for edge in edges) * 1e3
+
+
+def table_energy_fj(liberty, cell, output, pins, slew_ns, load_pf, own=False):
+    """{pin: {"energy": fJ}}: rise_power plus fall_power of each arc at one point; with `own`,
+    and the input's own energy over the arc's edges."""
+    cell_group = read_cell(liberty, cell)
+    group = cell_group.find("pin", output)
+    energy = {}
+    for pin in pins:
+        power = group.find("internal_power", related_pin=pin)
+        fj = sum(interpolate(*power.table(f"{edge}_power"), slew_ns, load_pf)
+                 for edge in ("rise", "fall")) * 1e3
+        if own:
+            timing_type = group.find("timing", related_pin=pin).attributes.get("timing_type")
+            fj += own_energy_fj(cell_group, pin, timing_type, slew_ns)
+        energy[pin] = {"energy": fj}
+    return energy
 
 
 def compare(measured, table, gated):
@@ -121,12 +146,21 @@ def run_kitcmp(cell, corner, netlists, folder):
     return parse_figures(done.stdout)
 
 
+def kit_reference(facts, cell):
+    """(the kit's cell read against the kit's Liberty, its prefix in kitcmp, its pins and output):
+    the kit's latch beside a latch, else the twin."""
+    if "latch" in facts:
+        return kitcmp.KIT + kitcmp.LATCH, f"{kitcmp.LATCH}_kit_", kitcmp.LATCH_INPUTS, "Q"
+    twin = logic.family_logic(kitcmp.TWIN_FAMILIES[kitcmp.TWINS[cell]])
+    return (kitcmp.KIT + kitcmp.TWINS[cell], f"{kitcmp.TWINS[cell]}_kit_", twin["inputs"],
+            twin["output"])
+
+
 def report(cell, corner_names, netlists, views, runs, slew_ns=kitcmp.SLEW_NS,
            load_pf=kitcmp.LOAD_PF):
     family, _ = topologies.split_cell_name(cell)
     facts = logic.family_logic(family)
-    twin_facts = logic.family_logic(kitcmp.TWIN_FAMILIES[kitcmp.TWINS[cell]])
-    twin = kitcmp.KIT + kitcmp.TWINS[cell]
+    kit_cell, kit_prefix, kit_pins, kit_output = kit_reference(facts, cell)
     corners = [find_corner(name) for name in corner_names]
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
         runs_done = list(pool.map(lambda c: run_kitcmp(cell, c, netlists, Path(runs) / c.name),
@@ -138,16 +172,18 @@ def report(cell, corner_names, netlists, views, runs, slew_ns=kitcmp.SLEW_NS,
             conditions=corner.conditions)
         own_liberty = Path(views) / f"gemel_{name}.lib"
         for title, prefix, liberty, library_cell, gated, pins, output in (
-                (twin, f"{kitcmp.TWINS[cell]}_kit_", kit_liberty, twin,
-                 name in KIT_GATED_CORNERS, twin_facts["inputs"], twin_facts["output"]),
+                (kit_cell, kit_prefix, kit_liberty, kit_cell, name in KIT_GATED_CORNERS,
+                 kit_pins, kit_output),
                 (cell, "", own_liberty, cell, True, facts["inputs"], facts["output"])):
             where = f"{title} at {name}, against {liberty.name}"
             delays = compare(measured_delays(figures, prefix, pins),
                              table_delays_ps(liberty, library_cell, output, pins, slew_ns,
                                              load_pf), gated)
+            # A latch's Liberty, as the kit's dlxtp_1, holds each input's own energy in the
+            # input's table, apart from the output's.
             energy = compare(measured_energy(figures, prefix, pins, corner.vdd, load_pf),
                              table_energy_fj(liberty, library_cell, output, pins, slew_ns,
-                                             load_pf), gated)
+                                             load_pf, own="latch" in facts), gated)
             sections.append((where, delays + energy))
     return sections
 

@@ -16,6 +16,10 @@ CORNER_KEYS = ("name", "process", "vdd", "temp", "library")
 CAPACITANCE_KEYS = ("rise_capacitance_pf", "fall_capacitance_pf")
 SENSES = ("positive_unate", "negative_unate")
 EDGES = ("rise", "fall")
+LATCH_KEYS = ("state", "enable", "data_in")
+LATCH_SECTIONS = ("constraints", "pulse_widths", "input_power")
+CONSTRAINT_KINDS = ("setup_falling", "hold_falling")
+CONSTRAINT_POINTS = 3
 TABLE_KEYS = ("delay_ns", "transition_ns", "energy_pj")
 SIGNED_TABLES = ("energy_pj",)  # internal energy may come out below zero
 GRID_POINTS = 7
@@ -23,6 +27,9 @@ GRID_POINTS = 7
 # LIBRARY FORMAT
 DELAY_TEMPLATE = "del_1_7_7"
 POWER_TEMPLATE = "power_outputs_1"
+CONSTRAINT_TEMPLATE = "vio_3_3_1"
+PULSE_TEMPLATE = "constraint_3_0_1"
+INPUT_POWER_TEMPLATE = "power_inputs_1"
 TIMING_TABLES = (("cell_rise", "rise", "delay_ns"), ("cell_fall", "fall", "delay_ns"),
                  ("rise_transition", "rise", "transition_ns"),
                  ("fall_transition", "fall", "transition_ns"))
@@ -70,9 +77,9 @@ def _positive(value, where):
     return value
 
 
-def _axis(values, where):
-    if not isinstance(values, list) or len(values) != GRID_POINTS:
-        raise ResultError(f"{where}: expected a list of {GRID_POINTS} points")
+def _axis(values, where, points=GRID_POINTS):
+    if not isinstance(values, list) or len(values) != points:
+        raise ResultError(f"{where}: expected a list of {points} points")
     for value in values:
         _positive(value, where)
     if any(later <= earlier for earlier, later in zip(values, values[1:])):
@@ -105,8 +112,31 @@ def _function(expression, inputs, where):
         raise ResultError(f"{where}: {err}") from None
 
 
+def _latch_table(result, source):
+    where = f"{source}: latch"
+    latch = result["latch"]
+    for key in LATCH_KEYS:
+        _section(latch, key, where)
+    state = latch["state"]
+    if not isinstance(state, list) or len(state) != 2:
+        raise ResultError(f"{where}: state: expected the names of the state and its inverse")
+    for name in state:
+        _text(name, f"{where} state")
+        if name in result["inputs"] or name == result["output"]:
+            raise ResultError(f"{where}: state {name} is also a pin")
+    try:
+        rows = logic.latch_rows(latch, result["inputs"])
+        return logic.StateTable(result["inputs"], state[0], rows, result["function"])
+    except logic.LogicError as err:
+        raise ResultError(f"{where}: {err}") from None
+
+
 def _state_table(result, source):
-    """The cell's statetable, or None for a combinational cell."""
+    """The cell's statetable, that of its latch group, or None for a combinational cell."""
+    if "latch" in result:
+        if "statetable" in result:
+            raise ResultError(f"{source}: both a latch group and a statetable")
+        return _latch_table(result, source)
     if "statetable" not in result:
         return None
     where = f"{source}: statetable"
@@ -126,6 +156,7 @@ def _check_arcs(result, source, table):
     inputs, output = result["inputs"], result["output"]
     found = logic.state_arcs(table) if table else logic.arcs(inputs, result["function"])
     expected = {arc["pin"]: arc["sense"] for arc in found}
+    timing_types = {result["latch"]["enable"]: "rising_edge"} if "latch" in result else {}
     arcs = result["arcs"]
     if not isinstance(arcs, list) or not arcs:
         raise ResultError(f"{source}: arcs: expected a list of arcs")
@@ -142,8 +173,13 @@ def _check_arcs(result, source, table):
         if _section(arc, "output", where) != output:
             raise ResultError(f"{where}: output {arc['output']!r}, the cell's is {output}")
         sense = _section(arc, "sense", where)
-        if sense not in SENSES:
-            raise ResultError(f"{where}: sense {sense!r} is none of {', '.join(SENSES)}")
+        timing_type = arc.get("timing_type", "combinational")
+        if timing_type != timing_types.get(pin, "combinational"):
+            raise ResultError(f"{where}: timing_type {timing_type!r}, the cell's is "
+                              f"{timing_types.get(pin, 'combinational')}")
+        senses = SENSES + (("non_unate",) if timing_type == "rising_edge" else ())
+        if sense not in senses:
+            raise ResultError(f"{where}: sense {sense!r} is none of {', '.join(senses)}")
         if pin not in expected:
             raise ResultError(f"{where}: {output} = {result['function']} does not depend on {pin}")
         if sense != expected[pin]:
@@ -158,6 +194,76 @@ def _check_arcs(result, source, table):
     for pin in expected:
         if pin not in seen:
             raise ResultError(f"{source}: no arc from {pin}, which switches {output}")
+
+
+def _constraint_axes(entry, where, keys):
+    for key in keys:
+        _axis(_section(entry, key, where), f"{where}: {key}", CONSTRAINT_POINTS)
+
+
+def _check_latch(result, source):
+    """Setup and hold of the data against the enable's fall, the enable's pulse width and the
+    energy of each input's own edges.
+    """
+    inputs, latch = result["inputs"], result["latch"]
+    data, enable = latch["data_in"], latch["enable"]
+    for key in LATCH_SECTIONS:
+        _section(result, key, source)
+
+    entries = result["constraints"]
+    if not isinstance(entries, list):
+        raise ResultError(f"{source}: constraints: expected a list")
+    seen = set()
+    for entry in entries:
+        kind = _section(entry, "timing_type", f"{source}: constraint")
+        where = f"{source}: constraint {kind}"
+        if kind not in CONSTRAINT_KINDS:
+            raise ResultError(f"{where}: timing_type is none of {', '.join(CONSTRAINT_KINDS)}")
+        pin, related = _section(entry, "pin", where), _section(entry, "related", where)
+        if (pin, related) != (data, enable):
+            raise ResultError(f"{where}: of {pin} against {related}, the latch's is of {data} "
+                              f"against {enable}")
+        if kind in seen:
+            raise ResultError(f"{where}: given twice")
+        seen.add(kind)
+        _constraint_axes(entry, where, ("related_slews_ns", "constrained_slews_ns"))
+        for edge in EDGES:
+            _table(_section(_section(entry, "tables", where), edge, f"{where}: tables"),
+                   f"{where}: {edge}", entry["related_slews_ns"], entry["constrained_slews_ns"],
+                   signed=True)
+    for kind in CONSTRAINT_KINDS:
+        if kind not in seen:
+            raise ResultError(f"{source}: no {kind} of {data} against {enable}")
+
+    widths = result["pulse_widths"]
+    if not isinstance(widths, list) or len(widths) != 1:
+        raise ResultError(f"{source}: pulse_widths: expected the one of {enable}")
+    where = f"{source}: pulse width"
+    entry = widths[0]
+    if _section(entry, "pin", where) != enable or _section(entry, "level", where) != "high":
+        raise ResultError(f"{where}: of {entry['pin']} {entry['level']}, the latch's is of "
+                          f"{enable} high")
+    _constraint_axes(entry, where, ("slews_ns",))
+    values = _section(entry, "values_ns", where)
+    if not isinstance(values, list) or len(values) != CONSTRAINT_POINTS:
+        raise ResultError(f"{where}: values_ns: expected a list of {CONSTRAINT_POINTS} points")
+    for value in values:
+        _positive(value, f"{where}: values_ns")
+
+    power = result["input_power"]
+    for pin in inputs:
+        entry = _section(power, pin, f"{source}: input_power")
+        for edge in EDGES:
+            values = _section(entry, edge, f"{source}: input_power {pin}")
+            if not isinstance(values, list) or len(values) != GRID_POINTS:
+                raise ResultError(f"{source}: input_power {pin} {edge}: expected a list of "
+                                  f"{GRID_POINTS} points")
+            for value in values:
+                _number(value, f"{source}: input_power {pin} {edge}")
+    for pin in power:
+        if pin not in inputs:
+            raise ResultError(f"{source}: input_power: {pin} is not an input "
+                              f"({' '.join(inputs)})")
 
 
 def check_result(result, source):
@@ -176,8 +282,8 @@ def check_result(result, source):
     if len(set(inputs)) != len(inputs) or result["output"] in inputs:
         raise ResultError(f"{source}: pin names repeat in {inputs} and {result['output']}")
     table = _state_table(result, source)
-    _function(result["function"], [*inputs, *([table.node] if table else [])],
-              f"{source}: function")
+    states = result["latch"]["state"] if "latch" in result else [table.node] if table else []
+    _function(result["function"], [*inputs, *states], f"{source}: function")
 
     corner = result["corner"]
     for key in CORNER_KEYS:
@@ -213,6 +319,8 @@ def check_result(result, source):
             raise ResultError(f"{source}: pins: {pin} is not an input ({' '.join(inputs)})")
 
     _check_arcs(result, source, table)
+    if "latch" in result:
+        _check_latch(result, source)
 
 
 def read_result(path):
@@ -249,6 +357,14 @@ def _table_lines(attribute, template, rows, slews, loads, depth):
             f"{pad}}}"]
 
 
+def _line_lines(attribute, template, values, slews, depth):
+    pad = INDENT * depth
+    return [f'{pad}{attribute} ("{template}") {{',
+            f'{pad}{INDENT}index_1 ("{_values(slews)}");',
+            f'{pad}{INDENT}values ("{_values(values)}");',
+            f"{pad}}}"]
+
+
 def conditions_name(corner):
     """The operating conditions as the kit names them (tt_025C_1v80)."""
     temp = corner["temp"]
@@ -257,7 +373,8 @@ def conditions_name(corner):
     return f"{corner['process']}_{temp_text}C_{volts}"
 
 
-def header_lines(corner, sources):
+def header_lines(corner, sources, latches=False):
+    """The library's attributes and templates; those of latches only where a cell is one."""
     conditions = conditions_name(corner)
     vdd = number(corner["vdd"])
     temp = number(corner["temp"])
@@ -309,6 +426,22 @@ def header_lines(corner, sources):
                   f'        index_1 ("{index}");',
                   f'        index_2 ("{index}");',
                   "    }"]
+    if latches:
+        points = ", ".join(str(point) for point in range(1, CONSTRAINT_POINTS + 1))
+        lines += [f'    lu_table_template ("{CONSTRAINT_TEMPLATE}") {{',
+                  '        variable_1 : "related_pin_transition";',
+                  '        variable_2 : "constrained_pin_transition";',
+                  f'        index_1 ("{points}");',
+                  f'        index_2 ("{points}");',
+                  "    }",
+                  f'    lu_table_template ("{PULSE_TEMPLATE}") {{',
+                  '        variable_1 : "related_pin_transition";',
+                  f'        index_1 ("{points}");',
+                  "    }",
+                  f'    power_lut_template ("{INPUT_POWER_TEMPLATE}") {{',
+                  '        variable_1 : "input_transition_time";',
+                  f'        index_1 ("{index}");',
+                  "    }"]
     return lines
 
 
@@ -345,6 +478,12 @@ def cell_lines(result):
         lines.append("        }")
 
     # STATE
+    if "latch" in result:
+        latch = result["latch"]
+        lines += [f'        latch ("{latch["state"][0]}", "{latch["state"][1]}") {{',
+                  f'            enable : "{latch["enable"]}";',
+                  f'            data_in : "{latch["data_in"]}";',
+                  "        }"]
     if "statetable" in result:
         pad = " " * len('            table : "')
         rows = f", \\\n{pad}".join(result["statetable"]["table"])
@@ -359,13 +498,17 @@ def cell_lines(result):
         fall = result["pins"][pin]["fall_capacitance_pf"]
         lines += [f'        pin ("{pin}") {{',
                   '            direction : "input";',
+                  *(['            clock : "true";'] if pin == result.get("latch", {}).get("enable")
+                    else []),
                   f"            capacitance : {number(_mean([rise, fall]))};",
                   f"            rise_capacitance : {number(rise)};",
                   f"            fall_capacitance : {number(fall)};",
                   f"            max_transition : {number(result['max_transition_ns'])};",
                   '            related_power_pin : "VPWR";',
-                  '            related_ground_pin : "VGND";',
-                  "        }"]
+                  '            related_ground_pin : "VGND";']
+        if "latch" in result:
+            lines += latch_pin_lines(result, pin)
+        lines.append("        }")
 
     # OUTPUT
     lines += [f'        pin ("{result["output"]}") {{',
@@ -382,7 +525,7 @@ def cell_lines(result):
         lines += ["            timing () {",
                   f'                related_pin : "{arc["pin"]}";',
                   f'                timing_sense : "{arc["sense"]}";',
-                  '                timing_type : "combinational";']
+                  f'                timing_type : "{arc.get("timing_type", "combinational")}";']
         for attribute, edge, key in TIMING_TABLES:
             lines += _table_lines(attribute, DELAY_TEMPLATE, arc["tables"][edge][key],
                                   slews, loads, 4)
@@ -395,6 +538,35 @@ def cell_lines(result):
                                   slews, loads, 4)
         lines.append("            }")
     lines += ["        }", "    }"]
+    return lines
+
+
+def latch_pin_lines(result, pin):
+    """An input's own energy, and the setup, hold and pulse width that it is constrained by."""
+    lines = ["            internal_power () {"]
+    for edge in EDGES:
+        lines += _line_lines(f"{edge}_power", INPUT_POWER_TEMPLATE,
+                             result["input_power"][pin][edge], result["slews_ns"], 4)
+    lines.append("            }")
+    for entry in result["constraints"]:
+        if entry["pin"] != pin:
+            continue
+        lines += ["            timing () {",
+                  f'                related_pin : "{entry["related"]}";',
+                  f'                timing_type : "{entry["timing_type"]}";']
+        for edge in EDGES:
+            lines += _table_lines(f"{edge}_constraint", CONSTRAINT_TEMPLATE, entry["tables"][edge],
+                                  entry["related_slews_ns"], entry["constrained_slews_ns"], 4)
+        lines.append("            }")
+    for entry in result["pulse_widths"]:
+        if entry["pin"] != pin:
+            continue
+        lines += ["            timing () {",
+                  f'                related_pin : "{pin}";',
+                  '                timing_type : "min_pulse_width";',
+                  *_line_lines("rise_constraint", PULSE_TEMPLATE, entry["values_ns"],
+                               entry["slews_ns"], 4),
+                  "            }"]
     return lines
 
 
@@ -415,7 +587,7 @@ def library_text(paths):
             raise ResultError(f"{source} and {cells[result['cell']]} both hold {result['cell']}")
         cells[result["cell"]] = source
 
-    lines = header_lines(corner, sources)
+    lines = header_lines(corner, sources, latches=any("latch" in result for result in results))
     for result in results:
         lines += cell_lines(result)
     lines += ["}", ""]

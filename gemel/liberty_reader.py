@@ -40,6 +40,19 @@ class Group:
         return index_1, index_2, rows
 
 
+    def line(self, kind):
+        """(index_1, values) of a one-dimensional table group, as floats."""
+        table = self.find(kind)
+        try:
+            index_1 = _floats(table.complex["index_1"][0][0])
+            values = _floats(table.complex["values"][0][0])
+        except (KeyError, IndexError) as err:
+            raise LibertyError(f"{kind} of {self.kind} {self.name}: no {err}") from None
+        if len(values) != len(index_1):
+            raise LibertyError(f"{kind} of {self.kind} {self.name}: values do not fit the index")
+        return index_1, values
+
+
 def _floats(text):
     try:
         return [float(value) for value in text.split(",")]

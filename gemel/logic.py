@@ -16,6 +16,15 @@ STATE_FUNCTIONS = {
                             "table": ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")}},
 }
 
+# LATCHES
+# A Liberty latch group. `store` names the storage nodes of the netlist, each at the stored value
+# (1) or at its inverse (0).
+LATCH_FUNCTIONS = {
+    "dicelat": {"inputs": ("D", "GATE"), "output": "Q", "function": "IQ",
+                "latch": {"state": ("IQ", "IQN"), "enable": "GATE", "data_in": "D"},
+                "store": {"x0": 1, "x1": 0, "x2": 1, "x3": 0}},
+}
+
 # Symbols read in a statetable row: input levels, present state, next state.
 INPUT_SYMBOLS = {"L": (0,), "H": (1,), "-": (0, 1)}
 NEXT_SYMBOLS = ("L", "H", "N")
@@ -33,6 +42,8 @@ def family_logic(family):
         return FUNCTIONS[family]
     if family in STATE_FUNCTIONS:
         return STATE_FUNCTIONS[family]
+    if family in LATCH_FUNCTIONS:
+        return LATCH_FUNCTIONS[family]
     raise LogicError(f"no function for family '{family}'")
 
 
@@ -251,7 +262,29 @@ class StateTable:
         return list(found.values())
 
 
+def latch_rows(latch, inputs):
+    """The statetable of a latch group: its state follows data_in while enable is high."""
+    enable, data = latch.get("enable"), latch.get("data_in")
+    for role, pin in (("enable", enable), ("data_in", data)):
+        if pin not in inputs:
+            raise LogicError(f"latch {role} {pin!r} is not an input ({' '.join(inputs)})")
+    if enable == data:
+        raise LogicError(f"latch enable and data_in are both {enable}")
+
+    def row(levels, following):
+        symbols = " ".join(levels.get(pin, "-") for pin in inputs)
+        return f"{symbols} : - : {following}"
+
+    return (row({data: "L", enable: "H"}, "L"), row({data: "H", enable: "H"}, "H"),
+            row({enable: "L"}, "N"))
+
+
 def state_table(facts):
+    """The statetable of a state-holding family, or the one that its latch group stands for."""
+    if "latch" in facts:
+        latch = facts["latch"]
+        return StateTable(facts["inputs"], latch["state"][0],
+                          latch_rows(latch, facts["inputs"]), facts["function"])
     statetable = facts["statetable"]
     return StateTable(facts["inputs"], statetable["node"], statetable["table"], facts["function"])
 

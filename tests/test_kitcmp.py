@@ -78,7 +78,7 @@ def test_th22_deck_gives_the_kit_twin_its_own_third_input(tmp_path):
     kit.write_text(NETLIST.replace("nokit_maj3", kitcmp.KIT + "maj3_1"))
     latch.write_text(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\n.ends\n")
     text = kitcmp.deck_text("gemel_th22_1", tmp_path / "header.spice", ours, [kit, latch],
-                            ("A", "B"), "X", ("A", "B", "C"), 8)
+                            ("A", "B"), "X", logic.family_logic("maj3"), 8)
     assert "XG A B 0 0 vpwr_g vpwr_g x_g gemel_th22_1" in text
     assert "XK A B C 0 0 vpwr_k vpwr_k x_k sky130_fd_sc_hd__maj3_1" in text
     assert [line.split()[0] for line in text.splitlines() if line.startswith("V") and
@@ -95,7 +95,7 @@ class ScriptedBench:
         self.table = logic.StateTable(("A", "B", "C"), "IQ", rows, "IQ")
         self.delays = delays
 
-    def arc_pair(self, pin, sense, sides, slew_ns, load_pf, output, supply):
+    def arc_pair(self, pin, sides, slew_ns, load_pf, output, supply):
         assert (slew_ns, load_pf, output, supply) == (0.1, 0.01, "X_g", "vvpwr_g")
         return {edge: {"delay_ns": self.delays.get((pin, logic.when(sides[edge])), 0.2),
                        "supplied_pj": 0.02 if edge == "rise" else 0.01}
@@ -129,3 +129,59 @@ def test_th22_figures_sit_beside_the_kit_maj3_and_latch():
     assert printed["energy_ratio"] == pytest.approx(20.0 / 30.0)
     assert printed["b_rise_ps"] == 170.0 and printed["maj3_1_kit_c_fall_ps"] == 430.0
     assert printed["dlxtp_1_kit_tpd_ps"] == pytest.approx(360.0)
+
+
+MAJ3_PRINTED = [
+    "tpd_ps", "tpd_rise_ps", "tpd_fall_ps", "energy_fj", "a_rise_ps", "a_fall_ps", "a_energy_fj",
+    "maj3_1_kit_tpd_ps", "maj3_1_kit_tpd_rise_ps", "maj3_1_kit_tpd_fall_ps",
+    "maj3_1_kit_energy_fj", "maj3_1_kit_a_rise_ps", "maj3_1_kit_a_fall_ps",
+    "maj3_1_kit_a_energy_fj", "maj3_1_kit_b_rise_ps", "maj3_1_kit_b_fall_ps",
+    "maj3_1_kit_b_energy_fj", "dlxtp_1_kit_d_q_ps", "dlxtp_1_kit_gate_q_ps",
+    "dlxtp_1_kit_tpd_ps", "dlxtp_1_kit_energy_fj", "delay_ratio", "energy_ratio"]
+
+
+def test_maj3_prints_the_same_figures_in_the_same_order():
+    found = {
+        "g": {"A": {"rise": 200.0, "fall": 400.0, "rise_energy_fj": 40.0, "fall_energy_fj": 20.0}},
+        "k": {"A": {"rise": 250.0, "fall": 450.0, "rise_energy_fj": 50.0, "fall_energy_fj": 10.0},
+              "B": {"rise": 100.0, "fall": 300.0, "rise_energy_fj": 1.0, "fall_energy_fj": 1.0}},
+    }
+    latch = {"d_q_rise": 300.0, "d_q_fall": 320.0, "gate_q_rise": 340.0, "gate_q_fall": 380.0,
+             "d_q_rise_energy_fj": 42.0, "d_q_fall_energy_fj": 40.0}
+    assert list(kitcmp.figures_of("gemel_maj3_1", found, latch)) == MAJ3_PRINTED
+
+
+def test_latch_ratios_over_the_kit_latch_against_hand_figures():
+    found = {"k": {"A": {"rise": 250.0, "fall": 450.0, "rise_energy_fj": 50.0,
+                         "fall_energy_fj": 10.0}}}
+    ours = {"d_q_rise": 190.0, "d_q_fall": 176.0, "gate_q_rise": 200.0, "gate_q_fall": 170.0,
+            "d_q_rise_energy_fj": 50.0, "d_q_fall_energy_fj": 30.0,
+            "gate_q_rise_energy_fj": 44.0, "gate_q_fall_energy_fj": 36.0}
+    kit = {"d_q_rise": 400.0, "d_q_fall": 300.0, "gate_q_rise": 380.0, "gate_q_fall": 340.0,
+           "d_q_rise_energy_fj": 60.0, "d_q_fall_energy_fj": 40.0,
+           "gate_q_rise_energy_fj": 70.0, "gate_q_fall_energy_fj": 50.0}
+    printed = kitcmp.latch_figures_of("gemel_dicelat_1", found, {"g": ours, "l": kit})
+    assert printed["d_q_ps"] == pytest.approx(183.0)
+    assert printed["gate_q_ps"] == pytest.approx(185.0)
+    assert printed["tpd_ps"] == pytest.approx(185.0)
+    assert printed["dlxtp_1_kit_d_q_ps"] == pytest.approx(350.0)
+    assert printed["dlxtp_1_kit_gate_q_ps"] == pytest.approx(360.0)
+    assert printed["d_q_ratio"] == pytest.approx(183.0 / 350.0)
+    assert printed["gate_q_ratio"] == pytest.approx(185.0 / 360.0)
+    assert printed["energy_fj"] == pytest.approx(40.0)
+    assert printed["dlxtp_1_kit_energy_fj"] == pytest.approx(50.0)
+    assert printed["energy_ratio"] == pytest.approx(40.0 / 50.0)
+    assert printed["maj3_1_kit_tpd_ps"] == pytest.approx(350.0)
+    # each edge and each pin's energy, as kitref reads them
+    assert (printed["gate_rise_ps"], printed["gate_fall_ps"]) == (200.0, 170.0)
+    assert printed["d_energy_fj"] == pytest.approx(40.0)
+    assert printed["dlxtp_1_kit_gate_energy_fj"] == pytest.approx(60.0)
+    assert "delay_ratio" not in printed
+
+
+def test_gate_to_q_is_the_slower_in_either_order():
+    slow_gate = {"d_q_rise": 100.0, "d_q_fall": 100.0, "gate_q_rise": 150.0,
+                 "gate_q_fall": 150.0, "d_q_rise_energy_fj": 1.0, "d_q_fall_energy_fj": 1.0}
+    slow_data = {**slow_gate, "d_q_rise": 200.0, "d_q_fall": 200.0}
+    assert kitcmp.latch_printed(slow_gate, "")["tpd_ps"] == 150.0
+    assert kitcmp.latch_printed(slow_data, "")["tpd_ps"] == 200.0

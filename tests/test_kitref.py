@@ -1,9 +1,9 @@
 import pytest
 
 from gemel import kitref
-from gemel.liberty import write_library
-from gemel.liberty_reader import LibertyError
-from cases.results import TH22, th22
+from gemel.liberty import library_text, write_library
+from gemel.liberty_reader import LibertyError, read_library
+from cases.results import DICELAT, TH22, dicelat, th22
 
 INDEX_1 = [0.05, 0.1, 0.2]
 INDEX_2 = [0.005, 0.02]
@@ -100,3 +100,44 @@ def test_th22_is_read_against_its_own_liberty_and_the_kit_maj3_against_the_kit(
     around = [table[i][j] * 1e3 for i in (2, 3) for j in (3, 4)]
     rise_a = next(row for row in own_rows if row[:2] == ("A", "rise"))
     assert min(around) < rise_a[3] < max(around)
+
+
+def test_dicelat_is_read_against_its_own_liberty_and_the_kit_latch_against_the_kit(
+        monkeypatch, tmp_path):
+    write_library([DICELAT], tmp_path / "gemel_tt.lib")
+    figures = {f"{prefix}{pin}_{edge}_ps": 200.0 for prefix in ("", "dlxtp_1_kit_")
+               for pin in ("d", "gate") for edge in ("rise", "fall")}
+    figures.update({f"{prefix}{pin}_energy_fj": 20.0 for prefix in ("", "dlxtp_1_kit_")
+                    for pin in ("d", "gate")})
+    monkeypatch.setattr(kitref, "run_kitcmp", lambda cell, corner, netlists, folder: figures)
+    sections = kitref.report("gemel_dicelat_1", ["tt"], tmp_path, tmp_path, tmp_path / "runs")
+    (kit_title, kit_rows), (own_title, own_rows) = sections
+    assert kit_title.startswith("sky130_fd_sc_hd__dlxtp_1 at tt")
+    assert own_title == "gemel_dicelat_1 at tt, against gemel_tt.lib"
+    for rows in (kit_rows, own_rows):
+        assert {row[:2] for row in rows} == {(pin, figure) for pin in ("D", "GATE")
+                                             for figure in ("rise", "fall", "energy")}
+    # the table's energy of GATE holds its own two rises besides the output's rise and fall
+    result = dicelat()
+    arc = next(arc for arc in result["arcs"] if arc["pin"] == "GATE")
+    own = result["input_power"]["GATE"]["rise"]
+    energy = next(row for row in own_rows if row[:2] == ("GATE", "energy"))[3]
+    around = [(arc["tables"]["rise"]["energy_pj"][i][j] + arc["tables"]["fall"]["energy_pj"][i][j]
+               + 2 * own[i]) * 1e3 for i in (2, 3) for j in (3, 4)]
+    assert min(around) < energy < max(around)
+
+
+def test_own_energy_of_an_edge_arc_is_two_rises():
+    cell = read_library(library_text([DICELAT])).find("cell", "gemel_dicelat_1")
+    slews = dicelat()["slews_ns"]
+    own = dicelat()["input_power"]["GATE"]
+    assert kitref.own_energy_fj(cell, "GATE", "rising_edge", slews[3]) == pytest.approx(
+        2 * own["rise"][3] * 1e3)
+    assert kitref.own_energy_fj(cell, "GATE", "combinational", slews[3]) == pytest.approx(
+        (own["rise"][3] + own["fall"][3]) * 1e3)
+
+
+def test_one_dimensional_interpolation_inside_its_index_only():
+    assert kitref.interpolate_line([0.1, 0.3], [1.0, 3.0], 0.2) == pytest.approx(2.0)
+    with pytest.raises(kitref.KitrefError, match="outside the index"):
+        kitref.interpolate_line([0.1, 0.3], [1.0, 3.0], 0.31)

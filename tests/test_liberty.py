@@ -8,7 +8,7 @@ import pytest
 
 from gemel.liberty import ResultError, library_text, main, write_library
 from gemel.liberty_reader import read_library as read_liberty
-from cases.results import CASES, GOOD, TH22, good, saved, th22
+from cases.results import CASES, DICELAT, GOOD, TH22, dicelat, good, saved, th22
 
 COMPLAINT = re.compile(r"\b(Warning|WARNING|Error|ERROR)\b")
 TIMING_TABLES = (("cell_rise", "rise", "delay_ns"), ("cell_fall", "fall", "delay_ns"),
@@ -325,6 +325,197 @@ def test_statetable_refusal(tmp_path, capsys, change, message):
     result = th22()
     change(result)
     path = saved(tmp_path, result, "th22_tt.json")
+    with pytest.raises(ResultError, match=message):
+        library_text([path])
+    out = tmp_path / "gemel_tt.lib"
+    assert main(["--out", str(out), str(path)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not out.exists()
+
+
+# LATCHES
+def test_latch_group_reads_back(tmp_path):
+    result = dicelat()
+    out = write_library([DICELAT], tmp_path / "gemel_tt.lib")
+    cell = read_liberty(out.read_text()).find("cell", "gemel_dicelat_1")
+    group = cell.find("latch")
+    assert group.arguments == ["IQ", "IQN"]
+    assert (group.attributes["enable"], group.attributes["data_in"]) == ("GATE", "D")
+    assert "statetable" not in [child.kind for child in cell.groups]
+    assert cell.find("pin", "GATE").attributes["clock"] == "true"
+    assert "clock" not in cell.find("pin", "D").attributes
+
+    output = cell.find("pin", "Q")
+    assert output.attributes["function"] == "IQ"
+    assert "internal_node" not in output.attributes
+    for arc in result["arcs"]:
+        timing = output.find("timing", related_pin=arc["pin"])
+        assert (timing.attributes["timing_type"], timing.attributes["timing_sense"]) == (
+            arc["timing_type"], arc["sense"])
+        for kind, edge, key in TIMING_TABLES:
+            _, _, rows = timing.table(kind)
+            for row, expected in zip(rows, arc["tables"][edge][key], strict=True):
+                assert close(row, expected), (arc["pin"], kind)
+    assert {arc["timing_type"] for arc in result["arcs"]} == {"combinational", "rising_edge"}
+
+    data = cell.find("pin", "D")
+    for entry in result["constraints"]:
+        timing = data.find("timing", timing_type=entry["timing_type"])
+        assert timing.attributes["related_pin"] == "GATE"
+        for edge in ("rise", "fall"):
+            related, constrained, rows = timing.table(f"{edge}_constraint")
+            assert close(related, entry["related_slews_ns"])
+            assert close(constrained, entry["constrained_slews_ns"])
+            for row, expected in zip(rows, entry["tables"][edge], strict=True):
+                assert close(row, expected)
+    width = cell.find("pin", "GATE").find("timing", timing_type="min_pulse_width")
+    slews, values = width.line("rise_constraint")
+    assert close(slews, result["pulse_widths"][0]["slews_ns"])
+    assert close(values, result["pulse_widths"][0]["values_ns"])
+    for pin, power in result["input_power"].items():
+        group = cell.find("pin", pin).find("internal_power")
+        for edge in ("rise", "fall"):
+            slews, values = group.line(f"{edge}_power")
+            assert close(slews, result["slews_ns"]) and close(values, power[edge])
+
+
+def test_latch_templates_only_where_a_cell_is_a_latch(tmp_path):
+    alone = write_library([GOOD, TH22], tmp_path / "two.lib").read_text()
+    three = write_library([GOOD, TH22, DICELAT], tmp_path / "three.lib").read_text()
+    for template in ("vio_3_3_1", "constraint_3_0_1", "power_inputs_1"):
+        assert template not in alone and f'("{template}") {{' in three
+    for cell in ("gemel_maj3_1", "gemel_th22_1"):
+        start = alone.index(f'    cell ("{cell}")')
+        end = alone.index("\n    }\n", start) + len("\n    }\n")
+        assert alone[start:end] in three
+
+
+def test_readers_take_the_latch_without_warning(tmp_path):
+    assert shutil.which("sta") and shutil.which("yosys"), "sta or yosys is not on PATH"
+    lib = write_library([GOOD, TH22, DICELAT], tmp_path / "gemel_tt.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\n"
+                      "report_lib_cell gemel_tt_025C_1v80/gemel_dicelat_1\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not complaints(output), output
+    assert "Latch D to Q" in output and "setup" in output and "hold" in output
+    assert "width" in output
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"],
+                         capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not complaints(output), output
+    assert "Imported 3 cell types" in output
+
+
+def no_gate_arc(result):
+    result["arcs"] = [arc for arc in result["arcs"] if arc["pin"] != "GATE"]
+
+
+def enable_not_a_pin(result):
+    result["latch"]["enable"] = "CLK"
+
+
+def data_named_as_the_enable(result):
+    result["latch"]["data_in"] = "GATE"
+
+
+def state_named_as_a_pin(result):
+    result["latch"]["state"] = ["Q", "IQN"]
+
+
+def data_arc_as_an_edge(result):
+    result["arcs"][0]["timing_type"] = "rising_edge"
+
+
+def enable_arc_as_combinational(result):
+    del result["arcs"][1]["timing_type"]
+
+
+def no_hold(result):
+    del result["constraints"][1]
+
+
+def setup_of_another_pin(result):
+    result["constraints"][0]["pin"] = "DATA"
+
+
+def setup_against_another_pin(result):
+    result["constraints"][0]["related"] = "CLK"
+
+
+def setup_twice(result):
+    result["constraints"][1]["timing_type"] = "setup_falling"
+
+
+def rising_setup(result):
+    result["constraints"][0]["timing_type"] = "setup_rising"
+
+
+def short_constraint_row(result):
+    result["constraints"][0]["tables"]["fall"][2].pop()
+
+
+def missing_constraint_point(result):
+    result["constraints"][1]["tables"]["rise"][0][1] = None
+
+
+def no_pulse_width(result):
+    del result["pulse_widths"]
+
+
+def pulse_width_of_data(result):
+    result["pulse_widths"][0]["pin"] = "D"
+
+
+def negative_pulse_width(result):
+    result["pulse_widths"][0]["values_ns"][0] = -0.01
+
+
+def input_power_of_an_unknown_pin(result):
+    result["input_power"]["CLK"] = result["input_power"]["GATE"]
+
+
+def input_power_missing_a_pin(result):
+    del result["input_power"]["D"]
+
+
+def latch_and_statetable(result):
+    result["statetable"] = th22()["statetable"]
+
+
+LATCH_REFUSALS = [
+    (no_gate_arc, r"no arc from GATE, which switches Q"),
+    (enable_not_a_pin, r"latch: latch enable 'CLK' is not an input \(D GATE\)"),
+    (data_named_as_the_enable, r"latch: latch enable and data_in are both GATE"),
+    (state_named_as_a_pin, r"latch: state Q is also a pin"),
+    (data_arc_as_an_edge, r"arc D: timing_type 'rising_edge', the cell's is combinational"),
+    (enable_arc_as_combinational, r"arc GATE: timing_type 'combinational', the cell's is "
+                                  r"rising_edge"),
+    (no_hold, r"no hold_falling of D against GATE"),
+    (setup_of_another_pin, r"constraint setup_falling: of DATA against GATE, the latch's is of "
+                           r"D against GATE"),
+    (setup_against_another_pin, r"constraint setup_falling: of D against CLK"),
+    (setup_twice, r"constraint setup_falling: given twice"),
+    (rising_setup, r"constraint setup_rising: timing_type is none of"),
+    (short_constraint_row, r"constraint setup_falling: fall: wrong shape, row 2 has 2 values"),
+    (missing_constraint_point, r"constraint hold_falling: rise at slew 0, load 1: missing point"),
+    (no_pulse_width, r"missing section 'pulse_widths'"),
+    (pulse_width_of_data, r"pulse width: of D high, the latch's is of GATE high"),
+    (negative_pulse_width, r"pulse width: values_ns: -0.01 is not above zero"),
+    (input_power_of_an_unknown_pin, r"input_power: CLK is not an input \(D GATE\)"),
+    (input_power_missing_a_pin, r"input_power: missing section 'D'"),
+    (latch_and_statetable, r"both a latch group and a statetable"),
+]
+
+
+@pytest.mark.parametrize("change, message", LATCH_REFUSALS,
+                         ids=[case[0].__name__ for case in LATCH_REFUSALS])
+def test_latch_refusal(tmp_path, capsys, change, message):
+    result = dicelat()
+    change(result)
+    path = saved(tmp_path, result, "dicelat_tt.json")
     with pytest.raises(ResultError, match=message):
         library_text([path])
     out = tmp_path / "gemel_tt.lib"

@@ -112,3 +112,33 @@ def test_table_with_no_setting_vector_fails():
     table = logic.StateTable(("A", "B"), "IQ", ("- - : - : N",), "IQ")
     with pytest.raises(logic.LogicError, match=r"no input vector sets the state"):
         table.power_up()
+
+
+# LATCHES
+def test_latch_follows_data_while_enabled_and_holds_otherwise():
+    table = logic.state_table(logic.family_logic("dicelat"))
+    assert table.rows == ("L H : - : L", "H H : - : H", "- L : - : N")
+    for present in (0, 1):
+        assert table.settle({"D": 1, "GATE": 1}, present) == 1
+        assert table.settle({"D": 0, "GATE": 1}, present) == 0
+        assert table.settle({"D": 1, "GATE": 0}, present) == present
+    assert table.power_up() == ({"D": 0, "GATE": 1}, 0)
+
+
+def test_latch_arcs_data_positive_and_enable_opening_either_way():
+    arcs = {arc["pin"]: arc for arc in logic.state_arcs(
+        logic.state_table(logic.family_logic("dicelat")))}
+    assert arcs["D"]["sense"] == "positive_unate"
+    assert arcs["D"]["sides"] == {"rise": [{"GATE": 1, "IQ": 0}], "fall": [{"GATE": 1, "IQ": 1}]}
+    assert arcs["GATE"]["sense"] == "non_unate"
+    assert arcs["GATE"]["sides"] == {"rise": [{"D": 1, "IQ": 0}], "fall": [{"D": 0, "IQ": 1}]}
+
+
+@pytest.mark.parametrize("latch, message", [
+    ({"enable": "CLK", "data_in": "D"}, r"latch enable 'CLK' is not an input \(D GATE\)"),
+    ({"enable": "GATE", "data_in": "Q"}, r"latch data_in 'Q' is not an input"),
+    ({"enable": "GATE", "data_in": "GATE"}, r"latch enable and data_in are both GATE"),
+])
+def test_latch_with_wrong_pins_fails(latch, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.latch_rows(latch, ("D", "GATE"))

@@ -78,3 +78,24 @@ def test_garbled_waveforms_fail():
         measure.crossing([0.0, 2.0, 1.0], [0.0, 0.9, 1.8], 0.9, True)
     with pytest.raises(measure.MeasureError, match="time points"):
         measure.crossing([], [], 0.9, True)
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_worst_of_two_values_off_in_both_orders(first, second):
+    targets = {"a": 0.0, "b": VDD, "c": 0.0}
+    values = {"a": 0.0, "b": VDD, "c": 0.0, first: abs(targets[first] - 0.1),
+              second: abs(targets[second] - 0.2)}
+    assert measure.worst(values, targets) == (second, pytest.approx(0.2))
+
+
+def test_worst_of_equals_is_the_first():
+    assert measure.worst({"a": 0.1, "b": 0.1}, {"a": 0.0, "b": 0.0})[0] == "a"
+
+
+def test_worst_of_missing_or_garbled_values_fails():
+    with pytest.raises(measure.MeasureError, match="no value of b"):
+        measure.worst({"a": 0.0}, {"a": 0.0, "b": 0.0})
+    with pytest.raises(measure.MeasureError, match="a holds a value that is not a number"):
+        measure.worst({"a": float("nan")}, {"a": 0.0})
+    with pytest.raises(measure.MeasureError, match="no node to judge"):
+        measure.worst({}, {})

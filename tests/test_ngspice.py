@@ -3,7 +3,10 @@ import subprocess
 import sys
 import textwrap
 
+import numpy as np
 import pytest
+
+from gemel.characterize.ngspice import Session, SessionError
 
 RC = """* rc step
 R1 in out 1k
@@ -61,3 +64,40 @@ def test_missing_library_fails(tmp_path):
 
 def test_second_session_in_one_process_fails(tmp_path):
     assert "already holds" in run(tmp_path, RC, "twice")["error"]
+
+
+class EndStepSession(Session):
+    """ngspice's failures on the last step, scripted: `failures` runs fail at that share of
+    their end."""
+
+    def __init__(self, share, failures=1):
+        self.deck = "nokit.cir"
+        self.share, self.failures = share, failures
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran") and self.failures:
+            self.failures -= 1
+            stop = float(text.split()[2])
+            raise SessionError(f"nokit.cir: '{text}' failed: doAnalyses: TRAN:  Timestep too "
+                               f"small; time = {stop * self.share:.6g}, timestep = 6.25e-24")
+
+    def vector(self, name):
+        stop = float([text for text in self.commands if text.startswith("tran")][-1].split()[2])
+        return np.linspace(0.0, stop, 11) if name == "time" else np.zeros(11)
+
+
+def test_a_run_that_fails_on_its_last_step_is_made_once_half_a_step_longer():
+    session = EndStepSession(1.0)
+    data = session.transient(5e-12, 6.64e-9, ["v(q)"])
+    assert [text for text in session.commands if text.startswith("tran")] == [
+        "tran 5e-12 6.64e-09", "tran 5e-12 6.6425e-09"]
+    assert data["time"][-1] == pytest.approx(6.6425e-9)
+
+
+def test_a_run_that_fails_before_its_end_or_twice_stops():
+    with pytest.raises(SessionError, match=r"time = 3.32e-09"):
+        EndStepSession(0.5).transient(5e-12, 6.64e-9, ["v(q)"])
+    with pytest.raises(SessionError, match=r"tran 5e-12 6.6425e-09"):
+        EndStepSession(1.0, failures=2).transient(5e-12, 6.64e-9, ["v(q)"])

@@ -110,7 +110,7 @@ def bench(session):
 # RUNS FROM POWER-UP
 def test_c_element_run_holds_sets_holds_resets():
     levels, measured, outputs = sequential.plan(
-        th22(), "A", "positive_unate", {"rise": {"B": 1, "IQ": 0}, "fall": {"B": 0, "IQ": 1}})
+        th22(), "A", {"rise": {"B": 1, "IQ": 0}, "fall": {"B": 0, "IQ": 1}})
     assert levels == {"A": (0, 0, 1, 1, 0), "B": (0, 1, 1, 0, 0)}
     assert measured == {"rise": 1, "fall": 3}
     assert outputs == [0, 0, 1, 1, 0]
@@ -118,8 +118,7 @@ def test_c_element_run_holds_sets_holds_resets():
 
 def test_side_state_out_of_reach_fails():
     with pytest.raises(logic.LogicError, match=r"does not make the output rise"):
-        sequential.plan(th22(), "A", "positive_unate",
-                        {"rise": {"B": 0, "IQ": 0}, "fall": {"B": 0, "IQ": 1}})
+        sequential.plan(th22(), "A", {"rise": {"B": 0, "IQ": 0}, "fall": {"B": 0, "IQ": 1}})
 
 
 def test_leakage_run_rests_in_every_state():
@@ -135,8 +134,7 @@ def test_leakage_run_rests_in_every_state():
 # MEASURES
 def test_arc_pair_against_hand_figures():
     session = FakeCElement()
-    edges = bench(session).arc_pair("A", "positive_unate",
-                                    {"rise": {"B": 1, "IQ": 0}, "fall": {"B": 0, "IQ": 1}},
+    edges = bench(session).arc_pair("A", {"rise": {"B": 1, "IQ": 0}, "fall": {"B": 0, "IQ": 1}},
                                     0.1225, 0.0088)
     assert edges["rise"]["delay_ns"] == pytest.approx(0.150, abs=1e-3)
     assert edges["fall"]["delay_ns"] == pytest.approx(0.280, abs=1e-3)
@@ -159,14 +157,14 @@ def test_output_that_does_not_hold_names_the_deck_and_edge():
                        match=r"nokit.cir: A=00110 B=01100, slew 0.1225 ns, load 0.0088 pF, "
                              r"x after edge 1: .*not settled"):
         bench(FakeCElement("follows_b")).arc_pair(
-            "A", "positive_unate", {"rise": {"B": 1, "IQ": 0}, "fall": {"B": 0, "IQ": 1}},
+            "A", {"rise": {"B": 1, "IQ": 0}, "fall": {"B": 0, "IQ": 1}},
             0.1225, 0.0088)
 
 
 def test_garbled_waveform_fails():
     with pytest.raises(measure.MeasureError, match=r"nokit.cir: .*not a number"):
         bench(FakeCElement("garbled")).arc_pair(
-            "A", "positive_unate", {"rise": {"B": 1, "IQ": 0}, "fall": {"B": 0, "IQ": 1}},
+            "A", {"rise": {"B": 1, "IQ": 0}, "fall": {"B": 0, "IQ": 1}},
             0.1225, 0.0088)
 
 
@@ -204,11 +202,12 @@ class ScriptedBench(sequential.Bench):
     def leakage_states(self, output="X", supply="vvpwr"):
         return [{"when": "!A&!B&!C&!X", "value_nw": 0.01}]
 
-    def arc_pair(self, pin, sense, sides, slew_ns, load_pf, output="X", supply="vvpwr"):
+    def arc_pair(self, pin, sides, slew_ns, load_pf, output="X", supply="vvpwr"):
         whens = {edge: logic.when(sides[edge]) for edge in sequential.EDGES}
         self.calls.append((pin, whens["rise"], whens["fall"]))
         return {edge: {"delay_ns": self.delays.get((pin, edge, whens[edge]), 0.2),
-                       "transition_ns": 0.1, "energy_pj": 0.01, "capacitance_pf": 0.002}
+                       "transition_ns": 0.1, "energy_pj": 0.01, "capacitance_pf": 0.002,
+                       "pin_edge": edge}
                 for edge in sequential.EDGES}
 
 
@@ -277,3 +276,81 @@ def test_held_output_gets_a_nodeset_and_others_none(monkeypatch, tmp_path):
     assert held.splitlines()[-3:] == [".param rest_x=0", ".nodeset v(X)={rest_x}", ".end"]
     assert held.replace(".param rest_x=0\n.nodeset v(X)={rest_x}\n", "") == plain
     assert "lvl_a_7" in plain and "lvl_a_8" not in plain
+
+
+# LATCHES
+def dicelat():
+    return logic.state_table(logic.family_logic("dicelat"))
+
+
+def test_latch_enable_rises_into_both_output_edges():
+    levels, measured, outputs = sequential.plan(
+        dicelat(), "GATE", {"rise": {"D": 1, "IQ": 0}, "fall": {"D": 0, "IQ": 1}})
+    for edge, k in measured.items():
+        assert (levels["GATE"][k], levels["GATE"][k + 1]) == (0, 1)
+        assert (outputs[k], outputs[k + 1]) == ((0, 1) if edge == "rise" else (1, 0))
+    assert levels == {"D": (0, 0, 1, 1, 1, 0, 0), "GATE": (1, 0, 0, 1, 0, 0, 1)}
+
+
+class FakeLatchLeakage:
+    """A latch at rest: its store follows D while GATE is high; `loses` is a node that the
+    operating point leaves at mid-rail."""
+
+    deck = "nokit.cir"
+    store = {"xdut.x0": 1, "xdut.x1": 0, "xdut.x2": 1, "xdut.x3": 0}
+
+    def __init__(self, loses=None):
+        self.loses = loses
+        self.params = {}
+
+    def alter(self, **params):
+        self.params.update(params)
+
+    def levels(self, pin):
+        count = sum(1 for key in self.params if key.startswith(f"lvl_{pin}_"))
+        return [self.params[f"lvl_{pin}_{k}"] > VDD / 2 for k in range(count)]
+
+    def transient(self, step, stop, names):
+        time = np.linspace(0.0, stop, 4001)
+        starts = [self.params[f"t{k + 1}"] for k in range(len(self.levels("d")) - 1)]
+        stored = np.zeros(time.size)
+        state = 0
+        for k, (d, gate) in enumerate(zip(self.levels("d"), self.levels("gate"))):
+            state = d if gate else state
+            begin = 0.0 if k == 0 else starts[k - 1] + self.params["ramp"]
+            stored[time >= begin] = state
+        data = {"time": time, "v(q)": stored * VDD, "vvpwr#branch": np.full(time.size, -1e-11)}
+        for node, polarity in self.store.items():
+            data[f"v({node})"] = (stored if polarity else 1 - stored) * VDD
+        return data
+
+    def operating_point(self, names):
+        held = self.params["rest_q"] > VDD / 2
+        found = {"vvpwr#branch": -(1 + held) * 1e-11 / VDD, "v(q)": held * VDD}
+        for node, polarity in self.store.items():
+            level = held if polarity else 1 - held
+            found[f"v({node})"] = VDD / 2 if node == self.loses else level * VDD
+        return found
+
+
+def latch_bench(session):
+    table = dicelat()
+    return sequential.Bench(session, VDD, table, edges=sequential.edge_slots(table))
+
+
+def test_latch_leakage_pins_the_whole_store():
+    session = FakeLatchLeakage()
+    states = latch_bench(session).leakage_states("Q", store=session.store)
+    assert {state["when"] for state in states} == {
+        "!D&GATE&!Q", "D&GATE&Q", "!D&!GATE&!Q", "!D&!GATE&Q", "D&!GATE&!Q", "D&!GATE&Q"}
+    for state in states:
+        assert state["value_nw"] == pytest.approx(0.02 if state["when"].endswith("&Q") else 0.01)
+    # every rest of the store had its nodeset, and power-up's is set again at the end
+    assert session.params["rest_xdut_x1"] == VDD and session.params["rest_xdut_x0"] == 0
+
+
+def test_latch_leakage_that_loses_a_store_node_fails_naming_it():
+    session = FakeLatchLeakage(loses="xdut.x2")
+    with pytest.raises(measure.MeasureError, match=r"nokit.cir: leakage at .*: the operating "
+                                                   r"point left xdut.x2 at 0.9 V"):
+        latch_bench(session).leakage_states("Q", store=session.store)

@@ -10,7 +10,7 @@ from gemel import logic
 from gemel.liberty import ResultError, write_library
 from gemel.verilog import main, model_text, udp_rows, write_model
 from gemel.liberty_reader import read_library as read_liberty
-from cases.results import CASES, GOOD, TH22, good, saved, th22
+from cases.results import CASES, DICELAT, GOOD, TH22, dicelat, good, saved, th22
 
 SPECIFY = re.compile(r"^\s*\((\w+) (=>|-=>) (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
 TH23 = ("H H - : - : H", "H - H : - : H", "- H H : - : H", "L L L : - : L",
@@ -143,21 +143,26 @@ def test_middle_point_outside_rounded_range_refused(tmp_path):
 
 
 # STATE-HOLDING CELLS
-def simulate(tmp_path, model, steps):
-    """[(inputs, X)] after each step of {pin: level}, starting with the inputs unset."""
-    lines = ["`timescale 1ns / 1ps", "module bench;", "  reg A, B;", "  wire X;",
-             "  gemel_th22_1 dut (.X(X), .A(A), .B(B));", "  initial begin",
-             '    #5 $display("STEP %b%b %b", A, B, X);']
+def simulate(tmp_path, model, steps, cell="gemel_th22_1", inputs=("A", "B"), output="X"):
+    """[(inputs, output)] after each step of {pin: level}, starting with the inputs unset."""
+    shown = f'$display("STEP {"%b" * len(inputs)} %b", {", ".join(inputs)}, {output});'
+    ports = ", ".join(f".{pin}({pin})" for pin in (output, *inputs))
+    lines = ["`timescale 1ns / 1ps", "module bench;", f"  reg {', '.join(inputs)};",
+             f"  wire {output};", f"  {cell} dut ({ports});", "  initial begin",
+             f"    #5 {shown}"]
     for step in steps:
         assignments = " ".join(f"{pin} = {level};" for pin, level in step.items())
-        lines.append(f'    {assignments} #5 $display("STEP %b%b %b", A, B, X);')
+        lines.append(f"    {assignments} #5 {shown}")
     lines += ["  end", "endmodule", ""]
     bench = tmp_path / "bench.v"
     bench.write_text("\n".join(lines))
     compiled = tmp_path / "bench.vvp"
     build = subprocess.run(["iverilog", "-Wall", "-gspecify", "-o", str(compiled), str(bench),
                             str(model)], capture_output=True, text=True, timeout=60)
-    assert build.returncode == 0 and not build.stdout + build.stderr, build.stdout + build.stderr
+    # Icarus reads a latch's $setuphold and notes that it does not check it.
+    said = [line for line in (build.stdout + build.stderr).splitlines()
+            if not line.endswith("warning: Timing checks are not supported. ")]
+    assert build.returncode == 0 and not said, build.stdout + build.stderr
     run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     return re.findall(r"^STEP (\S+) (\S+)$", run.stdout, re.M)
@@ -215,3 +220,35 @@ def test_udp_rows_of_th23_as_data():
         for bits in itertools.product(*choices):
             for held in presents:
                 assert table.settle(dict(zip("ABC", bits)), held) == state
+
+
+# LATCHES
+def test_latch_is_transparent_while_gate_is_high_and_powers_up_unknown(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not on PATH"
+    model = write_model(DICELAT, tmp_path / "gemel_dicelat_1.v")
+    steps = [{"D": 1, "GATE": 0}, {"GATE": 1}, {"D": 0}, {"D": 1}, {"GATE": 0}, {"D": 0},
+             {"GATE": "1'bx"}, {"GATE": 1}, {"GATE": 0}, {"D": "1'bx"}, {"GATE": "1'bx"}]
+    shown = simulate(tmp_path, model, steps, "gemel_dicelat_1", ("D", "GATE"), "Q")
+    assert [level for _, level in shown] == ["x", "x", "1", "0", "1", "1", "1", "x", "0", "0",
+                                             "0", "x"]
+
+
+def test_latch_specify_and_limits_come_from_its_tables():
+    result = dicelat()
+    text = model_text(DICELAT)
+    assert "initial" not in text
+    delays = dict(re.findall(r"^\s*\((.*?)\) = \((\d+\.\d{3}, -?\d+\.\d{3})\);$", text, re.M))
+    arcs = {arc["pin"]: arc for arc in result["arcs"]}
+    for path, pin in (("D => Q", "D"), ("posedge GATE => (Q +: D)", "GATE")):
+        rise, fall = (float(value) for value in delays[path].split(", "))
+        assert rise == round(arcs[pin]["tables"]["rise"]["delay_ns"][3][3], 3)
+        assert fall == round(arcs[pin]["tables"]["fall"]["delay_ns"][3][3], 3)
+    setup, hold = (float(value) for value in re.search(
+        r"\$setuphold\(negedge GATE, D, (-?\d+\.\d{3}), (-?\d+\.\d{3})\);", text).groups())
+    for kind, value in (("setup_falling", setup), ("hold_falling", hold)):
+        entry = next(entry for entry in result["constraints"] if entry["timing_type"] == kind)
+        middles = [entry["tables"][edge][1][1] for edge in ("rise", "fall")]
+        assert value == round(max(middles), 3)
+        points = [point for edge in ("rise", "fall") for row in entry["tables"][edge]
+                  for point in row]
+        assert min(points) <= value <= max(points)

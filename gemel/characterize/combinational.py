@@ -21,10 +21,7 @@ class Waves:
         try:
             measure.settled(self.time, v_out, 0.0 if out_rising else self.vdd, start, tolerance)
             measure.settled(self.time, v_out, self.vdd if out_rising else 0.0, end, tolerance)
-            power = -self.data[f"{supply}#branch"] * self.vdd
-            static = 0.5 * (measure.level_at(self.time, power, start)
-                            + measure.level_at(self.time, power, end)) * (end - start)
-            supplied = measure.integral(self.time, power, start, end) - static
+            supplied = self.supplied_j(k, supply)
             load_energy = self.load_pf * 1e-12 * self.vdd ** 2 if out_rising else 0.0
             v_in = self.data[f"v({pin.lower()})"]
             return {
@@ -37,6 +34,23 @@ class Waves:
         except measure.MeasureError as err:
             raise measure.MeasureError(f"{self.deck}: {self.what}, edge {k + 1} of {pin} to "
                                        f"{node}: {err}") from None
+
+    def supplied_j(self, k, supply):
+        """Energy from the supply over edge k's window, less its standing power."""
+        start, end = self.times[k], self.times[k + 1]
+        power = -self.data[f"{supply}#branch"] * self.vdd
+        static = 0.5 * (measure.level_at(self.time, power, start)
+                        + measure.level_at(self.time, power, end)) * (end - start)
+        return measure.integral(self.time, power, start, end) - static
+
+    def quiet_edge(self, k, pin, supply):
+        """Internal energy and capacitance of input edge k, which leaves the outputs still."""
+        try:
+            return {"energy_pj": self.supplied_j(k, supply) * 1e12,
+                    "capacitance_pf": self.pin_capacitance_pf(k, pin)}
+        except measure.MeasureError as err:
+            raise measure.MeasureError(f"{self.deck}: {self.what}, edge {k + 1} of {pin}: "
+                                       f"{err}") from None
 
     def pin_capacitance_pf(self, k, pin):
         start, end = self.times[k], self.times[k + 1]
@@ -73,10 +87,11 @@ class Bench:
         point = self.session.operating_point([f"{supply}#branch"])
         return -point[f"{supply}#branch"] * self.vdd * 1e9
 
-    def drive(self, pin_levels, slew_ns, load_pf, vectors, windows=None):
+    def drive(self, pin_levels, slew_ns, load_pf, vectors, windows=None, step=None):
         """One transient: input edges one window apart, each pin through its list of levels.
 
-        `windows`, when given, holds the time after each edge in seconds.
+        `windows`, when given, holds the time after each edge in seconds; `step` replaces the
+        bench's time step.
         """
         edges = max(len(levels) for levels in pin_levels.values()) - 1
         window = grid.window_s(slew_ns, load_pf)
@@ -92,7 +107,7 @@ class Bench:
         self.session.alter(ramp=grid.ramp_s(slew_ns), cload=load_pf * 1e-12,
                            **{edge_param(k): t for k, t in enumerate(times + spare)},
                            **self._levels(pin_levels))
-        data = self.session.transient(self.step, stop, vectors)
+        data = self.session.transient(step or self.step, stop, vectors)
         what = " ".join(f"{p}={''.join(str(v) for v in pin_levels[p])}" for p in self.inputs)
         return Waves(data, times, self.vdd, load_pf, self.session.deck,
                      f"{what}, slew {slew_ns} ns, load {load_pf} pF")

@@ -32,6 +32,22 @@ def subckt_ports(netlist, cell):
     return match.group(1).split()
 
 
+def nodes_present(netlist, cell, nodes):
+    """Fail unless CELL's subcircuit in the netlist has a net of each name in `nodes`."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as err:
+        raise DeckError(f"cannot read {netlist}: {err}") from None
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.M | re.I | re.S)
+    if not body:
+        raise DeckError(f"{netlist}: no .subckt {cell} closed by .ends")
+    words = {word.lower() for word in re.split(r"[\s=]+", body.group(0))}
+    absent = [node for node in nodes if node.lower() not in words]
+    if absent:
+        raise DeckError(f"{netlist}: {cell} has no net {' '.join(absent)} (the storage nodes "
+                        "must keep their names through extraction)")
+
+
 def level_param(pin, index):
     return f"lvl_{pin.lower()}_{index}"
 
@@ -40,8 +56,8 @@ def edge_param(index):
     return f"t{index + 1}"
 
 
-def rest_param(pin):
-    return f"rest_{pin.lower()}"
+def rest_param(node):
+    return "rest_" + re.sub(r"\W", "_", node.lower())
 
 
 def source_line(pin, edges):
@@ -61,7 +77,7 @@ def parameters(inputs, edges):
 
 
 def circuit(cell, corner, netlist, inputs, outputs, edges=2, held=()):
-    """The cell, its sources and loads; each output in `held` gets a nodeset by parameter."""
+    """The cell, its sources and loads; each node in `held` gets a nodeset by parameter."""
     ports = subckt_ports(netlist, cell)
     unknown = [p for p in ports if p not in SUPPLIES and p not in inputs and p not in outputs]
     missing = [p for p in (*inputs, *outputs, "VPWR", "VGND") if p not in ports]

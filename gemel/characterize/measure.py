@@ -77,3 +77,17 @@ def integral(time, values, start, stop):
     v = np.concatenate(([np.interp(start, time, values)], values[inside],
                         [np.interp(stop, time, values)]))
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def worst(values, targets):
+    """(name, volts off) of the value furthest from its target; the first of equals."""
+    if not targets:
+        raise MeasureError("no node to judge")
+    missing = [name for name in targets if name not in values]
+    if missing:
+        raise MeasureError(f"no value of {' '.join(missing)}")
+    garbled = [name for name in targets if not np.isfinite(values[name])]
+    if garbled:
+        raise MeasureError(f"{' '.join(garbled)} holds a value that is not a number")
+    name = max(targets, key=lambda key: abs(values[key] - targets[key]))
+    return name, abs(values[name] - targets[name])

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 LIBRARY = "libngspice.so.0"
+END_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 ERROR = re.compile(r"error|could not find|not found|singular|timestep too small|aborted", re.I)
 
 
@@ -101,7 +102,18 @@ class Session:
 
     def transient(self, step, stop, vectors):
         """Run one transient and return {name: array} with 'time' among them."""
-        self.command(f"tran {step:.6g} {stop:.6g}")
+        try:
+            self.command(f"tran {step:.6g} {stop:.6g}")
+        except SessionError as err:
+            # ngspice 45 can fail with 'Timestep too small' on the last step of a run that has
+            # reached its end, when the end is a whole number of steps; such a run is made once
+            # more, half a step longer.
+            ended = END_STEP.search(str(err))
+            if not ended or float(ended[1]) < stop * 0.999:
+                raise
+            self.command("destroy all")
+            stop += step / 2
+            self.command(f"tran {step:.6g} {stop:.6g}")
         data = {name: self.vector(name) for name in ("time", *vectors)}
         if abs(data["time"][-1] - stop) > 1e-3 * stop:
             raise SessionError(f"{self.deck}: transient ended at {data['time'][-1]:.4g} s, "
@@ -119,6 +131,15 @@ class Session:
         for name, value in params.items():
             self.command(f"alterparam {name} = {value:.9g}")
         self.command("reset")
+
+    def pwl(self, source, points):
+        """Give a PWL source these (time, volts) points until the next reset."""
+        pairs = " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
+        self.command(f"alter @{source}[pwl] = [ {pairs} ]")
+
+    def alter_device(self, name, value):
+        """Give a device this value (a capacitor's farads) until the next reset."""
+        self.command(f"alter {name} = {value:.9g}")
 
     def close(self):
         with self.replay.open("a") as replay:

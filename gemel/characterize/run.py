@@ -5,9 +5,9 @@ import shutil
 from pathlib import Path
 
 from gemel import logic, tech, topologies
-from gemel.characterize import combinational, grid, sequential
+from gemel.characterize import combinational, grid, latch, sequential
 from gemel.characterize.corners import corner as find_corner
-from gemel.characterize.deck import circuit
+from gemel.characterize.deck import circuit, nodes_present
 from gemel.characterize.ngspice import Session
 
 ROW_HEIGHT_UM = 2.72
@@ -36,7 +36,19 @@ def cell_facts(cell):
     if "statetable" in facts:
         found["statetable"] = {"node": facts["statetable"]["node"],
                                "table": list(facts["statetable"]["table"])}
+    if "latch" in facts:
+        found["latch"] = {"state": list(facts["latch"]["state"]),
+                          "enable": facts["latch"]["enable"],
+                          "data_in": facts["latch"]["data_in"]}
     return found
+
+
+def store_vectors(cell, netlist):
+    """The storage nodes of a latch's netlist as the deck's instance names them: {node: polarity}."""
+    family, _ = topologies.split_cell_name(cell)
+    store = logic.family_logic(family)["store"]
+    nodes_present(netlist, cell, store)
+    return {f"xdut.{node}": polarity for node, polarity in store.items()}
 
 
 def _open(cell, corner, netlist, folder, facts, table=None):
@@ -46,6 +58,8 @@ def _open(cell, corner, netlist, folder, facts, table=None):
     deck = folder / "circuit.cir"
     edges = sequential.edge_slots(table) if table else 2
     held = [facts["output"]] if table else []
+    if "latch" in facts:
+        held += list(store_vectors(cell, netlist))
     deck.write_text(circuit(cell, corner, netlist, facts["inputs"], [facts["output"]], edges,
                             held))
     # ngspice writes model notes (bsim4v5.out) to the working folder
@@ -57,9 +71,13 @@ def characterize_cell(cell, corner_name, netlist, out, runs):
     """One session: every table of CELL at one corner, written as JSON under `out`."""
     corner = find_corner(corner_name)
     facts = cell_facts(cell)
-    table = logic.state_table(facts) if "statetable" in facts else None
+    table = logic.state_table(facts) if "statetable" in facts or "latch" in facts else None
     session = _open(cell, corner, netlist, Path(runs) / cell / corner_name, facts, table)
-    if table:
+    if "latch" in facts:
+        bench = latch.Bench(session, corner.vdd, table, facts["latch"], facts["output"],
+                            store_vectors(cell, netlist))
+        tables = latch.characterize(bench)
+    elif table:
         bench = sequential.Bench(session, corner.vdd, table)
         tables = sequential.characterize(bench, facts["output"])
     else:
@@ -88,6 +106,8 @@ def step_check(cell, corner_name, netlist, out, runs):
     """The probe point of the first arc at the table's step and at the finer one, in one session."""
     corner = find_corner(corner_name)
     facts = cell_facts(cell)
+    if "latch" in facts:
+        raise CharacterizeError(f"{cell}: the step check takes a cell with no latch group")
     table = logic.state_table(facts) if "statetable" in facts else None
     session = _open(cell, corner, netlist, Path(runs) / cell / f"{corner_name}_step", facts, table)
     slew = grid.SLEWS_NS[grid.PROBE[0]]
@@ -99,8 +119,7 @@ def step_check(cell, corner_name, netlist, out, runs):
         side = " then ".join(logic.when(sides[edge]) for edge in sequential.EDGES)
         for step in (grid.STEP_S, grid.CHECK_STEP_S):
             bench = sequential.Bench(session, corner.vdd, table, step=step)
-            figures[step] = bench.arc_pair(arc["pin"], arc["sense"], sides, slew, load,
-                                           facts["output"])
+            figures[step] = bench.arc_pair(arc["pin"], sides, slew, load, facts["output"])
     else:
         arc = logic.arcs(facts["inputs"], facts["function"])[0]
         side = logic.when(arc["sides"][0])

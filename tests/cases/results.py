@@ -4,6 +4,7 @@ from pathlib import Path
 CASES = Path(__file__).parent / "characterize"
 GOOD = CASES / "maj3_tt.json"
 TH22 = CASES / "th22_tt.json"
+DICELAT = CASES / "dicelat_tt.json"
 
 
 def good():
@@ -12,6 +13,10 @@ def good():
 
 def th22():
     return json.loads(TH22.read_text())
+
+
+def dicelat():
+    return json.loads(DICELAT.read_text())
 
 
 def saved(tmp_path, result, name="maj3_tt.json"):

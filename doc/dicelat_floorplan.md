@@ -1,0 +1,43 @@
+# Floorplan of the DICE latch
+
+gemel_dicelat_1 (cells/dicelat.cdl) holds its state on four nodes x0..x3. Node xi is pulled up
+by a pfet gated by x(i-1) and pulled down by an nfet gated by x(i+1); nfet access devices gated
+by GATE write x0 and x2 from D and x1 and x3 from db, an inverter of D; Q is an inverter of x1.
+The schematic writes both values and holds them after GATE falls at tt and ss.
+
+The cell is not drawn yet. This note records why its wiring cannot stay on li1 as the mirror
+cells' does, so that the layout starts from the right floorplan.
+
+## The store crosses the channel four times
+
+Every storage node has exactly one drain in the n-row and one in the p-row, so on li1 each
+node is a wire from the n-row to the p-row across the channel between the rows. Four such wires
+cannot cross, so they lie in the same order along the channel at the bottom as at the top.
+
+With the n and p devices of one gate net in one column (as the strip routine draws them), the
+column gated by xj holds the nfet that drives x(j-1) and the pfet that drives x(j+1). The node
+order at the bottom is then the order of the columns gated by x(j+1), and at the top the order
+of the columns gated by x(j-1). For the two orders to agree, shifting the column index by two
+would have to keep the column order, which would put the column gated by x0 both left and right
+of the column gated by x2. So in that style at least one node needs a second layer, whatever the
+order.
+
+Drawn with separate n and p gates, the nodes can be ordered x0, x1, x2, x3 in both rows, each
+nfet right of its drain and each pfet left of it. Then every gate reaches its node without a
+crossing except the wrap of the ring: the nfet driving x3 is gated by x0 and the pfet driving
+x0 by x3.
+
+## The access nets cross it too
+
+D reaches x0 and x2, db reaches x1 and x3, and GATE reaches all four nodes' access devices, so
+each of them crosses at least one node wire. GATE can be a poly strap above the p-row, because
+the access devices are n-only and their poly can rise through the empty p-row; D and db cannot.
+
+## What the layout should be
+
+In the strip routine's style, a search of every order of the ten columns in one strip (run
+outside the repository, with GATE on the strap) found none that left fewer than three nets for
+met1, and none with one break in the n-row that left fewer than three. Separate n and p gates
+need met1 for the wrap of the ring and for D and db. The specification allows 20
+sites (stretch 14), so the pins D, GATE and Q can sit at the ends of the cell, clear of the met1
+that the store needs.
