@@ -46,10 +46,14 @@ First review
      - Writing 1010 to 0101 on x0 and x1 only: x1 reaches 0.72 V and the store returns to 1010
        after GATE falls, at tt and ss.
      - high
-     - GATE writes all four nodes (x0, x2 from D; x1, x3 from its complement) or a same-parity
-       pair.
-     - write test of gemel_dicelat_1: both values, GATE closed, x0..x3 and Q checked (step 5)
-     - open: gemel:spec:gemel_dicelat_1*
+     - GATE writes all four nodes (x0, x2 from D; x1, x3 from its complement). With nfet
+       access a same-parity pair alone does not write a 1 either (the write test on the
+       schematic, with access on x0 and x2 only, leaves x2 or Q off its rail at tt and ss), so
+       cells/dicelat.cdl writes all four.
+     - ``python -m gemel.writetest``: both values from each previous one, GATE closed, x0..x3
+       and Q within 10 % of vdd 5 ns later; passes on the schematic at tt and ss, fails with
+       access on an adjacent pair (step 5)
+     - open until the latch is drawn: gemel:spec:gemel_dicelat_1*
    * - DR4
      - 100 fC on x0 of an intact DICE store: Q dips to -0.03 V and recovers, so counting any
        excursion gives flips; with one interlock cut, x1 and x2 stay upset while Q ends
