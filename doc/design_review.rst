@@ -47,12 +47,13 @@ First review
        after GATE falls, at tt and ss.
      - high
      - GATE writes all four nodes (x0, x2 from D; x1, x3 from its complement). With nfet
-       access a same-parity pair alone does not write a 1 either (the write test on the
-       schematic, with access on x0 and x2 only, leaves x2 or Q off its rail at tt and ss), so
-       cells/dicelat.cdl writes all four.
+       access a same-parity pair alone does not write a 1 either: the write test, run on a
+       copy of the schematic with access on x0 and x2 only (made outside the repository), left
+       x2 or Q off its rail at tt and ss, so cells/dicelat.cdl writes all four.
      - ``python -m gemel.writetest``: both values from each previous one, GATE closed, x0..x3
-       and Q within 10 % of vdd 5 ns later; passes on the schematic at tt and ss, fails with
-       access on an adjacent pair (step 5)
+       and Q within 10 % of vdd 5 ns later; it passes on the schematic at tt and ss and failed
+       on a copy with access on x0 and x1 only (outside the repository); tests/test_writetest.py
+       fails a store with a stuck node (step 5)
      - open until the latch is drawn: gemel:spec:gemel_dicelat_1*
    * - DR4
      - 100 fC on x0 of an intact DICE store: Q dips to -0.03 V and recovers, so counting any
