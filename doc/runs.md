@@ -19,6 +19,8 @@ Wall time is in seconds and the result is the last line of the run.
 | pytest | `make pytest` | b553295 | 8 | 3.1 | 230 passed |
 | CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 503e568 | 8 | 428 (characterisation 97, the flow and routecheck about 200) | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
 | pytest | `make pytest` | 503e568 | 8 | 18.6 | 286 passed |
+| CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | ab797fa | 8 | 430 (characterisation 104) | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
+| pytest | `make pytest` | ab797fa | 8 | 20.4 | 362 passed |
 
 ## Cells
 
