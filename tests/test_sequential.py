@@ -257,13 +257,10 @@ def test_th22_facts_carry_the_statetable_and_the_drawn_area(monkeypatch):
 
 
 def test_area_without_a_drawn_layout_fails(monkeypatch):
-    def missing(family):
-        raise KeyError(f"no topology table for family '{family}' (have: maj3)")
-
-    monkeypatch.setattr(topologies, "load", missing)
+    monkeypatch.setattr(topologies, "FAMILIES", ("maj3",))
     with pytest.raises(run.CharacterizeError, match=r"gemel_th22_1: no drawn layout to take the "
                                                     r"area from \(no topology table for family "
-                                                    r"'th22' \(have: maj3\)\)"):
+                                                    r"'th22'\)"):
         run.cell_facts("gemel_th22_1")
 
 

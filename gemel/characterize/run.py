@@ -20,11 +20,10 @@ class CharacterizeError(Exception):
 def cell_facts(cell):
     family, drive = topologies.split_cell_name(cell)
     facts = logic.family_logic(family)
-    try:
-        sites = topologies.load(family).layout(drive)["sites"]
-    except KeyError as err:
-        raise CharacterizeError(f"{cell}: no drawn layout to take the area from "
-                                f"({err.args[0] if err.args else err})") from None
+    if family not in topologies.FAMILIES:
+        raise CharacterizeError(f"{cell}: no drawn layout to take the area from (no topology "
+                                f"table for family '{family}')")
+    sites = topologies.load(family).layout(drive)["sites"]
     found = {
         "family": family,
         "inputs": list(facts["inputs"]),
