@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from gemel import logic, topologies
-from gemel.characterize import measure
+from gemel.characterize import grid, measure
 from gemel.characterize.corners import CORNERS, corner as find_corner
 from gemel.characterize.deck import DeckError, models_path, nodes_present, subckt_ports
 from gemel.characterize.ngspice import Session, SessionError
@@ -22,9 +22,7 @@ LOAD_F = 0.5e-15
 STEP_S = 1e-12
 SETTLE_S = 5e-9
 
-# Q and the storage nodes must lie within this share of vdd of the new rails; a capture that
-# comes more than PUSH_OUT later than the far one is late.
-RAIL_FRACTION = 0.1
+# A capture that comes more than PUSH_OUT later than the far one is late.
 PUSH_OUT = 0.01
 
 
@@ -109,7 +107,7 @@ def run_corner(cell, corner_name, netlist, results, runs):
                    **{f"v(xdut.{node})": corner.vdd * polarity for node, polarity in store.items()}}
         values = {key: measure.level_at(data["time"], data[key], at) for key in targets}
         worst, off = measure.worst(values, targets)
-        stored = off <= RAIL_FRACTION * corner.vdd
+        stored = off <= grid.RAIL_FRACTION * corner.vdd
         try:
             delay = measure.delay(data["time"], data["v(d)"], data["v(q)"], corner.vdd, True,
                                   True) * 1e12

@@ -22,10 +22,6 @@ HOLD_S = 5e-9
 SLEW_NS = grid.SLEWS_NS[grid.PROBE[0]]
 LOAD_PF = grid.LOADS_PF[grid.PROBE[1]]
 
-# Q and every storage node must lie within this share of vdd of their rails, as the seu bench
-# judges a flip.
-RAIL_FRACTION = 0.1
-
 
 class WriteTestError(Exception):
     pass
@@ -53,10 +49,10 @@ def sequence(latch, writes=WRITES):
 
 
 def judge(values, targets, vdd):
-    """(whether every node lies within RAIL_FRACTION of vdd of its target, the node furthest off,
+    """(whether every node lies within grid.RAIL_FRACTION of vdd of its target, the node furthest off,
     its volts off)"""
     name, off = measure.worst(values, targets)
-    return off <= RAIL_FRACTION * vdd, name, off
+    return off <= grid.RAIL_FRACTION * vdd, name, off
 
 
 def check_writes(waves, checks, output, store, vdd, ramp):
@@ -115,7 +111,7 @@ def run_corner(cell, corner_name, netlist, runs):
                 f"{off * 1e3:.1f} mV off its rail")
         lines.append(text)
         if not ok:
-            failures.append(f"{text} (limit {RAIL_FRACTION * corner.vdd * 1e3:.0f} mV), "
+            failures.append(f"{text} (limit {grid.RAIL_FRACTION * corner.vdd * 1e3:.0f} mV), "
                             f"{HOLD_S * 1e9:g} ns after {enable} fell; deck {deck}")
     return lines, failures
 

@@ -177,7 +177,7 @@ def test_worst_node_in_both_orders():
 
 def test_store_within_a_tenth_of_vdd_and_just_past():
     bench = fake_bench(FakeLatch())
-    limit = latch.RAIL_FRACTION * VDD
+    limit = grid.RAIL_FRACTION * VDD
     held = {"v(q)": 0.0, "v(xdut.x0)": 0.0, "v(xdut.x1)": VDD, "v(xdut.x2)": 0.0,
             "v(xdut.x3)": VDD}
     assert bench.holds(waveform({**held, "v(xdut.x2)": 0.99 * limit}), 0, 0.5e-9)[0]

@@ -34,7 +34,7 @@ def test_the_worst_of_two_nodes_off_is_named_in_both_orders(first, second):
 
 def test_a_tenth_of_vdd_off_passes_and_just_past_fails():
     targets = {"q": 0.0, "x0": 0.0}
-    limit = writetest.RAIL_FRACTION * VDD
+    limit = grid.RAIL_FRACTION * VDD
     assert writetest.judge({"q": 0.0, "x0": 0.999 * limit}, targets, VDD)[0]
     assert not writetest.judge({"q": 0.0, "x0": 1.001 * limit}, targets, VDD)[0]
 

@@ -22,6 +22,10 @@ SETTLE_S = 1.0e-9
 SETTLE_S_PER_PF = 60e-9
 SETTLED_FRACTION = 0.01
 
+# A latch's output and storage nodes hold a value when they lie within this share of vdd of its
+# rails, as the seu bench judges a flip.
+RAIL_FRACTION = 0.1
+
 
 def ramp_s(slew_ns):
     return slew_ns * 1e-9 * RAMP_PER_SLEW

@@ -16,10 +16,6 @@ REACH_S = 0.5e-9
 # An enable pulse this much longer than its own ramp must store.
 PULSE_REACH_S = 1e-9
 
-# A store node or the output has settled within this share of vdd of its rail, as a flip is
-# judged by the seu bench.
-RAIL_FRACTION = 0.1
-
 # The data pin's charge grows with its slew, because the store fights the access devices for as
 # long as the edge lasts (at ss, 7.5 fF at 10 ps and 23 fF at 280 ps). Its capacitance is taken
 # at this slew of the grid (53 ps), near the fast edge at which sign-off measures it.
@@ -126,7 +122,7 @@ class Bench(sequential.Bench):
         swing = float(abs(data[output] - targets[output]).max())
         if steady and swing > off:
             name, off = output, swing
-        return off <= RAIL_FRACTION * self.vdd, name, off
+        return off <= grid.RAIL_FRACTION * self.vdd, name, off
 
     def judged(self, race, state, steady=False):
         """Whether a race leaves the store at `state`; a waveform that cannot be read stops the
