@@ -84,6 +84,11 @@ def expand(gaps, columns):
     return out_gaps, out_columns
 
 
+def _contact_in(gap, row):
+    net = gap.n if row == "n" else gap.p
+    return net is not None and row in gap.contacts
+
+
 def _has_contact(gap):
     return any((gap.n if row == "n" else gap.p) is not None and row in gap.contacts
                for row in ROWS)
@@ -148,9 +153,14 @@ def place(gaps, columns, x0, at=None):
 
 
 def diffusion(placement):
-    """[(row, net-less box)] of the strip's diffusion, drawn column by column."""
+    """[(row, net-less box)] of the strip's diffusion, drawn column by column.
+
+    Where a row stops at a column that has no device in it, the row's diffusion reaches past
+    the gap's contact by licon.5, or poly.7 past the gate, whichever is further."""
     boxes = []
     step = tech.rule("poly.7")
+    half = tech.rule("licon.1") / 2
+    enclosure = tech.rule("licon.5")
     count = len(placement.columns)
     for k in range(count):
         for row in ROWS:
@@ -165,12 +175,16 @@ def diffusion(placement):
                 left = placement.gate_x[k - 1] + L
             else:
                 left = gate_left - step
+                if placement.rows(k - 1, row) is None and _contact_in(placement.gaps[k], row):
+                    left = min(left, placement.contact_x[k] - half - enclosure)
             if k == count - 1:
                 right = placement.right
             elif placement.rows(k + 1, row) == span or _narrower(placement.rows(k + 1, row), span):
                 right = placement.gate_x[k + 1]
             else:
                 right = gate_right + step
+                if placement.rows(k + 1, row) is None and _contact_in(placement.gaps[k + 1], row):
+                    right = max(right, placement.contact_x[k + 1] + half + enclosure)
             boxes.append((row, (round(left, 4), span[0], round(right, 4), span[1])))
     return boxes
 

@@ -103,3 +103,21 @@ def test_contact_stacks_fill_the_row_from_either_end():
 def test_column_and_gap_counts_must_agree():
     with pytest.raises(StripError, match="need 3 gaps"):
         strip.place([ENDS[0], ENDS[1]], [Column("A", 0.42, 0.42)] * 2, x0=0.135)
+
+
+def test_a_row_that_stops_at_an_empty_column_covers_its_contact():
+    """A p-row that ends beside an n-only column reaches past its licon by licon.5, not only
+    poly.7 past its gate, and keeps poly.4 from the empty column's gate."""
+    placement = strip.place([Gap("a", None), Gap("b", "c"), Gap("VGND", "VPWR")],
+                            [Column("g", 0.42, None), Column("h", 0.42, 0.42)],
+                            x0=0.0, at={1: 0.9})
+    strip.move_contact(placement, 1, 0.64)
+    p_row = [box for row, box in strip.diffusion(placement) if row == "p"]
+    half, enclosure = tech.rule("licon.1") / 2, tech.rule("licon.5")
+    assert p_row[0][0] == pytest.approx(0.64 - half - enclosure)
+    assert p_row[0][0] - (placement.gate_x[0] + strip.L) >= tech.rule("poly.4") - 1e-9
+    # with no p contact in the gap, poly.7 past the gate sets the edge
+    bare = strip.place([Gap("a", None), Gap("b", "c", contacts=("n",)), Gap("VGND", "VPWR")],
+                       [Column("g", 0.42, None), Column("h", 0.42, 0.42)], x0=0.0, at={1: 0.9})
+    p_row = [box for row, box in strip.diffusion(bare) if row == "p"]
+    assert p_row[0][0] == pytest.approx(bare.gate_x[1] - tech.rule("poly.7"))
