@@ -1,4 +1,5 @@
-CELLS = gemel_maj3_1 gemel_th22_1
+CELLS = gemel_maj3_1 gemel_th22_1 gemel_dicelat_1
+LATCHES = gemel_dicelat_1
 CELL ?= gemel_maj3_1
 
 # PYTHON ENVIRONMENT
@@ -32,8 +33,8 @@ VIEWS_LEF := $(CELLS:%=views/lef/%.lef)
 VIEWS_LIB := $(VIEW_CORNERS:%=views/lib/gemel_%.lib)
 VIEWS_VERILOG := $(CELLS:%=views/verilog/%.v)
 
-.PHONY: all venv gds lef views access extract characterize kitref block routecheck signoff \
-  pytest test clean
+.PHONY: all venv gds lef views access extract characterize kitref writetest setupref block \
+  routecheck signoff pytest test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -112,6 +113,23 @@ access: $(GDS) $(VENV_STAMP)
 kitref: $(EXTRACTED) $(KIT_EXTRACTED) $(VENV_STAMP)
 	$(PYTHON) -m gemel.kitref gemel_maj3_1 --corners $(VIEW_CORNERS)
 	$(PYTHON) -m gemel.kitref gemel_th22_1 --corners $(VIEW_CORNERS) --out build/reports/kitref_th22.md
+	$(PYTHON) -m gemel.kitref gemel_dicelat_1 --corners $(VIEW_CORNERS) \
+	  --out build/reports/kitref_dicelat.md
+
+# LATCHES
+# The write test drives the extracted store from each previous value (design review DR3); the
+# setup check tries the characterised setup by a direct transient either side of it.
+writetest: $(EXTRACTED) $(VENV_STAMP)
+	@for cell in $(LATCHES); do \
+	  echo "$(PYTHON) -m gemel.writetest $$cell --corners $(VIEW_CORNERS)"; \
+	  $(PYTHON) -m gemel.writetest $$cell --corners $(VIEW_CORNERS) || exit 1; \
+	done
+
+setupref: $(RESULTS) $(VENV_STAMP)
+	@for cell in $(LATCHES); do \
+	  echo "$(PYTHON) -m gemel.setupref $$cell --corners $(VIEW_CORNERS)"; \
+	  $(PYTHON) -m gemel.setupref $$cell --corners $(VIEW_CORNERS) || exit 1; \
+	done
 
 # BLOCKS
 # The flow starts afresh each time, because ORFS does not rerun a step when config.mk, the
@@ -138,6 +156,8 @@ test:
 	$(MAKE) pytest
 	$(MAKE) all
 	$(MAKE) access
+	$(MAKE) writetest
+	$(MAKE) setupref
 	$(MAKE) block
 	$(MAKE) kitref
 	@status=0; $(MAKE) routecheck || status=$$?; \

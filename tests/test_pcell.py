@@ -27,7 +27,8 @@ def test_undrawn_drive_and_family_are_refused():
 
 
 @pytest.mark.parametrize("cell, pins", [("gemel_maj3_1", {"A", "B", "C", "X"}),
-                                        ("gemel_th22_1", {"A", "B", "X"})])
+                                        ("gemel_th22_1", {"A", "B", "X"}),
+                                        ("gemel_dicelat_1", {"D", "GATE", "Q"})])
 def test_every_signal_pin_reaches_the_minimum_of_track_crossings(tmp_path, cell, pins):
     gds = pcell.write_gds(cell, str(tmp_path / f"{cell}.gds"))
     counts = access.count_from_gds(gds, cell)
@@ -43,6 +44,28 @@ def test_parameters_the_layout_cannot_draw_are_refused():
         table.layout(dict(params, fingers=2))
     with pytest.raises(ValueError, match="first stage is drawn at W 0.42"):
         table.layout(dict(params, w_n=0.5))
+
+
+def test_the_latch_refuses_what_its_layout_cannot_draw():
+    table = topologies.load("dicelat")
+    params = dict(table.DRIVES[1])
+    with pytest.raises(ValueError, match="one finger only"):
+        table.layout(dict(params, fingers=2))
+    with pytest.raises(ValueError, match="W 0.42/0.42"):
+        table.devices(dict(params, w_p=0.5))
+    with pytest.raises(ValueError, match="output stage is drawn at W 0.65/1.0 only"):
+        table.layout(dict(params, w_out_p=1.2))
+    with pytest.raises(ValueError, match="no drive 2"):
+        pcell.build_cell("gemel_dicelat_2")
+
+
+def test_the_latch_store_is_the_cdl_interlock():
+    """Node xi is pulled down by a device gated by x(i+1) and up by one gated by x(i-1)."""
+    devices = {d["name"]: d for d in topologies.load("dicelat").devices(1)}
+    for i in range(4):
+        assert (devices[f"MN{i}"]["d"], devices[f"MN{i}"]["g"]) == (f"x{i}", f"x{(i + 1) % 4}")
+        assert (devices[f"MP{i}"]["d"], devices[f"MP{i}"]["g"]) == (f"x{i}", f"x{(i + 3) % 4}")
+        assert devices[f"MA{i}"]["s"] == ("D" if i % 2 == 0 else "db")
 
 
 def test_output_stage_width_reaches_the_devices_and_the_drawing():

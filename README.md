@@ -13,18 +13,18 @@ cells (site unithd, tapless, met1 rails VPWR/VGND, signal pins on li1 at li1/met
 | gemel_dicec22_1 | TH22 on a dual-interlocked (DICE) store |
 | gemel_dicelat_1 | D latch (D GATE Q), transparent while GATE is high, on a DICE store |
 
-gemel_maj3_1 and gemel_th22_1 are drawn (`CELLS` in the Makefile). Every cell, check and fault
-not met yet stands on `signoff/pending`.
+gemel_maj3_1, gemel_th22_1 and gemel_dicelat_1 are drawn (`CELLS` in the Makefile). Every cell,
+check and fault not met yet stands on `signoff/pending`.
 
 ## Commands
 
     make          builds the library: GDS and LEF of every cell, the netlists that
                   `signoff extract` writes, and the characterised views (Liberty at tt and
                   ss in build/lib/, a Verilog model of each cell in build/verilog/)
-    make test     runs pytest, builds the library, counts pin access, routes the tmr4 block,
-                  compares kitcmp's figures with the Liberty tables (build/reports/kitref.md),
-                  runs the routing check and `signoff run signoff/gemel.toml` whole, and
-                  prints signoff/pending
+    make test     runs pytest, builds the library, counts pin access, runs the latch's write
+                  test and its setup check, routes the tmr4 block, compares kitcmp's figures
+                  with the Liberty tables (build/reports/kitref*.md), runs the routing check
+                  and `signoff run signoff/gemel.toml` whole, and prints signoff/pending
 
 Both start by building the project's venv (.venv) from pyproject.toml when it is missing or
 older than pyproject.toml. `make BASE_PYTHON=/path/to/python3` picks the interpreter it is built
@@ -35,6 +35,12 @@ One cell while working on it: `make gds CELL=gemel_maj3_1`, `make lef CELL=gemel
 session per cell and corner, `JOBS` sessions at once, `nproc` by default). `make views` copies
 the built LEF, Liberty (tt and ss) and Verilog to the committed views/, which sign-off's
 [[rebuilt]] check compares with build/.
+
+`make writetest` writes both values into the extracted gemel_dicelat_1 from each previous
+value, closes GATE and fails unless all four storage nodes and Q sit within 10 % of vdd of
+their rails 5 ns later (tt and ss). `make setupref` tries the latch's characterised setup time
+by a direct transient 10 ps either side of it and fails unless D is captured past it and missed
+or captured late short of it.
 
 ## Liberty
 
@@ -53,17 +59,18 @@ swaps cells of one footprint, and the kit's maj3 has the same pins and function 
 A block designer adds our views to an ORFS design's config.mk (platform sky130hd), as
 blocks/tmr4/config.mk does:
 
-    export ADDITIONAL_LEFS = $(GEMEL)/views/lef/gemel_maj3_1.lef $(GEMEL)/views/lef/gemel_th22_1.lef
+    export ADDITIONAL_LEFS = $(wildcard $(GEMEL)/views/lef/*.lef)
     export ADDITIONAL_LIBS = $(GEMEL)/views/lib/gemel_tt.lib
-    export ADDITIONAL_GDS  = $(GEMEL)/build/gds/gemel_maj3_1.gds $(GEMEL)/build/gds/gemel_th22_1.gds
+    export ADDITIONAL_GDS  = $(patsubst $(GEMEL)/views/lef/%.lef,$(GEMEL)/build/gds/%.gds,$(ADDITIONAL_LEFS))
 
 where GEMEL is this repository after `make`. Set dont_touch on every gemel instance before the
 first repair step (blocks/dont_touch.tcl, run as PRE_SYNTH_TCL). A hardened cell has an
 unhardened twin in the kit with the same pins and function (gemel_maj3_1 and
-sky130_fd_sc_hd__maj3_1), and OpenROAD's repair may otherwise swap one for the other. Note that
+sky130_fd_sc_hd__maj3_1, gemel_dicelat_1 and sky130_fd_sc_hd__dlxtp_1), and OpenROAD's repair
+may otherwise swap one for the other. Note that
 `global_connect` skips dont_touch instances, which leaves their supply pins open: lift the flag
 around it, as blocks/connect_power.tcl does after the PDN. Our cells carry footprints of their
-own (gemel_maj3, gemel_th22) for the same reason.
+own (gemel_maj3, gemel_th22, gemel_dicelat) for the same reason.
 
 `make block` runs tmr4 (`FLOW_HOME` must name ORFS's flow folder) into build/blocks/tmr4/.
 `make routecheck` judges what sign-off does not: placed utilisation, router and pin-access
