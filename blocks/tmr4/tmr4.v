@@ -1,5 +1,5 @@
-// Triplicated 4-bit register voted by gemel_maj3_1, with a gemel_th22_1 completion tree.
-// The kit's dlxtp_1 stands in for gemel_dicelat_1 until that latch is drawn.
+// Triplicated 4-bit register of gemel_dicelat_1 voted by gemel_maj3_1, with a gemel_th22_1
+// completion tree.
 // ACK (gemel_th23_1 of EN) is left out until gemel_th23_1 is drawn.
 module tmr4 (
     input  wire [3:0] D,
@@ -15,20 +15,20 @@ module tmr4 (
   wire       valid23;
 
   // REPLICAS
-  sky130_fd_sc_hd__dlxtp_1 replica0_bit0 (.D(D[0]), .GATE(EN[0]), .Q(replica0[0]));
-  sky130_fd_sc_hd__dlxtp_1 replica0_bit1 (.D(D[1]), .GATE(EN[0]), .Q(replica0[1]));
-  sky130_fd_sc_hd__dlxtp_1 replica0_bit2 (.D(D[2]), .GATE(EN[0]), .Q(replica0[2]));
-  sky130_fd_sc_hd__dlxtp_1 replica0_bit3 (.D(D[3]), .GATE(EN[0]), .Q(replica0[3]));
+  gemel_dicelat_1 replica0_bit0 (.D(D[0]), .GATE(EN[0]), .Q(replica0[0]));
+  gemel_dicelat_1 replica0_bit1 (.D(D[1]), .GATE(EN[0]), .Q(replica0[1]));
+  gemel_dicelat_1 replica0_bit2 (.D(D[2]), .GATE(EN[0]), .Q(replica0[2]));
+  gemel_dicelat_1 replica0_bit3 (.D(D[3]), .GATE(EN[0]), .Q(replica0[3]));
 
-  sky130_fd_sc_hd__dlxtp_1 replica1_bit0 (.D(D[0]), .GATE(EN[1]), .Q(replica1[0]));
-  sky130_fd_sc_hd__dlxtp_1 replica1_bit1 (.D(D[1]), .GATE(EN[1]), .Q(replica1[1]));
-  sky130_fd_sc_hd__dlxtp_1 replica1_bit2 (.D(D[2]), .GATE(EN[1]), .Q(replica1[2]));
-  sky130_fd_sc_hd__dlxtp_1 replica1_bit3 (.D(D[3]), .GATE(EN[1]), .Q(replica1[3]));
+  gemel_dicelat_1 replica1_bit0 (.D(D[0]), .GATE(EN[1]), .Q(replica1[0]));
+  gemel_dicelat_1 replica1_bit1 (.D(D[1]), .GATE(EN[1]), .Q(replica1[1]));
+  gemel_dicelat_1 replica1_bit2 (.D(D[2]), .GATE(EN[1]), .Q(replica1[2]));
+  gemel_dicelat_1 replica1_bit3 (.D(D[3]), .GATE(EN[1]), .Q(replica1[3]));
 
-  sky130_fd_sc_hd__dlxtp_1 replica2_bit0 (.D(D[0]), .GATE(EN[2]), .Q(replica2[0]));
-  sky130_fd_sc_hd__dlxtp_1 replica2_bit1 (.D(D[1]), .GATE(EN[2]), .Q(replica2[1]));
-  sky130_fd_sc_hd__dlxtp_1 replica2_bit2 (.D(D[2]), .GATE(EN[2]), .Q(replica2[2]));
-  sky130_fd_sc_hd__dlxtp_1 replica2_bit3 (.D(D[3]), .GATE(EN[2]), .Q(replica2[3]));
+  gemel_dicelat_1 replica2_bit0 (.D(D[0]), .GATE(EN[2]), .Q(replica2[0]));
+  gemel_dicelat_1 replica2_bit1 (.D(D[1]), .GATE(EN[2]), .Q(replica2[1]));
+  gemel_dicelat_1 replica2_bit2 (.D(D[2]), .GATE(EN[2]), .Q(replica2[2]));
+  gemel_dicelat_1 replica2_bit3 (.D(D[3]), .GATE(EN[2]), .Q(replica2[3]));
 
   // VOTERS
   gemel_maj3_1 vote0 (.A(replica0[0]), .B(replica1[0]), .C(replica2[0]), .X(Q[0]));
