@@ -50,11 +50,12 @@ First review
        access a same-parity pair alone does not write a 1 either: the write test, run on a
        copy of the schematic with access on x0 and x2 only (made outside the repository), left
        x2 or Q off its rail at tt and ss, so cells/dicelat.cdl writes all four.
-     - ``python -m gemel.writetest``: both values from each previous one, GATE closed, x0..x3
-       and Q within 10 % of vdd 5 ns later; it passes on the schematic at tt and ss and failed
-       on a copy with access on x0 and x1 only (outside the repository); tests/test_writetest.py
-       fails a store with a stuck node (step 5)
-     - open until the latch is drawn: gemel:spec:gemel_dicelat_1*
+     - ``make writetest`` (in ``make test``): both values from each previous one on the
+       extracted gemel_dicelat_1, GATE closed, x0..x3 and Q within 10 % of vdd 5 ns later; it
+       passes at tt and ss at 1c37d2e (every node within 0.1 mV of its rail, doc/runs.md) and
+       failed on a copy of the schematic with access on x0 and x1 only (outside the
+       repository); tests/test_writetest.py fails a store with a stuck node
+     - covered
    * - DR4
      - 100 fC on x0 of an intact DICE store: Q dips to -0.03 V and recovers, so counting any
        excursion gives flips; with one interlock cut, x1 and x2 stay upset while Q ends
@@ -62,8 +63,9 @@ First review
      - medium
      - A flip is any storage node or Q more than 10 % of vdd off its pre-strike rail 5 ns after
        the strike; glitches are counted apart; the cut gate of the fault is tied to a rail.
-     - seu_dicelat_1 and fault dicelat_cut_interlock (step 8)
-     - open: fault:dicelat_cut_interlock
+     - seu_dicelat_1 and fault dicelat_cut_interlock (step 8), on the drawn and extracted
+       gemel_dicelat_1 (1c37d2e); the write test already judges x0..x3 and Q by this 10 % rule
+     - open: fault:dicelat_cut_interlock, gemel:spec:gemel_dicelat_1_single*
    * - DR5
      - A TH22 struck with the wrong polarity never flips, and a bisection capped at 100 fC
        prints about 100 fC, which passes ``max = 100``.
@@ -105,20 +107,20 @@ First review
        stops at 115.6 %.
      - medium
      - DONT_BUFFER_PORTS = 1; CORE_UTILIZATION and PLACE_DENSITY set from a measured run.
-     - routecheck's placed utilisation against spec/routing.toml: tmr4 76.45 % with
-       DONT_BUFFER_PORTS = 1 and the core set by DIE_AREA and CORE_AREA (runs table);
-       tests/test_routecheck.py at and just below the limit
-     - covered for the first form of tmr4; ncle open: routing:ncle
+     - routecheck's placed utilisation against spec/routing.toml: tmr4 with gemel_dicelat_1
+       80.86 % with DONT_BUFFER_PORTS = 1 and the core set by DIE_AREA and CORE_AREA (runs
+       table); tests/test_routecheck.py at and just below the limit
+     - covered for tmr4; ncle open: routing:ncle
    * - DR10
      - tmr4 needs the Liberty of cells characterised later, and from step 9 only ncle uses
        every cell, so tmr4 would lose its DRC and LVS.
      - medium
      - Blocks read the committed views and fresh GDS; [[rebuilt]] proves the views; ncle
        becomes the [routed] block and signoff/tmr4.toml keeps tmr4 signed off.
-     - [[rebuilt]] on the LEF, both libraries and the Verilog model; tmr4 routed from the
-       committed views and fresh GDS, sign-off's routed check passes (runs table); ncle
-       (step 9)
-     - covered for the first form of tmr4; ncle and the complete tmr4 open: routing:ncle,
+     - [[rebuilt]] on the LEF, both libraries and the Verilog model; tmr4 with
+       gemel_dicelat_1 routed from the committed views and fresh GDS, sign-off's routed check
+       passes (runs table); ncle (step 9)
+     - covered for tmr4 without its acknowledge; ncle and the acknowledge open: routing:ncle,
        routing:tmr4
    * - DR11
      - Internal li1 and the li1 rails under no PIN or OBS, so ``lef`` fails on every cell.
@@ -147,7 +149,8 @@ First review
      - Access points are counted at li1/met1 track crossings only; narrow first-stage devices
        and staggered gate contacts keep tracks free.
      - gemel/access.py with tests/test_access.py and tests/test_pcell.py (geometric count:
-       gemel_maj3_1 A 3, B 5, C 3, X 6; gemel_th22_1 A 3, B 5, X 8); routecheck counts
+       gemel_maj3_1 A 3, B 5, C 3, X 6; gemel_th22_1 A 3, B 5, X 8; gemel_dicelat_1 D 5,
+       GATE 4, Q 4); routecheck counts
        FlexPA's points at track crossings, alone and in tmr4, equal to the geometric count at
        every pin (doc/routing.md); tests/test_routecheck.py compares one pin with the LEF
      - covered
@@ -189,9 +192,9 @@ Cases found by reading the plan and the specification; nothing was simulated.
      - dont_touch on every gemel instance in the block flows and in the README; routecheck
        counts swapped gemel instances (swapped_cells_max = 0 in spec/routing.toml); the Liberty
        gives each cell its own family's footprint (gemel_maj3), never the kit's.
-     - footprint: tests/test_liberty.py; routecheck on tmr4: 0 swapped cells, dont_touch on
-       every gemel instance in the routed database (doc/routing.md); tests/test_routecheck.py
-       counts a swapped cell; ncle (step 9)
+     - footprint: tests/test_liberty.py; routecheck on tmr4 with its twelve gemel_dicelat_1:
+       0 swapped cells, dont_touch on every gemel instance in the routed database
+       (doc/routing.md); tests/test_routecheck.py counts a swapped cell; ncle (step 9)
      - covered for tmr4; ncle open: routing:ncle
    * - SR4
      - A wrong interlock in dicec22's B branch flips only at A=0 B=1; strikes at A=1 B=0 show 0

@@ -5,8 +5,8 @@ by a pfet gated by x(i-1) and pulled down by an nfet gated by x(i+1); nfet acces
 by GATE write x0 and x2 from D and x1 and x3 from db, an inverter of D; Q is an inverter of x1.
 The schematic writes both values and holds them after GATE falls at tt and ss.
 
-The cell is not drawn yet. This note records why its wiring cannot stay on li1 as the mirror
-cells' does, so that the layout starts from the right floorplan.
+This note records why its wiring cannot stay on li1 as the mirror cells' does, and what was
+drawn (gemel/topologies/dicelat.py, commit 1c37d2e).
 
 ## The store crosses the channel four times
 
@@ -41,3 +41,24 @@ met1, and none with one break in the n-row that left fewer than three. Separate 
 need met1 for the wrap of the ring and for D and db. The specification allows 20
 sites (stretch 14), so the pins D, GATE and Q can sit at the ends of the cell, clear of the met1
 that the store needs.
+
+## What was drawn
+
+One store strip in the strip routine's style, with the access devices in its n-row:
+
+    D | GATE | x0/x2 | x1 | VGND/VPWR | x2 | x1/x3 | GATE | db | GATE | x3/x1 | x0 | VGND/VPWR
+      | x3 | x2/x0 | GATE | D
+
+(contact gaps as n-row/p-row nets, columns by gate net), the output inverter on its left and
+the D inverter on its right. The four GATE columns have no p device and join on a poly strap
+above the lowered p-row. x3 is the one node wired on li1 only; x0, x1, x2, D and db take a met1
+lane each, on tracks 0.51 to 2.21, and li1 carries the rest in two lanes below and above the
+gate-contact row. The pins sit where no lane crosses them: Q at the left end, GATE on the first
+GATE column, D on the D inverter's gate. The cell is 18 sites wide: the gaps are widened where a
+vertical wire of one node passes a contact of another, and the pins need their tracks clear.
+
+No two storage nodes share a diffusion: along the n-row the node drains follow x0, x1, x3, x2,
+1.1 to 1.2 um apart, each pair with a rail, D or db contact between two gates; in each contact
+gap the n-row node and the p-row node are of the same parity (x0 under x2, x1 under x3 and the
+reverse), their licons 1.42 um apart. The seu bench's pair sweep is to name the weakest pair on
+this layout.

@@ -28,6 +28,7 @@ Wall time is in seconds and the result is the last line of the run.
 |---|---|---|---|---|---|
 | gemel_maj3_1 | 9 | 11.261 | 4.52 (row gemel_maj3_1_width: at most 4.52) | sky130_fd_sc_hd__maj3_1, 8 sites | 10.01 |
 | gemel_th22_1 | 9 | 11.261 | 4.52 (row gemel_th22_1_width: at most 4.52; stretch 3.60, 7 sites, missed) | none (the kit has no C-element) | |
+| gemel_dicelat_1 | 18 | 22.522 | 8.66 (row gemel_dicelat_1_width: at most 9.58; stretch 6.82, 14 sites, missed) | sky130_fd_sc_hd__dlxtp_1, 12 sites | 15.01 |
 
 The area is lvs's figure gemel_maj3_1.area_um2 and the width is the spec row's figure, both from
 `signoff run signoff/gemel.toml -v` at 28884c2. The stretch row gemel_maj3_1_width_kit (at most
@@ -182,7 +183,139 @@ decks in 82 and 75 s at 194268c; we have not found the cause of the difference. 
 12.7 minutes with the step check, within the 15-minute budget; the latch and the setup and hold
 bisections are still to be measured.
 
-## tmr4, first form (commit 92c32d2)
+## gemel_dicelat_1 (commit 1c37d2e)
+
+The D latch on a dual-interlocked store (cells/dicelat.cdl: 16 devices, nfet access on all four
+nodes, Q an inverter of x1), drawn by gemel/topologies/dicelat.py on the strip routine in three
+strips: the output inverter, the store with its access devices, and the D inverter. In the store
+strip each column's n and p devices share a gate, so each contact gap holds a node in the n-row
+and the node of the same parity in the p-row, and the two nodes of each parity cross between the
+strip's halves (doc/dicelat_floorplan.md). x3 is wired on li1 only; x0, x1, x2, D and db each
+take one met1 lane (obstructions in the LEF). The four GATE columns carry no p device, so their
+poly rises to a strap above the lowered p-row, and the GATE pin sits on the first of them. The
+pins lie on li1 tracks at the cell's ends and on the first GATE column: Q at x = 0.23, GATE at
+2.07, D at 7.59.
+
+The figures below are from `signoff run signoff/gemel.toml -v` at a0042d6 (the layout and
+views of 1c37d2e), `python -m gemel.access build/gds/gemel_dicelat_1.gds gemel_dicelat_1`, and
+the commands named in the rows.
+
+| figure | value | source |
+|---|---|---|
+| drc, abutment | no violation in KLayout's deck or Magic's; abutment judged with the other cells and the kit's, 57 junctions in 11 rows | signoff drc, abutment |
+| lvs | 16 devices and 7 ports match (ports in the kit's dlxtp order, stated in the [[cell]]) | signoff lvs |
+| pex | 12.30 fF of wiring | signoff pex |
+| width | 8.66 um, 18 sites (the specification's 20 met; the stretch of 14 is missed) | signoff spec, row gemel_dicelat_1_width |
+| pin access, geometric count | D 5, GATE 4, Q 4 (least 4; the stretch of 4 is met) | gemel.access; OpenROAD's on-track count is the same at every pin (doc/routing.md) |
+| liberty, logic, arcs, rebuilt | pass at tt and ss, with gemel_maj3_1 and gemel_th22_1 (41, 13 and 112 items for the three cells) | signoff |
+| write test | writes 1 and 0 from each previous value at tt and ss; every node and Q within 0.1 mV of its rail 5 ns after GATE falls | `make writetest` |
+
+Width: the store strip's gaps are widened where a vertical li1 or met1 of one node passes a
+contact of another (1.65 to 6.45 um), and the pins need tracks clear of the met1 lanes. We did
+not reach 14 sites; the width row of 20 is met with two sites to spare.
+
+kitcmp_dicelat_1 (100 ps ramp, 10 fF; D to Q while transparent, GATE to Q opening on a changed
+D, each the mean of rise and fall), from `signoff run signoff/gemel.toml -v` at a0042d6:
+
+| figure | tt | ss |
+|---|---|---|
+| gemel_dicelat_1 D to Q (ps) | 281.7 | 457.1 |
+| gemel_dicelat_1 GATE to Q (ps) | 253.2 | 406.5 |
+| sky130_fd_sc_hd__dlxtp_1 D to Q (ps) | 352.7 | 554.6 |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q (ps) | 361.0 | 582.0 |
+| d_q_ratio (row at most 2.0; stretch 1.3, met) | 0.799 | 0.824 |
+| gate_q_ratio (row at most 2.0) | 0.701 | 0.699 |
+| gemel_dicelat_1 energy per transition, D to Q (fJ) | 57.5 | 45.1 |
+| sky130_fd_sc_hd__dlxtp_1 energy per transition, D to Q (fJ) | 41.4 | 34.2 |
+| energy_ratio | 1.39 | 1.32 |
+
+Sign-off takes the worse corner of each ratio: d_q_ratio 0.824, gate_q_ratio 0.701.
+
+Second source, `make kitref` at a0042d6 (build/reports/kitref_dicelat.md): the latch's measured
+D and GATE delays lie within 0.5 % of its own Liberty tables at 0.1 ns and 10 fF at tt and ss,
+its energy within 0.8 %. The kit's dlxtp_1 lies within 7.2 % of its tt Liberty (gated) and 8 to
+16 % faster than its ss Liberty (recorded, as for maj3_1).
+
+Setup and hold against GATE falling (3 x 3 tables over slews 0.01, 0.5 and 1.5 ns of each pin;
+counted bisection inside the session), from build/characterize/gemel_dicelat_1/{tt,ss}.json at
+1c37d2e (`make characterize`):
+
+| figure, both slews 0.01 ns | tt | ss |
+|---|---|---|
+| setup, D rise (ps) | 125.1 | 238.2 |
+| setup, D fall (ps) | 72.7 | 125.1 |
+| hold, D rise (ps) | -121.1 | -213.9 |
+| hold, D fall (ps) | -68.6 | -113.0 |
+| min_pulse_width, GATE high (ps) | 99.4 | 196.6 |
+| D capacitance, rise / fall (fF) | 21.6 / 16.9 | 18.8 / 16.9 |
+| GATE capacitance (fF) | 3.87 | 3.82 |
+
+The kit's dlxtp_1 has a setup of -26 ps (D rise, both slews 0.01 ns) and a D capacitance of
+1.77 fF at tt. Our D pin drives the access devices' sources directly, so while GATE is high it
+carries x0 and x2 and their wiring: ten times the kit's input load, and a setup about 150 ps
+longer. A D buffer inside the cell would take both back at the cost of two devices and some
+D to Q delay; it is not drawn.
+
+Second source for the setup time, `make setupref` at 1c37d2e (D rising, both slews 0.01 ns,
+0.5 fF on Q; a direct transient of the extracted netlist, outside the characterisation
+session):
+
+| corner | setup (ps) | D 10 ps past it | D 10 ps short of it | D 1 ns before GATE falls |
+|---|---|---|---|---|
+| tt | 125.1 | stored, D to Q 245.7 ps | not stored | stored, D to Q 175.5 ps |
+| ss | 238.2 | stored, D to Q 391.7 ps | stored late, D to Q 1305.1 ps | stored, D to Q 316.1 ps |
+
+The setup is the capture boundary, as for the schematic: just past it, D to Q is 40 % (tt) and
+24 % (ss) longer than with D far ahead.
+
+### Characterisation time, three cells (commit 1c37d2e)
+
+`python -m gemel.characterize gemel_maj3_1 gemel_th22_1 gemel_dicelat_1 --corners tt ss
+--jobs 2 --step-check gemel_maj3_1` with its output in /tmp, on a machine of 8 cores with
+nothing else running:
+
+| session | wall time (from the run folders' times) |
+|---|---|
+| gemel_maj3_1 at tt, at ss | 80 s, about 70 s |
+| gemel_th22_1 at tt, at ss | about 40 s each |
+| gemel_dicelat_1 at tt, at ss | 76 s, 79 s |
+| step check | 9 s |
+| the whole run | 202 s |
+
+The latch session holds its arcs, the 3 x 3 setup and hold bisections of 8 steps and the pulse
+width. Ten cells at an average of 65 s a session make 20 sessions, about 650 s on 2 cores, or
+11 minutes with the step check, against the budget of 15 minutes. With 8 jobs (`make`), the three
+cells take 100 s.
+
+## tmr4 with gemel_dicelat_1 (commit a0042d6)
+
+The twelve replica latches are gemel_dicelat_1; the voters and the completion tree are as in the
+first form, and the acknowledge (gemel_th23_1) is still left out. The block reads the committed
+views and the fresh GDS.
+
+| run | command | commit | cores | wall time | result |
+|---|---|---|---|---|---|
+| the flow | `make block` | a0042d6 | 8 | 27 (ORFS's total) | routed, 0 violations after detailed route |
+| routecheck | `make routecheck` | a0042d6 | 8 | not timed | PASS |
+
+Trials of the core (DONT_BUFFER_PORTS = 1, PLACE_DENSITY 0.90, OR_SEED = 1; each flow in a work
+folder of its own under /tmp with NUM_CORES = 2):
+
+| core | placed utilisation | result |
+|---|---|---|
+| 7 rows x 54 sites | 74.87 % | routed, 0 violations (f67c975) |
+| 7 x 51 | 79 % (OpenROAD rounds to whole per cent) | routed, 0 violations |
+| 7 x 50 (kept) | 80.86 % | routed, 0 violations |
+| 8 x 44 | | DPL-0036 in detailed placement |
+
+routecheck at a0042d6: utilisation 80.857 % (the same from the routed database,
+report_design_area and ORFS's metric), so the stretch of 80 % is met; 0 route violations, 0
+pin-access violations, 0 swapped cells, dont_touch on every gemel instance, and the least access
+count 3 (pin A of the maj3 and th22 instances). OpenROAD's on-track count equals gemel.access's
+at every pin, the latch's included. Sign-off's routed check: every row cell used as now drawn,
+LVS 276 devices match, DRC in Magic and KLayout with no violation.
+
+## tmr4, first form (commit 92c32d2; its latches replaced at f67c975)
 
 Twelve of the kit's dlxtp_1 as replica latches, four gemel_maj3_1 voters and a completion tree
 of three gemel_th22_1, routed by ORFS (sky130hd) from the committed LEF and tt Liberty and the
