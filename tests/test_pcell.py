@@ -49,9 +49,9 @@ def test_parameters_the_layout_cannot_draw_are_refused():
 def test_the_latch_refuses_what_its_layout_cannot_draw():
     table = topologies.load("dicelat")
     params = dict(table.DRIVES[1])
-    with pytest.raises(ValueError, match="one finger only"):
+    with pytest.raises(ValueError, match="2 fingers is not drawn"):
         table.layout(dict(params, fingers=2))
-    with pytest.raises(ValueError, match="W 0.42/0.42"):
+    with pytest.raises(ValueError, match="drawn at W 0.42/0.42 only"):
         table.devices(dict(params, w_p=0.5))
     with pytest.raises(ValueError, match="output stage is drawn at W 0.65/1.0 only"):
         table.layout(dict(params, w_out_p=1.2))

@@ -10,14 +10,15 @@ from gemel.strip import Column, Gap
 #
 # In the store strip each column's n and p devices share a gate, so a contact gap holds one
 # node in the n-row and the node of the same parity in the p-row; the two nodes of a parity
-# cross between the strip's halves, and x1 also reaches the output strip. Nodes on li1 where
-# they can pass: x3 entirely, x1 and x2 between neighbouring columns; the rest on met1 lanes
-# (obstructions in the LEF), each on a track of its own:
-#     T1 0.51  db, from the store's middle to the input strip
-#     T2 0.85  x0, from its n contact to its gate and to the far end
-#     T3 1.19  x1, from the output strip's gate to the store
+# cross between the strip's halves, and x1 also reaches the output strip. x3 is wired on li1
+# only; x1 and x2 run on li1 from a contact to a gate one column away. The rest runs on met1
+# lanes (obstructions in the LEF), each lane over the met1 track named:
+#     T1 0.51  db, from the store's middle gap to the input strip
+#     T2 0.85  x0, from its n contact to its gate and on to the store's right end
+#     T3 1.19  x1, from the output strip's gate to the store's second column
 #     T4 1.53  x2, across the store
-#     T5 1.87  x1 across the store's left half; x0 at the right end
+#     T5 1.87  x1 from the second column to its p contact right of the middle gap; x0 at the
+#              store's right end
 #     T6 2.21  D, from the store's left end to the D pin
 # The GATE columns carry no p device, so their poly rises to a strap above the lowered p-row.
 
@@ -31,15 +32,17 @@ USES = {"D": "SIGNAL", "GATE": "SIGNAL", "Q": "SIGNAL",
 SITES = 18
 L = strip.L
 C = tech.rule("licon.1")
-W = 0.42                      # store, access and input inverter: the least W of both devices
-P_LOW = 1.705                 # store and input p-rows, low enough for the GATE strap above them
+W = 0.42                      # store, access and input inverter; nfet_01v8's least W
+P_LOW = 1.705                 # store p-rows, low enough for the GATE strap above them; the input
+                              # strip's p-row shares their contact height
+W_OUT_N, W_OUT_P = 0.65, 1.0  # output stage
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 
 
-def parameters(w_out_n=0.65, w_out_p=1.0):
-    return dict(w_n=W, w_p=W, w_out_n=w_out_n, w_out_p=w_out_p, fingers=1)
+def parameters():
+    return dict(w_n=W, w_p=W, w_out_n=W_OUT_N, w_out_p=W_OUT_P, fingers=1)
 
 
 DRIVES = {1: parameters()}
@@ -53,11 +56,15 @@ def resolve(drive):
         params = dict(DRIVES[drive])
     else:
         raise ValueError(f"{FAMILY} has no drive {drive} (drawn: {', '.join(map(str, DRIVES))})")
-    if (params["w_n"], params["w_p"], params["fingers"]) != (W, W, 1):
-        raise ValueError(f"{FAMILY}: the store is drawn at W {W}/{W} and one finger only")
-    if (params["w_out_n"], params["w_out_p"]) != (0.65, 1.0):
-        raise ValueError(f"{FAMILY}: the output stage is drawn at W 0.65/1.0 only, the Q pin's "
-                         f"tracks depend on it")
+    if (params["w_n"], params["w_p"]) != (W, W):
+        raise ValueError(f"{FAMILY}: the store, access and input devices are drawn at W "
+                         f"{W}/{W} only")
+    if params["fingers"] != 1:
+        raise ValueError(f"{FAMILY}: an output stage of {params['fingers']} fingers is not drawn")
+    # Another output W moves the output gate row's rules (licon.14, licon.9 + psdm.5a) and the
+    # Q pin's li1 top; neither is drawn for it.
+    if (params["w_out_n"], params["w_out_p"]) != (W_OUT_N, W_OUT_P):
+        raise ValueError(f"{FAMILY}: the output stage is drawn at W {W_OUT_N}/{W_OUT_P} only")
     return params
 
 
@@ -83,28 +90,34 @@ def devices(drive):
 
 # PIN TRACKS (x, um)
 TRACK_Q, TRACK_GATE, TRACK_D = 0.23, 2.07, 7.59
+LABEL_Y = 1.53
 
 # HEIGHTS (um)
-N_CONTACT = (0.41, 0.58)      # n licons; T1 mcons sit on them
-P_CONTACT = (1.83, 2.0)       # licons of the lowered p-rows; T5 mcons sit on them
+N_CONTACT = (0.41, 0.58)      # y of the n licons; T1 mcons sit on them
+P_CONTACT = (1.83, 2.0)       # y of the lowered p-rows' licons; T5 mcons sit on them
 GATE_ROW = (1.09, 1.26)       # gate licons, in the template's npc band
 OUTPUT_GATE_ROW = (1.075, 1.245)   # 15 nm lower: licon.9 + psdm.5a to the 1.0 um p-row
 LANE_LOW = (0.75, 0.92)       # li1 below the gate row
 LANE_HIGH = (1.43, 1.60)      # li1 above it; T4 mcons sit on it
-T1_LANE = (0.425, 0.565)       # met1 lanes, 0.14 wide between pads
+T1_LANE = (0.425, 0.565)      # met1 lanes, 0.14 wide between pads
 T2_LANE = (0.775, 0.915)
 T3_LANE = (1.12, 1.26)
 T4_LANE = (1.445, 1.585)
 T5_LANE = (1.845, 1.985)
 T6_LANE = (2.175, 2.315)
-T6_MCON = (2.14, 2.31)
-T3_CROSSING_TOP = 1.275      # an mcon centred on track 1.19
-X0_MCON = 0.44                # x0's mcon at c1, 30 nm above the licon: m1.2 to the VGND rail
+T6_MCON_Y = 2.14              # lower edge of D's mcons on T6
+T3_CROSSING_TOP = round(tech.M1_SIGNAL_TRACKS[2] + C / 2, 4)   # an mcon centred on T3
+X0_MCON_Y = 0.44              # x0's mcon at the first x0 gap, 30 nm above the licon, so that
+                              # its pad keeps m1.2 from the VGND rail
+GATE_PIN_Y = (0.425, 1.955)   # from T1's mcon to T5's
+D_PIN_BOTTOM = 0.765          # T2's mcon
+Q_PIN_TOP = 2.30              # T6's mcon
+HALF_M1 = tech.rule("m1.1") / 2
 
 # GATE COLUMNS AND CONTACTS OF THE STORE (left edges of gates, centres of contacts; um)
-STORE_GATES = [1.995, 2.62, 3.25, 3.865, 4.395, 4.885, 5.415, 6.03]
+STORE_GATES = [TRACK_GATE - L / 2, 2.62, 3.25, 3.865, 4.395, 4.885, 5.415, 6.03]
 STORE_CONTACTS = [1.65, 2.48, 3.01, 3.665, 4.205, 4.745, 5.225, 5.83, 6.32]
-OUTPUT_GATE, INPUT_GATE = 0.525, 7.515
+OUTPUT_GATE, INPUT_GATE = 0.525, TRACK_D - L / 2
 INPUT_RAIL, INPUT_DB = 7.25, 8.0
 
 
@@ -112,18 +125,18 @@ def strips(params):
     output = strip.place([Gap("Q", "Q"), Gap("VGND", "VPWR")],
                          [Column("x1", params["w_out_n"], params["w_out_p"])],
                          x0=tech.rule("difftap.3") / 2, at={0: OUTPUT_GATE})
-    store_p = dict(p_bottom=P_LOW)
+    lowered = dict(p_bottom=P_LOW)
     store = strip.place(
         [Gap("D", None), Gap("x0", "x2"), Gap("VGND", "VPWR"), Gap("x1", "x3"), Gap("db", None),
          Gap("x3", "x1"), Gap("VGND", "VPWR"), Gap("x2", "x0"), Gap("D", None)],
-        [Column("GATE", W, None), Column("x1", W, W, **store_p), Column("x2", W, W, **store_p),
-         Column("GATE", W, None), Column("GATE", W, None), Column("x0", W, W, **store_p),
-         Column("x3", W, W, **store_p), Column("GATE", W, None)],
+        [Column("GATE", W, None), Column("x1", W, W, **lowered), Column("x2", W, W, **lowered),
+         Column("GATE", W, None), Column("GATE", W, None), Column("x0", W, W, **lowered),
+         Column("x3", W, W, **lowered), Column("GATE", W, None)],
         x0=STORE_CONTACTS[0] - C / 2 - tech.rule("licon.5"),
         at=dict(enumerate(STORE_GATES)))
     for k, x in enumerate(STORE_CONTACTS):
         strip.move_contact(store, k, x)
-    inputs = strip.place([Gap("VGND", "VPWR"), Gap("db", "db")], [Column("D", W, W, **store_p)],
+    inputs = strip.place([Gap("VGND", "VPWR"), Gap("db", "db")], [Column("D", W, W, **lowered)],
                          x0=INPUT_RAIL - C / 2 - tech.rule("licon.5"), at={0: INPUT_GATE})
     strip.move_contact(inputs, 1, INPUT_DB)
     return output, store, inputs
@@ -166,45 +179,45 @@ def layout(drive):
     # GATE columns rise to the strap; the store and input columns stop one poly.8 above the
     # lowered p-row, poly.2 below the strap.
     y_bottom = strip.N_BOTTOM - tech.rule("poly.8")
-    strap = (P_LOW + W + tech.rule("poly.8") + tech.rule("poly.2"), 0)
-    strap = (strap[0], strap[0] + L)
+    strap_bottom = P_LOW + W + tech.rule("poly.8") + tech.rule("poly.2")
+    strap = (strap_bottom, strap_bottom + L)
     gate_x = store.gate_x
     extend = {k: (y_bottom, strap[1]) for k, column in enumerate(store.columns)
               if column.gate == "GATE"}
-    for placement, ext in ((output, None), (store, extend), (inputs, None)):
-        for net, box in strip.gates(placement, ext):
+    for placement, extension in ((output, None), (store, extend), (inputs, None)):
+        for net, box in strip.gates(placement, extension):
             add("poly", box, net)
     add("poly", (gate_x[0], strap[0], gate_x[-1] + L, strap[1]), "GATE")
 
-    centre = {k: store.gate_centre(k) for k in range(len(gate_x))}
-    c = store.contact_x
+    gate_centre = [store.gate_centre(k) for k in range(len(gate_x))]
+    gap_x = store.contact_x
     x_q, x_out_rail = output.contact_x
     x_in_rail, x_db = inputs.contact_x
-    g_q, g_d = output.gate_centre(0), inputs.gate_centre(0)
+    x_output_gate, x_input_gate = output.gate_centre(0), inputs.gate_centre(0)
 
     # GATE CONTACTS
-    gate_contact("x1", g_q, OUTPUT_GATE_ROW)
-    gate_contact("GATE", centre[0])
-    gate_contact("x1", centre[1])
-    gate_contact("x2", centre[2])
-    gate_contact("x0", centre[5])
-    gate_contact("x3", centre[6])
-    gate_contact("D", g_d)
+    gate_contact("x1", x_output_gate, OUTPUT_GATE_ROW)
+    gate_contact("GATE", gate_centre[0])
+    gate_contact("x1", gate_centre[1])
+    gate_contact("x2", gate_centre[2])
+    gate_contact("x0", gate_centre[5])
+    gate_contact("x3", gate_centre[6])
+    gate_contact("D", x_input_gate)
 
     # DIFFUSION CONTACTS
-    n_y = [(N_CONTACT[0] + N_CONTACT[1]) / 2]
-    p_y = [(P_CONTACT[0] + P_CONTACT[1]) / 2]
-    out_p = strip.contact_stack(output, 0, "p", count=2, anchor="low")
-    contacts = [(output, 0, "n", n_y), (output, 0, "p", out_p),
-                (output, 1, "n", n_y), (output, 1, "p", [out_p[-1]])]
+    n_heights = [(N_CONTACT[0] + N_CONTACT[1]) / 2]
+    p_heights = [(P_CONTACT[0] + P_CONTACT[1]) / 2]
+    output_p_heights = strip.contact_stack(output, 0, "p", count=2, anchor="low")
+    contacts = [(output, 0, "n", n_heights), (output, 0, "p", output_p_heights),
+                (output, 1, "n", n_heights), (output, 1, "p", [output_p_heights[-1]])]
     for k, gap in enumerate(store.gaps):
-        contacts.append((store, k, "n", n_y))
+        contacts.append((store, k, "n", n_heights))
         if gap.p is not None:
-            contacts.append((store, k, "p", p_y))
+            contacts.append((store, k, "p", p_heights))
     for k in range(2):
-        contacts += [(inputs, k, "n", n_y), (inputs, k, "p", p_y)]
+        contacts += [(inputs, k, "n", n_heights), (inputs, k, "p", p_heights)]
     for placement, k, row, centres in contacts:
-        strip.contact_at(placement, k, row, centres)
+        strip.contact_at(placement, k, row, centres)     # refuses a licon outside its row
         for net, box in strip.licons(placement, k, row, centres):
             add("licon1", box, net)
 
@@ -212,93 +225,96 @@ def layout(drive):
     p_lo, p_hi = P_CONTACT
 
     # RAILS
-    # n rail contacts take li.5 across where a lane passes above them; p rail contacts take
-    # it across under the x2 lane.
-    for x, across in ((x_out_rail, False), (c[2], True), (c[6], True), (x_in_rail, False)):
+    # The store's n rail contacts take li.5 across, with the low lane just above them; its first
+    # p rail contact takes it across, with the high lane just below it.
+    for x, across in ((x_out_rail, False), (gap_x[2], True), (gap_x[6], True), (x_in_rail, False)):
         top = n_hi if across else n_hi + li5
         add("li1", (x - h, -0.085, x + h, top), "VGND")
         if across:
             add("li1", (x - h - li5, n_lo, x + h + li5, n_hi), "VGND")
-    add("li1", (x_out_rail - h, out_p[-1] - h - li5, x_out_rail + h, 2.805), "VPWR")
-    for x, across in ((c[2], True), (c[6], False), (x_in_rail, False)):
+    add("li1", (x_out_rail - h, output_p_heights[-1] - h - li5, x_out_rail + h, 2.805), "VPWR")
+    for x, across in ((gap_x[2], True), (gap_x[6], False), (x_in_rail, False)):
         add("li1", (x - h, p_lo if across else p_lo - li5, x + h, 2.805), "VPWR")
         if across:
             add("li1", (x - h - li5, p_lo, x + h + li5, p_hi), "VPWR")
 
     # Q: the pin joins the output contacts on the first li1 track
-    add("li1", (TRACK_Q - h, n_lo - li5, x_q + h, 2.30), "Q")
-    add("li1", (g_q - h, OUTPUT_GATE_ROW[0] - enc_a, g_q + h, OUTPUT_GATE_ROW[1] + enc_a), "x1")
+    add("li1", (TRACK_Q - h, n_lo - li5, x_q + h, Q_PIN_TOP), "Q")
+    add("li1", (x_output_gate - h, OUTPUT_GATE_ROW[0] - enc_a,
+                x_output_gate + h, OUTPUT_GATE_ROW[1] + enc_a), "x1")
 
     # GATE: the pin on its track, over the first GATE column's contact
-    add("li1", (TRACK_GATE - h, 0.425, TRACK_GATE + h, 1.955), "GATE")
+    add("li1", (TRACK_GATE - h, GATE_PIN_Y[0], TRACK_GATE + h, GATE_PIN_Y[1]), "GATE")
 
     # D: the store's left end up to T6, the right end along the gate row to the D pin
-    add("li1", (c[0] - h, n_lo - li5, c[0] + h, T6_MCON[1]), "D")
-    mcon("D", c[0], T6_MCON[0])
-    add("li1", (c[8] - h, n_lo - li5, c[8] + h, GATE_ROW[1]), "D")
+    add("li1", (gap_x[0] - h, n_lo - li5, gap_x[0] + h, T6_MCON_Y + C), "D")
+    mcon("D", gap_x[0], T6_MCON_Y)
+    add("li1", (gap_x[8] - h, n_lo - li5, gap_x[8] + h, GATE_ROW[1]), "D")
     # the gate-row lane 15 nm taller, so that its T3 crossings hold a whole mcon
-    add("li1", (c[8] - h, GATE_ROW[0], g_d + h, T3_CROSSING_TOP), "D")
-    add("li1", (TRACK_D - h, 0.765, TRACK_D + h, T6_MCON[1]), "D")
-    mcon("D", TRACK_D, T6_MCON[0])
-    add("met1", (c[0] - h - m15, T6_LANE[0], TRACK_D + h + m15, T6_LANE[1]), "D")
+    add("li1", (gap_x[8] - h, GATE_ROW[0], x_input_gate + h, T3_CROSSING_TOP), "D")
+    add("li1", (TRACK_D - h, D_PIN_BOTTOM, TRACK_D + h, T6_MCON_Y + C), "D")
+    mcon("D", TRACK_D, T6_MCON_Y)
+    add("met1", (gap_x[0] - h - m15, T6_LANE[0], TRACK_D + h + m15, T6_LANE[1]), "D")
 
     # DB: the input strip's drains, and T1 to the store's middle
     add("li1", (x_db - h, n_lo - li5, x_db + h, p_hi + li5), "db")
-    add("li1", (c[4] - h - li5, n_lo, c[4] + h + li5, n_hi), "db")
+    add("li1", (gap_x[4] - h - li5, n_lo, gap_x[4] + h + li5, n_hi), "db")
     mcon("db", x_db, n_lo)
-    mcon("db", c[4], n_lo)
-    add("met1", (c[4] - h - m15, T1_LANE[0], x_db + h + m15, T1_LANE[1]), "db")
+    mcon("db", gap_x[4], n_lo)
+    add("met1", (gap_x[4] - h - m15, T1_LANE[0], x_db + h + m15, T1_LANE[1]), "db")
 
-    # X0: n contact at c1 up to T2, gate g5 from T2, p contact at c7 from T5
-    # its mcon raised and enclosed along, to keep the GATE pin's T1 and T2 crossings free
-    add("li1", (c[1] - h, n_lo - li5, c[1] + h, n_hi + li5), "x0")
-    mcon("x0", c[1], X0_MCON, across=False)
-    add("met1", (c[1] - h - m14, X0_MCON - m15, c[1] + h + m14, T2_LANE[1]), "x0")
-    add("li1", (centre[5] - h - li5, GATE_ROW[0], centre[5] + h + li5, GATE_ROW[1]), "x0")
-    mcon("x0", centre[5], GATE_ROW[0])
-    add("met1", (centre[5] - 0.07, T2_LANE[0], centre[5] + 0.07, GATE_ROW[1]), "x0")
-    add("li1", (c[7] - h - li5, p_lo, c[7] + h + li5, p_hi), "x0")
-    mcon("x0", c[7], p_lo)
-    x_turn = c[8]
-    add("met1", (c[1] - h - m14, T2_LANE[0], x_turn + 0.07, T2_LANE[1]), "x0")
-    add("met1", (x_turn - 0.07, T2_LANE[0], x_turn + 0.07, T5_LANE[1]), "x0")
-    add("met1", (c[7] - h - m15, T5_LANE[0], x_turn + 0.07, T5_LANE[1]), "x0")
+    # X0: n contact in gap 1 up to T2, gate 5 from T2, p contact in gap 7 from T5
+    # The first mcon is enclosed along, to keep m1.2 from the GATE pin's T1 and T2 crossings.
+    add("li1", (gap_x[1] - h, n_lo - li5, gap_x[1] + h, n_hi + li5), "x0")
+    mcon("x0", gap_x[1], X0_MCON_Y, across=False)
+    add("met1", (gap_x[1] - h - m14, X0_MCON_Y - m15, gap_x[1] + h + m14, T2_LANE[1]), "x0")
+    add("li1", (gate_centre[5] - h - li5, GATE_ROW[0], gate_centre[5] + h + li5, GATE_ROW[1]), "x0")
+    mcon("x0", gate_centre[5], GATE_ROW[0])
+    add("met1", (gate_centre[5] - HALF_M1, T2_LANE[0], gate_centre[5] + HALF_M1, GATE_ROW[1]), "x0")
+    add("li1", (gap_x[7] - h - li5, p_lo, gap_x[7] + h + li5, p_hi), "x0")
+    mcon("x0", gap_x[7], p_lo)
+    x_turn = gap_x[8]
+    add("met1", (gap_x[1] - h - m14, T2_LANE[0], x_turn + HALF_M1, T2_LANE[1]), "x0")
+    add("met1", (x_turn - HALF_M1, T2_LANE[0], x_turn + HALF_M1, T5_LANE[1]), "x0")
+    add("met1", (gap_x[7] - h - m15, T5_LANE[0], x_turn + HALF_M1, T5_LANE[1]), "x0")
 
-    # X1: n contact at c3 along the low lane to its gate g1; T3 from the output gate to g1,
-    # up to T5 and along it to the p contact at c5
-    x1_rise = centre[1] + 0.045
-    add("li1", (c[3] - h, n_lo - li5, c[3] + h, LANE_LOW[1]), "x1")
-    add("li1", (x1_rise, LANE_LOW[0], c[3] + h, LANE_LOW[1]), "x1")
+    # X1: n contact in gap 3 along the low lane to its gate 1; T3 from the output gate to gate 1,
+    # up to T5 and along it to the p contact in gap 5
+    # The rise to gate 1 stands right of the gate, li.3 from x0's n contact in gap 1.
+    x1_rise = gap_x[1] + h + tech.rule("li.3") + 0.005
+    add("li1", (gap_x[3] - h, n_lo - li5, gap_x[3] + h, LANE_LOW[1]), "x1")
+    add("li1", (x1_rise, LANE_LOW[0], gap_x[3] + h, LANE_LOW[1]), "x1")
     add("li1", (x1_rise, LANE_LOW[0], x1_rise + C, GATE_ROW[1]), "x1")
-    add("li1", (centre[1] - h - li5, GATE_ROW[0], centre[1] + h + li5, GATE_ROW[1]), "x1")
-    mcon("x1", g_q, OUTPUT_GATE_ROW[0])
-    mcon("x1", centre[1], GATE_ROW[0])
-    add("met1", (g_q - h - m15, T3_LANE[0], centre[1] + h + m15, T3_LANE[1]), "x1")
-    add("met1", (centre[1] - 0.07, GATE_ROW[0], centre[1] + 0.07, T5_LANE[1]), "x1")
-    add("met1", (centre[1] - 0.07, T5_LANE[0], c[5] + h + m15, T5_LANE[1]), "x1")
-    add("li1", (c[5] - h, p_lo - li5, c[5] + h, p_hi + li5), "x1")
-    mcon("x1", c[5], p_lo)
+    add("li1", (gate_centre[1] - h - li5, GATE_ROW[0], gate_centre[1] + h + li5, GATE_ROW[1]), "x1")
+    mcon("x1", x_output_gate, OUTPUT_GATE_ROW[0])
+    mcon("x1", gate_centre[1], GATE_ROW[0])
+    add("met1", (x_output_gate - h - m15, T3_LANE[0], gate_centre[1] + h + m15, T3_LANE[1]), "x1")
+    add("met1", (gate_centre[1] - HALF_M1, GATE_ROW[0], gate_centre[1] + HALF_M1, T5_LANE[1]), "x1")
+    add("met1", (gate_centre[1] - HALF_M1, T5_LANE[0], gap_x[5] + h + m15, T5_LANE[1]), "x1")
+    add("li1", (gap_x[5] - h, p_lo - li5, gap_x[5] + h, p_hi + li5), "x1")
+    mcon("x1", gap_x[5], p_lo)
 
-    # X2: p contact at c1 down to the high lane and on to its gate g2; T4 to the n contact at c7
-    add("li1", (c[1] - h, LANE_HIGH[0], c[1] + h, p_hi + li5), "x2")
-    add("li1", (c[1] - h, LANE_HIGH[0], centre[2] + h, LANE_HIGH[1]), "x2")
-    add("li1", (centre[2] - h, GATE_ROW[0], centre[2] + h, LANE_HIGH[1]), "x2")
-    add("li1", (centre[2] - h - li5, GATE_ROW[0], centre[2] + h + li5, GATE_ROW[1]), "x2")
-    mcon("x2", centre[2], LANE_HIGH[0])
-    add("li1", (c[7] - h, n_lo - li5, c[7] + h, LANE_HIGH[1]), "x2")
-    mcon("x2", c[7], LANE_HIGH[0])
-    add("met1", (centre[2] - h - m15, T4_LANE[0], c[7] + h + m15, T4_LANE[1]), "x2")
+    # X2: p contact in gap 1 down to the high lane and on to its gate 2; T4 to the n contact in
+    # gap 7
+    add("li1", (gap_x[1] - h, LANE_HIGH[0], gap_x[1] + h, p_hi + li5), "x2")
+    add("li1", (gap_x[1] - h, LANE_HIGH[0], gate_centre[2] + h, LANE_HIGH[1]), "x2")
+    add("li1", (gate_centre[2] - h, GATE_ROW[0], gate_centre[2] + h, LANE_HIGH[1]), "x2")
+    add("li1", (gate_centre[2] - h - li5, GATE_ROW[0], gate_centre[2] + h + li5, GATE_ROW[1]), "x2")
+    mcon("x2", gate_centre[2], LANE_HIGH[0])
+    add("li1", (gap_x[7] - h, n_lo - li5, gap_x[7] + h, LANE_HIGH[1]), "x2")
+    mcon("x2", gap_x[7], LANE_HIGH[0])
+    add("met1", (gate_centre[2] - h - m15, T4_LANE[0], gap_x[7] + h + m15, T4_LANE[1]), "x2")
 
-    # X3 on li1 only: p contact at c3 down to the high lane, down at c4 to the low lane, the n
-    # contact at c5 and up to its gate g6
-    add("li1", (c[3] - h, LANE_HIGH[0], c[3] + h, p_hi + li5), "x3")
-    add("li1", (c[3] - h, LANE_HIGH[0], c[4] + h, LANE_HIGH[1]), "x3")
-    add("li1", (c[4] - h, LANE_LOW[0], c[4] + h, LANE_HIGH[1]), "x3")
-    add("li1", (c[4] - h, LANE_LOW[0], centre[6] + h, LANE_LOW[1]), "x3")
-    add("li1", (c[5] - h, n_lo - li5, c[5] + h, LANE_LOW[1]), "x3")
-    add("li1", (centre[6] - h, LANE_LOW[0], centre[6] + h, GATE_ROW[1] + enc_a), "x3")
+    # X3 on li1 only: p contact in gap 3 down to the high lane, down in gap 4 to the low lane,
+    # the n contact in gap 5 and up to its gate 6
+    add("li1", (gap_x[3] - h, LANE_HIGH[0], gap_x[3] + h, p_hi + li5), "x3")
+    add("li1", (gap_x[3] - h, LANE_HIGH[0], gap_x[4] + h, LANE_HIGH[1]), "x3")
+    add("li1", (gap_x[4] - h, LANE_LOW[0], gap_x[4] + h, LANE_HIGH[1]), "x3")
+    add("li1", (gap_x[4] - h, LANE_LOW[0], gate_centre[6] + h, LANE_LOW[1]), "x3")
+    add("li1", (gap_x[5] - h, n_lo - li5, gap_x[5] + h, LANE_LOW[1]), "x3")
+    add("li1", (gate_centre[6] - h, LANE_LOW[0], gate_centre[6] + h, GATE_ROW[1] + enc_a), "x3")
 
     pins = ["D", "GATE", "Q"]
-    labels = [("li1.label", "Q", (TRACK_Q, 1.53)), ("li1.label", "GATE", (TRACK_GATE, 1.53)),
-              ("li1.label", "D", (TRACK_D, 1.53))]
+    labels = [("li1.label", pin, (x, LABEL_Y))
+              for pin, x in (("Q", TRACK_Q), ("GATE", TRACK_GATE), ("D", TRACK_D))]
     return dict(sites=SITES, shapes=s, labels=labels, pins=tuple(pins))
