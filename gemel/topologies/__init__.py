@@ -22,3 +22,12 @@ def pin_table(family):
     """{pin: {"direction", "use"}} of a family, as the LEF writer takes it."""
     table = load(family)
     return {p: {"direction": table.DIRECTIONS[p], "use": table.USES[p]} for p in table.PORTS}
+
+
+def parameter_set(family, drives, drive):
+    """A copy of the parameter set of a drive number, or of a parameter set given as is."""
+    if isinstance(drive, dict):
+        return dict(drive)
+    if drive in drives:
+        return dict(drives[drive])
+    raise ValueError(f"{family} has no drive {drive} (drawn: {', '.join(map(str, drives))})")

@@ -1,4 +1,4 @@
-from gemel import strip, tech
+from gemel import strip, tech, topologies
 from gemel.strip import Column, Gap
 
 # D latch on a four-node dual-interlocked store (cells/dicelat.cdl). Three strips, left to right:
@@ -50,12 +50,7 @@ DRIVES = {1: parameters()}
 
 def resolve(drive):
     """The parameter set of a drive number, or a parameter set this layout can draw."""
-    if isinstance(drive, dict):
-        params = dict(drive)
-    elif drive in DRIVES:
-        params = dict(DRIVES[drive])
-    else:
-        raise ValueError(f"{FAMILY} has no drive {drive} (drawn: {', '.join(map(str, DRIVES))})")
+    params = topologies.parameter_set(FAMILY, DRIVES, drive)
     if (params["w_n"], params["w_p"]) != (W, W):
         raise ValueError(f"{FAMILY}: the store, access and input devices are drawn at W "
                          f"{W}/{W} only")

@@ -1,4 +1,4 @@
-from gemel import strip, tech
+from gemel import strip, tech, topologies
 from gemel.strip import Column, Gap
 
 # The mirror stage y = !(A.B + T.(A+B)) and an output inverter, T the third input: C in maj3,
@@ -25,12 +25,7 @@ def parameters(w_out_n=0.65, w_out_p=1.0, fingers=1):
 
 def resolve(family, drives, drive):
     """The parameter set of a drive number, or a parameter set this layout can draw."""
-    if isinstance(drive, dict):
-        params = dict(drive)
-    elif drive in drives:
-        params = dict(drives[drive])
-    else:
-        raise ValueError(f"{family} has no drive {drive} (drawn: {', '.join(map(str, drives))})")
+    params = topologies.parameter_set(family, drives, drive)
     if (params["w_n"], params["w_p"]) != (W_N, W_P):
         raise ValueError(f"{family}: the first stage is drawn at W {W_N}/{W_P} only, the pins' "
                          f"tracks depend on it")
