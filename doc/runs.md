@@ -21,6 +21,10 @@ Wall time is in seconds and the result is the last line of the run.
 | pytest | `make pytest` | 503e568 | 8 | 18.6 | 286 passed |
 | CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | ab797fa | 8 | 430 (characterisation 104) | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
 | pytest | `make pytest` | ab797fa | 8 | 20.4 | 362 passed |
+| CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | a10abb8 | 8 | 458 (characterisation 106) | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec (the open rows are cells not drawn yet and the seu rows) |
+| pytest | `make pytest` (within the CI run above) | a10abb8 | 8 | 16.7 | 366 passed |
+| CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 19993e5 | 8 | 417 | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
+| sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`, `make block`) | a0042d6 | 8 | 20 | SIGNOFF OPEN gemel: 12 passed (lock and routed among them); open: spec |
 
 ## Cells
 
