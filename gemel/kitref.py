@@ -1,6 +1,5 @@
 import argparse
 import os
-import shutil
 import subprocess
 import sys
 from bisect import bisect_right
@@ -10,6 +9,7 @@ from pathlib import Path
 from gemel import kitcmp, logic, topologies
 from gemel.characterize.corners import corner as find_corner
 from gemel.characterize.deck import DeckError, models_path
+from gemel.characterize.run import fresh_folder
 from gemel.liberty_reader import LibertyError, read_cell
 
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib"
@@ -129,9 +129,7 @@ def parse_figures(text):
 
 def run_kitcmp(cell, corner, netlists, folder):
     """kitcmp at one corner, outside sign-off: the same deck on the combined models."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    fresh_folder(folder)
     header = folder / "header.spice"
     header.write_text(f'* {corner.name}\n.lib "{models_path()}" {corner.process}\n'
                       f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")

@@ -1,7 +1,5 @@
 import argparse
-import multiprocessing
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ from gemel.characterize import grid, measure
 from gemel.characterize.corners import CORNERS, corner as find_corner
 from gemel.characterize.deck import DeckError, models_path, nodes_present, subckt_ports
 from gemel.characterize.ngspice import Session, SessionError
+from gemel.characterize.run import fresh_folder, in_processes
 from gemel.liberty import ResultError, read_result
 
 # THE POINT
@@ -86,10 +85,7 @@ def run_corner(cell, corner_name, netlist, results, runs):
                             f"{data_slew} ns")
     ramp = gate_slew * 1e-9 / 0.6
 
-    folder = Path(runs) / cell / corner_name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh_folder(Path(runs) / cell / corner_name)
     deck = folder / "setupref.cir"
     nodes_present(netlist, cell, store)
     deck.write_text(deck_text(cell, corner, netlist))
@@ -142,10 +138,7 @@ def main(argv=None):
         return 1
     jobs = [(args.cell, name, netlist, Path(args.results).resolve(), Path(args.runs).resolve())
             for name in args.corners]
-    # libngspice holds one circuit a process, so each corner has a process of its own.
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=len(jobs), maxtasksperchild=1) as pool:
-        done = pool.map(_task, jobs, chunksize=1)
+    done = in_processes(_task, jobs, len(jobs))
     status = 0
     for (found, error), name in zip(done, args.corners):
         if error:

@@ -1,7 +1,5 @@
 import argparse
-import multiprocessing
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -11,7 +9,7 @@ from gemel.characterize.combinational import Bench
 from gemel.characterize.corners import CORNERS, corner as find_corner
 from gemel.characterize.deck import DeckError, circuit
 from gemel.characterize.ngspice import Session, SessionError
-from gemel.characterize.run import store_vectors
+from gemel.characterize.run import fresh_folder, in_processes, store_vectors
 
 # WRITE SEQUENCE
 # From power-up (D low, GATE high) the latch closes on 0, then stores 1 over 0, 1 over 1, 0 over 1
@@ -87,10 +85,7 @@ def run_corner(cell, corner_name, netlist, runs):
     windows = [ramp / 2 + HOLD_S + 2 * grid.STEP_S if k in checked
                else grid.window_s(SLEW_NS, LOAD_PF) for k in range(edges)]
 
-    folder = Path(runs) / cell / corner_name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh_folder(Path(runs) / cell / corner_name)
     deck = folder / "circuit.cir"
     deck.write_text(circuit(cell, corner, netlist, facts["inputs"], [facts["output"]], edges))
     os.chdir(folder)
@@ -136,10 +131,7 @@ def main(argv=None):
         print(f"writetest: no netlist {netlist}", file=sys.stderr)
         return 1
     jobs = [(args.cell, name, netlist, Path(args.runs).resolve()) for name in args.corners]
-    # libngspice holds one circuit a process, so each corner has a process of its own.
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=len(jobs), maxtasksperchild=1) as pool:
-        results = pool.map(_task, jobs, chunksize=1)
+    results = in_processes(_task, jobs, len(jobs))
     status = 0
     for found, error in results:
         if error:

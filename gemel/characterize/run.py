@@ -50,10 +50,25 @@ def store_vectors(cell, netlist):
     return {f"xdut.{node}": polarity for node, polarity in store.items()}
 
 
-def _open(cell, corner, netlist, folder, facts, table=None):
+def fresh_folder(folder):
+    """An empty run folder, nothing of an earlier run left in it."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    return folder
+
+
+def in_processes(task, jobs, workers):
+    """task(job) for each job, each in a spawned process of its own: libngspice holds one circuit
+    a process."""
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(processes=workers, maxtasksperchild=1) as pool:
+        return pool.map(task, jobs, chunksize=1)
+
+
+def _open(cell, corner, netlist, folder, facts, table=None):
+    fresh_folder(folder)
     deck = folder / "circuit.cir"
     edges = sequential.edge_slots(table) if table else 2
     held = [facts["output"]] if table else []
@@ -172,9 +187,7 @@ def run(cells, corners, netlists, out, runs, jobs=None, step_cell=None):
     if step_cell:
         jobs_list.append(("step", (step_cell, "tt", netlists / f"{step_cell}.spice", out, runs)))
     workers = min(jobs or os.cpu_count() or 1, len(jobs_list))
-    context = multiprocessing.get_context("spawn")
-    with context.Pool(processes=workers, maxtasksperchild=1) as pool:
-        results = pool.map(_task, jobs_list, chunksize=1)
+    results = in_processes(_task, jobs_list, workers)
     failures = [error for error, _ in results if error]
     if failures:
         raise CharacterizeError("\n".join(failures))
