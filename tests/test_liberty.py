@@ -180,17 +180,23 @@ REFUSALS = [
 ]
 
 
-@pytest.mark.parametrize("change, message", REFUSALS, ids=[case[0].__name__ for case in REFUSALS])
-def test_refusal(tmp_path, capsys, change, message):
-    result = good()
-    change(result)
-    path = saved(tmp_path, result)
+def assert_refused(tmp_path, capsys, path, message):
+    """The library writer refuses the result at PATH, in Python and on the command line, and
+    writes nothing."""
     with pytest.raises(ResultError, match=message):
         library_text([path])
     out = tmp_path / "gemel_tt.lib"
     assert main(["--out", str(out), str(path)]) == 1
     assert re.search(message, capsys.readouterr().err)
     assert not out.exists()
+
+
+@pytest.mark.parametrize("change, message", REFUSALS, ids=[case[0].__name__ for case in REFUSALS])
+def test_refusal(tmp_path, capsys, change, message):
+    result = good()
+    change(result)
+    path = saved(tmp_path, result)
+    assert_refused(tmp_path, capsys, path, message)
 
 
 def test_garbled_or_missing_json_fails(tmp_path):
@@ -325,12 +331,7 @@ def test_statetable_refusal(tmp_path, capsys, change, message):
     result = th22()
     change(result)
     path = saved(tmp_path, result, "th22_tt.json")
-    with pytest.raises(ResultError, match=message):
-        library_text([path])
-    out = tmp_path / "gemel_tt.lib"
-    assert main(["--out", str(out), str(path)]) == 1
-    assert re.search(message, capsys.readouterr().err)
-    assert not out.exists()
+    assert_refused(tmp_path, capsys, path, message)
 
 
 # LATCHES
@@ -516,9 +517,4 @@ def test_latch_refusal(tmp_path, capsys, change, message):
     result = dicelat()
     change(result)
     path = saved(tmp_path, result, "dicelat_tt.json")
-    with pytest.raises(ResultError, match=message):
-        library_text([path])
-    out = tmp_path / "gemel_tt.lib"
-    assert main(["--out", str(out), str(path)]) == 1
-    assert re.search(message, capsys.readouterr().err)
-    assert not out.exists()
+    assert_refused(tmp_path, capsys, path, message)
