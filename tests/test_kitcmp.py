@@ -24,7 +24,8 @@ def test_instance_keeps_the_port_order_and_its_own_supply(tmp_path):
     assert line == "XG A B C 0 0 vpwr_g vpwr_g x_g nokit_maj3"
 
 
-def test_ratios_against_hand_figures():
+def maj3_figures():
+    """A maj3 bench's figures, ours (g) and the kit's twin (k), and the kit latch's."""
     found = {
         "g": {"A": {"rise": 200.0, "fall": 400.0, "rise_energy_fj": 40.0, "fall_energy_fj": 20.0}},
         "k": {"A": {"rise": 250.0, "fall": 450.0, "rise_energy_fj": 50.0, "fall_energy_fj": 10.0},
@@ -32,6 +33,11 @@ def test_ratios_against_hand_figures():
     }
     latch = {"d_q_rise": 300.0, "d_q_fall": 320.0, "gate_q_rise": 340.0, "gate_q_fall": 380.0,
              "d_q_rise_energy_fj": 42.0, "d_q_fall_energy_fj": 40.0}
+    return found, latch
+
+
+def test_ratios_against_hand_figures():
+    found, latch = maj3_figures()
     printed = kitcmp.figures_of("gemel_maj3_1", found, latch)
     assert printed["tpd_ps"] == pytest.approx(300.0)
     assert printed["maj3_1_kit_tpd_ps"] == pytest.approx(350.0)
@@ -141,13 +147,7 @@ MAJ3_PRINTED = [
 
 
 def test_maj3_prints_the_same_figures_in_the_same_order():
-    found = {
-        "g": {"A": {"rise": 200.0, "fall": 400.0, "rise_energy_fj": 40.0, "fall_energy_fj": 20.0}},
-        "k": {"A": {"rise": 250.0, "fall": 450.0, "rise_energy_fj": 50.0, "fall_energy_fj": 10.0},
-              "B": {"rise": 100.0, "fall": 300.0, "rise_energy_fj": 1.0, "fall_energy_fj": 1.0}},
-    }
-    latch = {"d_q_rise": 300.0, "d_q_fall": 320.0, "gate_q_rise": 340.0, "gate_q_fall": 380.0,
-             "d_q_rise_energy_fj": 42.0, "d_q_fall_energy_fj": 40.0}
+    found, latch = maj3_figures()
     assert list(kitcmp.figures_of("gemel_maj3_1", found, latch)) == MAJ3_PRINTED
 
 
