@@ -162,12 +162,17 @@ def access_records(block, instances):
 
 
 # MODES
-def alone(args):
+def design_of_lefs(args):
+    """A design on the technology LEF and the cells' LEFs, with nothing placed yet."""
     tech = Tech()
     tech.readLef(args.tech_lef)
     for path in args.lef:
         tech.readLef(path)
-    design = Design(tech)
+    return tech, Design(tech)
+
+
+def alone(args):
+    tech, design = design_of_lefs(args)
     db = tech.getDB()
     master = db.findMaster(args.cell)
     if master is None:
@@ -253,11 +258,7 @@ def block_mode(args):
 
 
 def netlist(args):
-    tech = Tech()
-    tech.readLef(args.tech_lef)
-    for path in args.lef:
-        tech.readLef(path)
-    design = Design(tech)
+    _, design = design_of_lefs(args)
     tcl(design, f"read_verilog {args.verilog}")
     tcl(design, f"link_design {args.top}")
     block = design.getBlock()
