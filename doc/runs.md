@@ -24,6 +24,7 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | a10abb8 | 8 | 458 (characterisation 106) | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec (the open rows are cells not drawn yet and the seu rows) |
 | pytest | `make pytest` (within the CI run above) | a10abb8 | 8 | 16.7 | 366 passed |
 | CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 19993e5 | 8 | 417 | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
+| CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 4d1167c | 8 | 396 (characterisation 97) | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
 | sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`, `make block`) | a0042d6 | 8 | 20 | SIGNOFF OPEN gemel: 12 passed (lock and routed among them); open: spec |
 
 ## Cells
