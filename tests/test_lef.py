@@ -17,8 +17,12 @@ PINS = {
 }
 
 
-def cell():
-    """Pin A (an L of two li1 rects), pin X, internal li1 with mcon and a met1 obstruction."""
+def cell(gate=True, drain=True):
+    """Pin A (an L of two li1 rects), pin X, internal li1 with mcon and a met1 obstruction.
+
+    One device: A's licon on a poly pad whose strip crosses a diff 0.30 high (gate 0.15 x 0.30 =
+    0.045 um2), and X's licon on the diff right of the gate (0.73 x 0.30 = 0.219 um2).
+    """
     c = SynthCell().template()
     c.pin("A", 0.145, 0.765, 0.315, 1.615)
     c.rect("li1", 0.145, 0.765, 0.600, 0.935)
@@ -26,6 +30,13 @@ def cell():
     c.rect("li1", 0.600, 1.500, 0.900, 2.300)
     c.rect("mcon", 0.665, 1.915, 0.835, 2.085)
     c.rect("met1", 0.600, 1.880, 0.900, 2.120)
+    c.rect("diff", 0.200, 0.250, 1.300, 0.550)
+    if gate:
+        c.rect("poly", 0.420, 0.150, 0.570, 0.985)
+    c.rect("poly", 0.300, 0.715, 0.600, 0.985)
+    c.rect("licon1", 0.350, 0.765, 0.520, 0.935)
+    if drain:
+        c.rect("licon1", 1.065, 0.380, 1.235, 0.550)
     return c
 
 
@@ -143,3 +154,42 @@ def test_cell_without_boundary_fails(tmp_path):
     c.pin("A", 0.145, 0.765, 0.315, 1.615)
     with pytest.raises(LefError, match="no prBoundary"):
         lef_of(tmp_path, c, {"A": PINS["A"]})
+
+
+# ANTENNA AREAS
+def pin_body(text, pin):
+    return re.search(rf"  PIN {pin}\n(.*?)  END {pin}\n", text, re.S).group(1)
+
+
+def test_antenna_areas_of_the_drawn_device(tmp_path):
+    text = lef_of(tmp_path, cell())
+    assert "    ANTENNAGATEAREA 0.045000 ;" in pin_body(text, "A")
+    assert "ANTENNADIFFAREA" not in pin_body(text, "A")
+    assert "    ANTENNADIFFAREA 0.219000 ;" in pin_body(text, "X")
+    assert "ANTENNAGATEAREA" not in pin_body(text, "X")
+    assert "ANTENNA" not in pin_body(text, "VPWR") + pin_body(text, "VGND")
+
+
+def test_input_with_no_gate_fails(tmp_path):
+    with pytest.raises(LefError, match="pin A: an input with no gate"):
+        lef_of(tmp_path, cell(gate=False))
+    assert not (tmp_path / "nokit_cell.lef").exists()
+
+
+def test_output_whose_diffusion_cannot_be_read_fails(tmp_path):
+    with pytest.raises(LefError, match="pin X: an output with no diffusion"):
+        lef_of(tmp_path, cell(drain=False))
+
+
+def test_gemel_maj3_1_gate_areas_equal_the_schematic(tmp_path):
+    # Hand sums from cells/maj3.cdl: A and B each gate two nfets and two pfets of W 0.42, C one of
+    # each, all L 0.15.
+    expected = {"A": 4 * 0.42 * 0.15, "B": 4 * 0.42 * 0.15, "C": 2 * 0.42 * 0.15}
+    gds = pcell.write_gds("gemel_maj3_1", str(tmp_path / "gemel_maj3_1.gds"))
+    text = write_lef(gds, "gemel_maj3_1", tmp_path / "gemel_maj3_1.lef",
+                     topologies.pin_table("maj3")).read_text()
+    for pin, area in expected.items():
+        found = re.search(r"ANTENNAGATEAREA ([\d.]+) ;", pin_body(text, pin)).group(1)
+        assert float(found) == pytest.approx(area, abs=5e-7)
+    assert "ANTENNAGATEAREA" not in pin_body(text, "X")
+    assert "ANTENNADIFFAREA" in pin_body(text, "X")
