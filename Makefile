@@ -19,6 +19,7 @@ CHARACTERIZER := $(wildcard gemel/characterize/*.py) gemel/logic.py gemel/libert
 CORNERS ?= tt ss
 VIEW_CORNERS := tt ss
 KIT_CELLS := sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dlxtp_1
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 STEP_CHECK_CELL := gemel_maj3_1
 JOBS ?= $(shell nproc)
 
@@ -33,8 +34,8 @@ VIEWS_LEF := $(CELLS:%=views/lef/%.lef)
 VIEWS_LIB := $(VIEW_CORNERS:%=views/lib/gemel_%.lib)
 VIEWS_VERILOG := $(CELLS:%=views/verilog/%.v)
 
-.PHONY: all venv gds lef views access extract characterize kitref writetest setupref block \
-  routecheck signoff pytest test clean
+.PHONY: all venv gds lef views access extract characterize kitref antennaref writetest \
+  setupref block routecheck signoff pytest test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -116,6 +117,14 @@ kitref: $(EXTRACTED) $(KIT_EXTRACTED) $(VENV_STAMP)
 	$(PYTHON) -m gemel.kitref gemel_dicelat_1 --corners $(VIEW_CORNERS) \
 	  --out build/reports/kitref_dicelat.md
 
+# The LEF's antenna areas against the extraction. A kit cell must have the same signal pins,
+# so only gemel_maj3_1 is set beside the kit's maj3.
+antennaref: $(LEF) $(EXTRACTED) $(VENV_STAMP)
+	$(PYTHON) -m gemel.antennaref gemel_maj3_1 --kit-lef $(KIT_LEF) \
+	  --kit-cell sky130_fd_sc_hd__maj3_1
+	$(PYTHON) -m gemel.antennaref $(filter-out gemel_maj3_1,$(CELLS)) \
+	  --out build/reports/antennaref_cells.md
+
 # LATCHES
 # The write test drives the extracted store from each previous value (design review DR3); the
 # setup check tries the characterised setup by a direct transient either side of it.
@@ -160,6 +169,7 @@ test:
 	$(MAKE) setupref
 	$(MAKE) block
 	$(MAKE) kitref
+	$(MAKE) antennaref
 	@status=0; $(MAKE) routecheck || status=$$?; \
 	$(MAKE) signoff || status=$$?; \
 	echo "== open items: signoff/pending"; cat signoff/pending; exit $$status

@@ -1,0 +1,322 @@
+import argparse
+import math
+import shlex
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+PROJECT_ROOT = Path(__file__).resolve().parents[1]
+TOLERANCE_PCT = 1.0
+FIGURES = {"gate": "ANTENNAGATEAREA", "diffusion": "ANTENNADIFFAREA"}
+
+
+class AntennarefError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str  # n or p
+    drain: str
+    gate: str
+    source: str
+    parameters: dict
+
+
+@dataclass
+class Row:
+    pin: str
+    figure: str
+    lef: float | None
+    extracted: float | None  # None when the figure is not compared
+    kit: float | None
+    error: float | None = None
+
+    @property
+    def passed(self):
+        return self.error is None or abs(self.error) <= TOLERANCE_PCT
+
+
+# LEF
+def read_macro(path, cell):
+    """{pin: {"direction", "use", "gate", "diffusion"}} of one MACRO, in the LEF's order."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise AntennarefError(f"cannot read {path}: {err.strerror}") from None
+    pins, name, inside = {}, None, False
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if not inside:
+            inside = words == ["MACRO", cell]
+            continue
+        if words == ["END", cell]:
+            return pins
+        if name is None:
+            if words[0] == "PIN" and len(words) == 2:
+                name = words[1]
+                if name in pins:
+                    raise AntennarefError(f"{path}:{number}: PIN {name} given twice")
+                pins[name] = dict.fromkeys(("direction", "use", *FIGURES))
+            continue
+        if words == ["END", name]:
+            name = None
+        elif words[0] in ("DIRECTION", "USE", *FIGURES.values()):
+            key = next((key for key, keyword in FIGURES.items() if keyword == words[0]),
+                       words[0].lower())
+            if len(words) < 3 or words[-1] != ";" or pins[name][key] is not None:
+                raise AntennarefError(f"{path}:{number}: unparsed '{line.strip()}' in {name}")
+            if key in ("direction", "use"):
+                pins[name][key] = words[1]
+                continue
+            try:
+                if len(words) != 3:
+                    raise ValueError
+                pins[name][key] = float(words[1])
+            except ValueError:
+                raise AntennarefError(f"{path}:{number}: unparsed '{line.strip()}'") from None
+    if not inside:
+        raise AntennarefError(f"{path}: no MACRO {cell}")
+    raise AntennarefError(f"{path}: MACRO {cell} has no END")
+
+
+def signal_pins(pins):
+    return {name: pin for name, pin in pins.items() if pin["use"] in (None, "SIGNAL")}
+
+
+# NETLIST
+def statements(text):
+    """(line number, words) of each statement, continuations joined and comments dropped."""
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and found:
+            found[-1][1].extend(word for word in (words[0][1:], *words[1:]) if word)
+            continue
+        found.append((number, words))
+    return found
+
+
+def device(path, number, words):
+    where = f"{path}:{number}: unparsed device line"
+    first = next((i for i, word in enumerate(words) if "=" in word), len(words))
+    if first != 6 or any("=" not in word for word in words[first:]):
+        raise AntennarefError(f"{where}, not 'NAME d g s b model key=value ...'")
+    model = words[5].lower()
+    kinds = [kind for kind in "np" if f"{kind}fet" in model]
+    if len(kinds) != 1:
+        raise AntennarefError(f"{where}, {words[5]} is not an nfet or a pfet")
+    parameters = {}
+    for word in words[first:]:
+        key, _, value = word.partition("=")
+        try:
+            parameters[key.lower()] = float(value)
+        except ValueError:
+            raise AntennarefError(f"{where}, {word} is not a plain number") from None
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise AntennarefError(f"{path}:{number}: device {words[0]} has no {key}")
+    if parameters.get("m", 1.0) != 1.0 or parameters.get("mult", 1.0) != 1.0:
+        raise AntennarefError(f"{path}:{number}: device {words[0]} has a multiplier")
+    return Device(words[0], kinds[0], words[1], words[2], words[3], parameters)
+
+
+def read_subckt(path, cell):
+    """(ports, devices) of one subcircuit of a Magic netlist or a CDL of the same form."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise AntennarefError(f"cannot read {path}: {err.strerror}") from None
+    ports, devices = None, []
+    for number, words in statements(text):
+        head = words[0].lower()
+        if ports is None:
+            if head == ".subckt" and words[1:2] == [cell]:
+                ports = words[2:]
+            continue
+        if head == ".ends":
+            return ports, devices
+        if head[0] in "mx":
+            devices.append(device(path, number, words))
+        elif head[0] != "c":
+            raise AntennarefError(f"{path}:{number}: unparsed line '{' '.join(words)}'")
+    if ports is None:
+        raise AntennarefError(f"{path}: no .subckt {cell}")
+    raise AntennarefError(f"{path}: .subckt {cell} has no .ends")
+
+
+def gate_area(devices, net):
+    """Sum of W x L over the gates on net (um2)."""
+    return sum(item.parameters["w"] * item.parameters["l"]
+               for item in devices if item.gate == net)
+
+
+def shared_kind(devices, net):
+    """The n devices, or else the p devices, with a source or drain on net, if more than one."""
+    for kind in "np":
+        names = sorted({item.name for item in devices
+                        if item.kind == kind and net in (item.drain, item.source)})
+        if len(names) > 1:
+            return names
+    return []
+
+
+def diffusion_area(path, devices, net):
+    """Sum of the source and drain areas on net (um2)."""
+    # Magic gives the whole area of a diffusion shared by two devices to each of them, so the
+    # sum is only trusted when at most one n device and one p device touch the net.
+    names = shared_kind(devices, net)
+    if names:
+        raise AntennarefError(f"{path}: {net} has diffusions of {' '.join(names)}, which may "
+                              "share one")
+    area = 0.0
+    for item in devices:
+        for terminal, key in ((item.drain, "ad"), (item.source, "as")):
+            if terminal != net:
+                continue
+            if key not in item.parameters:
+                raise AntennarefError(f"{path}: device {item.name} has no {key} on {net}")
+            area += item.parameters[key]
+    return area
+
+
+# COMPARISON
+def difference_pct(lef, extracted):
+    """The LEF's figure against the extraction's, in per cent; a missing LEF figure is zero."""
+    lef = lef or 0.0
+    if extracted == 0.0:
+        return 0.0 if lef == 0.0 else math.inf
+    return 100.0 * (lef - extracted) / extracted
+
+
+def compare(cell, lef_path, netlist_path, kit=None):
+    """Rows of (pin, figure) in the LEF's pin order; kit is read_macro of the kit cell."""
+    pins = signal_pins(read_macro(lef_path, cell))
+    ports, devices = read_subckt(netlist_path, cell)
+    if kit is not None and sorted(signal_pins(kit)) != sorted(pins):
+        raise AntennarefError(f"the kit cell has signal pins {' '.join(signal_pins(kit))}, "
+                              f"{cell} has {' '.join(pins)}")
+    rows = []
+    for name, pin in pins.items():
+        where = f"{lef_path}: {name}"
+        if name not in ports:
+            raise AntennarefError(f"{where} is not a port of {cell} in {netlist_path}")
+        if pin["direction"] is None:
+            raise AntennarefError(f"{where} has no DIRECTION")
+        output = pin["direction"] != "INPUT"
+        kit_pin = kit[name] if kit is not None else dict.fromkeys(FIGURES)
+
+        extracted = gate_area(devices, name)
+        if not output and pin["gate"] is None:
+            raise AntennarefError(f"{where} has no ANTENNAGATEAREA")
+        if pin["gate"] is not None and extracted == 0.0:
+            raise AntennarefError(f"{where} is on no device gate in {netlist_path}")
+        if pin["gate"] is not None or extracted or kit_pin["gate"] is not None:
+            rows.append(Row(name, "gate", pin["gate"], extracted, kit_pin["gate"],
+                            difference_pct(pin["gate"], extracted)))
+
+        if output and pin["diffusion"] is None:
+            raise AntennarefError(f"{where} has no ANTENNADIFFAREA")
+        if output or pin["diffusion"] is not None or kit_pin["diffusion"] is not None:
+            row = Row(name, "diffusion", pin["diffusion"], None, kit_pin["diffusion"])
+            # An input should have no diffusion, but one that has is recorded rather than
+            # refused, and compared only where the sum can be trusted.
+            if output or not shared_kind(devices, name):
+                row.extracted = diffusion_area(netlist_path, devices, name)
+                row.error = difference_pct(row.lef, row.extracted)
+            rows.append(row)
+    return rows
+
+
+def worst(rows):
+    compared = [row for row in rows if row.error is not None]
+    return max(compared, key=lambda row: abs(row.error), default=None)
+
+
+# REPORT
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=PROJECT_ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=PROJECT_ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise AntennarefError(f"cannot read the commit: {err}") from None
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def area(value):
+    return "none" if value is None else f"{value:.6f}"
+
+
+def markdown(sections, command, origin, kit_cell):
+    heads = ["pin", "figure", "LEF", "extraction", *([kit_cell] if kit_cell else []),
+             "difference", "result"]
+    lines = [f"Made by `{command}` at commit {origin}. Areas are in um2, and the LEF's must "
+             f"agree with Magic's extraction within {TOLERANCE_PCT:g} %.", ""]
+    for title, rows in sections:
+        lines += [f"{title}:", "", "| " + " | ".join(heads) + " |", "|---" * len(heads) + "|"]
+        for row in rows:
+            if row.error is None:
+                extracted, difference, result = "not compared", "", "recorded"
+            else:
+                extracted, difference = area(row.extracted), f"{row.error:+.2f} %"
+                result = "pass" if row.passed else "FAIL"
+            cells = [row.pin, row.figure, area(row.lef), extracted,
+                     *([area(row.kit)] if kit_cell else []), difference, result]
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gemel.antennaref")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lef-dir", default="build/lef")
+    parser.add_argument("--extracted-dir", default="build/extracted")
+    parser.add_argument("--kit-lef")
+    parser.add_argument("--kit-cell")
+    parser.add_argument("--out", default="build/reports/antennaref.md")
+    args = parser.parse_args(argv)
+    if (args.kit_lef is None) != (args.kit_cell is None):
+        parser.error("--kit-lef and --kit-cell go together")
+    command = shlex.join(["python", "-m", "gemel.antennaref",
+                          *(sys.argv[1:] if argv is None else argv)])
+
+    try:
+        kit = read_macro(args.kit_lef, args.kit_cell) if args.kit_lef else None
+        sections = []
+        for cell in args.cells:
+            lef_path = Path(args.lef_dir) / f"{cell}.lef"
+            netlist_path = Path(args.extracted_dir) / f"{cell}.spice"
+            sections.append((f"{cell}, {lef_path} against {netlist_path}",
+                             compare(cell, lef_path, netlist_path, kit)))
+        origin = commit()
+    except AntennarefError as err:
+        print(f"antennaref: {err}", file=sys.stderr)
+        return 2
+
+    text = markdown(sections, command, origin, args.kit_cell)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text)
+    status = 0
+    for cell, (_, rows) in zip(args.cells, sections):
+        failed = [row for row in rows if not row.passed]
+        if failed:
+            furthest = worst(rows)
+            print(f"antennaref: {cell}: {len(failed)} areas differ from the extraction by more "
+                  f"than {TOLERANCE_PCT:g} %, the most the {furthest.figure} of {furthest.pin} "
+                  f"at {furthest.error:+.2f} %", file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,8 +23,9 @@ check and fault not met yet stands on `signoff/pending`.
                   ss in build/lib/, a Verilog model of each cell in build/verilog/)
     make test     runs pytest, builds the library, counts pin access, runs the latch's write
                   test and its setup check, routes the tmr4 block, compares kitcmp's figures
-                  with the Liberty tables (build/reports/kitref*.md), runs the routing check
-                  and `signoff run signoff/gemel.toml` whole, and prints signoff/pending
+                  with the Liberty tables (build/reports/kitref*.md) and the LEF's antenna
+                  areas with the extraction (build/reports/antennaref*.md), runs the routing
+                  check and `signoff run signoff/gemel.toml` whole, and prints signoff/pending
 
 Both start by building the project's venv (.venv) from pyproject.toml when it is missing or
 older than pyproject.toml. `make BASE_PYTHON=/path/to/python3` picks the interpreter it is built
@@ -41,6 +42,14 @@ value, closes GATE and fails unless all four storage nodes and Q sit within 10 %
 their rails 5 ns later (tt and ss). `make setupref` tries the latch's characterised setup time
 by a direct transient 10 ps either side of it and fails unless D is captured past it and missed
 or captured late short of it.
+
+`make antennaref` checks the antenna areas of each LEF against the netlist that `signoff
+extract` writes. Every input's ANTENNAGATEAREA must be within 1 % of the summed W x L of the
+gates on its net, and every output's ANTENNADIFFAREA within 1 % of the source and drain areas
+on it. An output whose net touches the diffusions of two n or two p devices is refused, because
+Magic gives a shared diffusion's whole area to both devices. The report for gemel_maj3_1
+(build/reports/antennaref.md) also lists the figures of sky130_fd_sc_hd__maj3_1 from the kit's
+LEF.
 
 ## Liberty
 
