@@ -39,10 +39,11 @@ BLOCK_LIMITS = {
     "pin_access_violations_max": ("pin_access_violations", "max"),
     "route_violations_max": ("route_violations", "max"),
     "swapped_cells_max": ("swapped_cells", "max"),
+    "antenna_violations_max": ("antenna_violations", "max"),
     "handshake_codes_min": ("handshake_codes", "min"),
 }
 MEASURED = ("utilisation_pct", "pin_access_violations", "route_violations", "swapped_cells",
-            "access_points")
+            "antenna_violations", "access_points")
 SOURCE_KINDS = ("net", "inst", "iterm", "bterm", "obstruction")
 
 
@@ -264,6 +265,77 @@ def drc_markers(text, dbu_per_micron, source):
     return [Marker(marker["kind"], marker["sources"], marker["box"], marker["layer"]) for marker in markers]
 
 
+# ANTENNA CHECK
+# The route step ends with check_antennas -report_file, so the last ANT-0002 of its log counts the
+# nets of that report.
+ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
+ANTENNA_REPORT_LINES = (
+    re.compile(r"Pin:\s+\S+ \(\S+\)"),
+    re.compile(r"Layer: \S+"),
+    re.compile(r"(Partial|Cumulative) (side )?area ratio:\s+[\d.]+"),
+    re.compile(r"Required ratio:\s+[\d.]+ \((Gate|Side|Cumulative|Cumulative side|Diff) area\)( \(VIOLATED\))?"),
+)
+
+
+def antenna_log_count(text, source):
+    count = None
+    for line_number, line in enumerate(text.splitlines(), 1):
+        if "ANT-0002" in line:
+            match = ANTENNA_NETS.fullmatch(line.strip())
+            if match is None:
+                raise RouteError(f"{source}:{line_number}: unparsed line: {line.strip()}")
+            count = int(match.group(1))
+    if count is None:
+        raise RouteError(f"{source}: no antenna check (ANT-0002) after routing")
+    return count
+
+
+def antenna_nets(text, source):
+    """{net: [instance/pin]} of the nets that check_antennas's report marks VIOLATED."""
+    nets, violated = {}, set()
+    current = None
+    for line_number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        where = f"{source}:{line_number}"
+        if not line:
+            continue
+        if line.startswith("Net: "):
+            current = line[len("Net: "):].strip()
+            if not current or current in nets:
+                raise RouteError(f"{where}: net {current!r} named twice or not at all")
+            nets[current] = []
+        elif current is None or not any(pattern.fullmatch(line) for pattern in ANTENNA_REPORT_LINES):
+            raise RouteError(f"{where}: unparsed line: {line}")
+        elif line.startswith("Pin:"):
+            nets[current].append(line.split()[1])
+        elif line.endswith("(VIOLATED)"):
+            violated.add(current)
+    unmarked = sorted(set(nets) - violated)
+    if unmarked:
+        raise RouteError(f"{source}: nets {', '.join(unmarked)} listed with no violated ratio")
+    return nets
+
+
+def blind_inputs(probe, prefix=PREFIX):
+    """(inputs, blind): the connected input pins of gemel instances, and those of them whose LEF
+    gives no ANTENNAGATEAREA."""
+    masters = {inst["name"]: inst["master"] for inst in probe["instances"]}
+    inputs, blind = 0, []
+    for pin in probe["pins"]:
+        master = masters.get(pin["instance"], "")
+        if not master.startswith(prefix):
+            continue
+        areas = probe["antenna"].get(master, {}).get(pin["pin"])
+        if areas is None:
+            raise RouteError(f"{pin['instance']}/{pin['pin']}: {master} has no antenna record of the pin")
+        if areas["direction"] != "INPUT":
+            continue
+        inputs += 1
+        if areas["gate_area"] <= 0:
+            blind.append(f"{pin['instance']}/{pin['pin']} ({master})")
+    return inputs, blind
+
+
 def placed_metric(text, source):
     try:
         metrics = json.loads(text)
@@ -338,6 +410,13 @@ def check_probe(data, mode, where):
             if len(point) != 3 or not all(isinstance(value, int) for value in point[:2]):
                 raise RouteError(f"{where}: {record['instance']}/{record['pin']}: bad access point {point}")
     if mode == "block":
+        for master, pins in require(data, "antenna", dict, where).items():
+            if not isinstance(pins, dict):
+                raise RouteError(f"{where}: antenna areas of {master} are not a table")
+            for pin, areas in pins.items():
+                require(areas, "direction", str, where)
+                for key in ("gate_area", "diff_area"):
+                    require(areas, key, float, where)
         utilisation = require(data, "utilisation", dict, where)
         require(utilisation, "report_design_area", float, where)
         for key in ("placed", "routed"):
@@ -532,6 +611,7 @@ class BlockInputs:
     metrics: Path
     route_log: Path
     drc_report: Path
+    antenna_report: Path
     source: Path
 
     @classmethod
@@ -540,7 +620,8 @@ class BlockInputs:
         tail = Path(PLATFORM) / name / FLOW_VARIANT
         results, logs, reports = (work / part / tail for part in ("results", "logs", "reports"))
         return cls(results / "6_final.odb", results / "3_5_place_dp.odb", logs / "3_5_place_dp.json",
-                   logs / "5_2_route.log", reports / "5_route_drc.rpt", Path(blocks) / name / f"{name}.v")
+                   logs / "5_2_route.log", reports / "5_route_drc.rpt", reports / "drt_antennas.log",
+                   Path(blocks) / name / f"{name}.v")
 
 
 def read_text(path):
@@ -551,16 +632,37 @@ def read_text(path):
 
 
 def read_flow_reports(inputs):
-    route_log = route_log_figures(read_text(inputs.route_log), inputs.route_log)
+    route_text = read_text(inputs.route_log)
+    route_log = route_log_figures(route_text, inputs.route_log)
     metric = placed_metric(read_text(inputs.metrics), inputs.metrics)
     drc_text = read_text(inputs.drc_report)
+    antenna = (antenna_log_count(route_text, inputs.route_log),
+               antenna_nets(read_text(inputs.antenna_report), inputs.antenna_report))
     for path in (inputs.placed, inputs.source):
         if not path.is_file():
             raise RouteError(f"cannot read {path}: no such file")
-    return route_log, metric, drc_text
+    return route_log, metric, drc_text, antenna
 
 
-def judge_block(name, limits, access_limit, probe, netlist, route_log, drc_report, metric, geometric):
+def antenna_item(key, name, limit, probe, antenna):
+    log_count, nets = antenna
+    if log_count != len(nets):
+        raise RouteError(f"{name}: the route log's antenna check counts {log_count} nets, its report "
+                         f"lists {len(nets)}")
+    inputs, blind = blind_inputs(probe)
+    if blind:
+        return Item(f"{key}:antenna_violations", name, limit.item, "cannot be measured",
+                    limit.text(limit.value), "", "error",
+                    f"gemel input pins with no ANTENNAGATEAREA, to which the count is blind: "
+                    f"{', '.join(blind[:5])}" + (f" and {len(blind) - 5} more" if len(blind) > 5 else ""))
+    note = "; ".join(f"{net} ({', '.join(pins)})" for net, pins in sorted(nets.items())[:5])
+    if not nets:
+        note = f"check_antennas after routing; all {inputs} gemel input pins carry ANTENNAGATEAREA"
+    return judge(f"{key}:antenna_violations", name, limit, len(nets), str(len(nets)), note)
+
+
+def judge_block(name, limits, access_limit, probe, netlist, route_log, drc_report, metric, geometric,
+                antenna):
     items, notes, rows = [], [], []
     dbu = probe["dbu_per_micron"]
     check_tracks(probe["tracks"], dbu, name)
@@ -602,6 +704,9 @@ def judge_block(name, limits, access_limit, probe, netlist, route_log, drc_repor
         note = "; ".join(f"{inst}: {before} -> {after}" for inst, before, after in swapped[:5])
         items.append(judge(f"{key}:swapped_cells", name, by_item["swapped_cells"], len(swapped),
                            str(len(swapped)), note))
+
+    if "antenna_violations" in by_item:
+        items.append(antenna_item(key, name, by_item["antenna_violations"], probe, antenna))
 
     counts = access_counts(probe)
     instances = {inst["name"]: inst for inst in probe["instances"]}
@@ -788,12 +893,12 @@ def check(spec_path, pending_path, build, blocks_dir, lef_dir):
             results.items += unbuilt_block(name, limits, spec.access, inputs.database)
             continue
         try:
-            route_log, metric, drc_text = read_flow_reports(inputs)
+            route_log, metric, drc_text, antenna = read_flow_reports(inputs)
             probe = probe_block(inputs, name)
             markers = drc_markers(drc_text, probe["dbu_per_micron"], inputs.drc_report)
             netlist = probe_netlist(inputs.source, name, lefs, files)
             items, instance_rows, notes = judge_block(name, limits, spec.access, probe, netlist,
-                                                      route_log, markers, metric, geometric)
+                                                      route_log, markers, metric, geometric, antenna)
         except RouteError as err:
             results.error(f"routing:{name}", name, "block", str(err))
             continue

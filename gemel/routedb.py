@@ -92,6 +92,28 @@ def areas(block):
     return {"cells": cells, "core": core.dx() * core.dy()}
 
 
+# ANTENNA AREAS
+def summed(entries):
+    return sum((area for area, _ in entries), 0.0)
+
+
+def antenna_areas(masters):
+    """{master: {pin: {direction, gate_area, diff_area}}} of the signal pins, as the LEFs gave them."""
+    found = {}
+    for master in masters:
+        pins = {}
+        for mterm in master.getMTerms():
+            if mterm.getSigType() in POWER_TYPES:
+                continue
+            gate = 0.0
+            if mterm.hasDefaultAntennaModel():
+                gate = summed(mterm.getDefaultAntennaModel().getGateArea())
+            pins[mterm.getName()] = {"direction": mterm.getIoType(), "gate_area": gate,
+                                     "diff_area": summed(mterm.getDiffArea())}
+        found[master.getName()] = pins
+    return found
+
+
 # ACCESS POINTS
 def points_by_pin(block, master):
     points = {}
@@ -247,14 +269,17 @@ def block_mode(args):
                          "net": net.getName(), "shapes": pin_shapes(iterm),
                          "preferred": len(iterm.getPrefAccessPoints())})
 
+    gemel = [inst for inst in instances if inst.getMaster().getName().startswith(args.prefix)]
+    masters = {inst.getMaster().getName(): inst.getMaster() for inst in gemel}
+    antenna = antenna_areas(masters[name] for name in sorted(masters))
+
     pin_access(design, args.layers, args.min_access_points)
     total = cell_access_points(block)
-    gemel = [inst for inst in instances if inst.getMaster().getName().startswith(args.prefix)]
     records, unconnected = access_records(block, gemel)
     return {"mode": "block", "block": block.getName(), "dbu_per_micron": db.getTech().getDbUnitsPerMicron(),
             "tracks": tracks(block), "access_points_total": total, "utilisation": utilisation,
             "instances": [instance_record(inst) for inst in instances], "pins": pins,
-            "access": records, "unconnected": unconnected}
+            "antenna": antenna, "access": records, "unconnected": unconnected}
 
 
 def netlist(args):

@@ -13,7 +13,8 @@ FIXTURES = Path(__file__).parent / "fixtures" / "routecheck"
 CASES = Path(__file__).parent / "cases" / "routecheck"
 
 LIMITS = [Limit("utilisation_pct", "min", 70, 80), Limit("pin_access_violations", "max", 0),
-          Limit("route_violations", "max", 0), Limit("swapped_cells", "max", 0)]
+          Limit("route_violations", "max", 0), Limit("swapped_cells", "max", 0),
+          Limit("antenna_violations", "max", 0)]
 ACCESS = Limit("access_points", "min", 3, 4)
 
 
@@ -29,15 +30,19 @@ def netlist():
     return json.loads(text(FIXTURES / "netlist_mini.json"))
 
 
+def antenna(log=FIXTURES / "route_mini_log.txt", report=FIXTURES / "antennas_mini.rpt"):
+    return (routecheck.antenna_log_count(text(log), log), routecheck.antenna_nets(text(report), report))
+
+
 def judged(block=None, source=None, log=FIXTURES / "route_mini_log.txt", drc=FIXTURES / "route_drc_mini.rpt",
-           metric=None, limits=LIMITS):
+           metric=None, limits=LIMITS, antennas=None):
     block = block or probe()
     route_log = routecheck.route_log_figures(text(log), log)
     markers = routecheck.drc_markers(text(drc), block["dbu_per_micron"], drc)
     if metric is None:
         metric = routecheck.placed_metric(text(FIXTURES / "place_dp_mini.json"), "place_dp_mini.json")
     items, rows, notes = routecheck.judge_block("mini", limits, ACCESS, block, source or netlist(),
-                                                route_log, markers, metric, {})
+                                                route_log, markers, metric, {}, antennas or antenna())
     return {item.name: item for item in items}, rows, notes
 
 
@@ -63,6 +68,8 @@ def test_mini_block_figures():
     assert items["route_violations"].state == "pass" and items["route_violations"].measured == "0"
     assert items["pin_access_violations"].state == "pass"
     assert items["swapped_cells"].state == "pass"
+    assert items["antenna_violations"].measured == "0" and items["antenna_violations"].state == "pass"
+    assert items["antenna_violations"].note.endswith("all 5 gemel input pins carry ANTENNAGATEAREA")
     assert items["access_points"].measured == "3 (complete0/A)" and items["access_points"].state == "pass"
     assert ("mini", "vote0", "gemel_maj3_1", "MX", "no", "A 3, B 5, C 3, X 6") in rows
     assert ("mini", "complete0", "gemel_th22_1", "R0", "no", "A 3, B 5, X 8") in rows
@@ -187,7 +194,8 @@ def test_flexpa_total_matches_the_database():
         routecheck.flexpa_total("#stdCellValidPlanarAp  = 0\n", "garbled")
 
 
-@pytest.mark.parametrize("damage", ["mode", "no_access", "short_point", "no_utilisation", "bad_track"])
+@pytest.mark.parametrize("damage", ["mode", "no_access", "short_point", "no_utilisation", "bad_track",
+                                    "no_antenna", "gate_area_text"])
 def test_probe_result_is_read_strictly(damage):
     block = probe()
     if damage == "mode":
@@ -200,6 +208,10 @@ def test_probe_result_is_read_strictly(damage):
         del block["utilisation"]["placed"]
     elif damage == "bad_track":
         block["tracks"]["met1_y"] = [170, 340]
+    elif damage == "no_antenna":
+        del block["antenna"]
+    elif damage == "gate_area_text":
+        block["antenna"]["gemel_maj3_1"]["A"]["gate_area"] = "0.252"
     with pytest.raises(RouteError):
         routecheck.check_probe(block, "block", "block_mini.json")
 
@@ -286,7 +298,8 @@ def test_unparsed_router_report_fails(damage):
 def flow_tree(tmp_path):
     inputs = routecheck.BlockInputs.of(tmp_path / "build", tmp_path / "blocks", "mini")
     copies = {inputs.route_log: FIXTURES / "route_mini_log.txt", inputs.metrics: FIXTURES / "place_dp_mini.json",
-              inputs.drc_report: FIXTURES / "route_drc_mini.rpt", inputs.source: CASES / "mini" / "mini.v"}
+              inputs.drc_report: FIXTURES / "route_drc_mini.rpt", inputs.antenna_report: FIXTURES / "antennas_mini.rpt",
+              inputs.source: CASES / "mini" / "mini.v"}
     for target, origin in copies.items():
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text(origin))
@@ -297,11 +310,13 @@ def flow_tree(tmp_path):
 
 
 def test_flow_reports_are_read(tmp_path):
-    route_log, metric, drc_text = routecheck.read_flow_reports(flow_tree(tmp_path))
+    route_log, metric, drc_text, antennas = routecheck.read_flow_reports(flow_tree(tmp_path))
     assert route_log == (0, 0) and metric == pytest.approx(0.0386555) and drc_text == ""
+    assert antennas == (0, {})
 
 
-@pytest.mark.parametrize("missing", ["route_log", "metrics", "drc_report", "placed", "source"])
+@pytest.mark.parametrize("missing", ["route_log", "metrics", "drc_report", "antenna_report", "placed",
+                                     "source"])
 def test_missing_flow_report_fails(tmp_path, missing):
     inputs = flow_tree(tmp_path)
     getattr(inputs, missing).unlink()
@@ -314,6 +329,66 @@ def test_empty_router_log_fails(tmp_path):
     inputs.route_log.write_text("")
     with pytest.raises(RouteError, match="no completed detailed routing"):
         routecheck.read_flow_reports(inputs)
+
+
+# ANTENNA CHECK
+def test_one_violating_net_fails():
+    items, _, _ = judged(antennas=antenna(FIXTURES / "antennas_tiny_gate.out", FIXTURES / "antennas_tiny_gate.rpt"))
+    assert items["antenna_violations"].measured == "1" and items["antenna_violations"].state == "miss"
+    assert items["antenna_violations"].note == "A[0] (vote0/A)"
+
+
+def test_report_lists_each_violating_pin():
+    nets = routecheck.antenna_nets(text(FIXTURES / "antennas_tiny_gate.rpt"), "drt_antennas.log")
+    assert nets == {"A[0]": ["vote0/A"]}
+
+
+@pytest.mark.parametrize("damage", ["stray", "ratio", "no_net", "unmarked", "twice"])
+def test_garbled_antenna_report_fails(damage):
+    report = text(FIXTURES / "antennas_tiny_gate.rpt")
+    if damage == "stray":
+        report += "Found 1 violations\n"
+    elif damage == "ratio":
+        report = report.replace("Partial area ratio:", "Partial ratio:", 1)
+    elif damage == "no_net":
+        report = report.replace("Net: A[0]", "")
+    elif damage == "unmarked":
+        report = report.replace(" (VIOLATED)", "")
+    elif damage == "twice":
+        report += report
+    with pytest.raises(RouteError):
+        routecheck.antenna_nets(report, "drt_antennas.log")
+
+
+@pytest.mark.parametrize("case, match", [("none", "no antenna check"), ("garbled", "unparsed line")])
+def test_route_log_without_its_antenna_count_fails(case, match):
+    log = text(FIXTURES / "route_mini_log.txt")
+    if case == "none":
+        log = re.sub(r"^.*ANT-0002.*$", "", log, flags=re.M)
+    else:
+        log = log.replace("Found 0 net violations.", "Found no net violations.")
+    with pytest.raises(RouteError, match=match):
+        routecheck.antenna_log_count(log, "5_2_route.log")
+
+
+def test_antenna_log_and_report_must_agree():
+    with pytest.raises(RouteError, match="counts 0 nets, its report lists 1"):
+        judged(antennas=antenna(report=FIXTURES / "antennas_tiny_gate.rpt"))
+
+
+def test_input_pin_without_gate_area_blinds_the_count():
+    block = probe()
+    block["antenna"]["gemel_maj3_1"]["A"]["gate_area"] = 0.0
+    items, _, _ = judged(block)
+    assert items["antenna_violations"].state == "error"
+    assert "vote0/A (gemel_maj3_1)" in items["antenna_violations"].note
+    assert routecheck.verdict(Results(items=list(items.values())))[0] == 2
+
+
+def test_output_pin_without_gate_area_is_not_blind():
+    block = probe()
+    block["antenna"]["gemel_maj3_1"]["X"]["gate_area"] = 0.0
+    assert routecheck.blind_inputs(block) == (5, [])
 
 
 # PIN ACCESS VIOLATIONS

@@ -72,7 +72,10 @@ blocks/tmr4/config.mk does:
     export ADDITIONAL_LIBS = $(GEMEL)/views/lib/gemel_tt.lib
     export ADDITIONAL_GDS  = $(patsubst $(GEMEL)/views/lef/%.lef,$(GEMEL)/build/gds/%.gds,$(ADDITIONAL_LEFS))
 
-where GEMEL is this repository after `make`. Set dont_touch on every gemel instance before the
+where GEMEL is this repository after `make`. Each signal pin of our LEFs carries the antenna
+areas of its net, read off the GDS as the kit's LEF gives them (ANTENNAGATEAREA on inputs,
+ANTENNADIFFAREA on outputs), so that OpenROAD's antenna check and repair see the gates behind
+our pins. Set dont_touch on every gemel instance before the
 first repair step (blocks/dont_touch.tcl, run as PRE_SYNTH_TCL). A hardened cell has an
 unhardened twin in the kit with the same pins and function (gemel_maj3_1 and
 sky130_fd_sc_hd__maj3_1, gemel_dicelat_1 and sky130_fd_sc_hd__dlxtp_1), and OpenROAD's repair
@@ -83,9 +86,12 @@ own (gemel_maj3, gemel_th22, gemel_dicelat) for the same reason.
 
 `make block` runs tmr4 (`FLOW_HOME` must name ORFS's flow folder) into build/blocks/tmr4/.
 `make routecheck` judges what sign-off does not: placed utilisation, router and pin-access
-violations, swapped cells and each pin's access points, against spec/routing.toml, and writes
-build/reports/routing.md (a copy from a commit is doc/routing.md). A miss fails it unless
-signoff/pending lists it as `routing:BLOCK` or `routing:BLOCK:ITEM`.
+violations, swapped cells, antenna violations and each pin's access points, against
+spec/routing.toml, and writes build/reports/routing.md (a copy from a commit is
+doc/routing.md). The antenna count is the route step's check_antennas report; a gemel input pin
+whose LEF gives no ANTENNAGATEAREA makes the count an error, because the check cannot see the
+gates behind it. A miss fails it unless signoff/pending lists it as `routing:BLOCK` or
+`routing:BLOCK:ITEM`.
 
 ## Tools
 
