@@ -1,12 +1,12 @@
 import argparse
 import math
 import shlex
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-PROJECT_ROOT = Path(__file__).resolve().parents[1]
+from gemel import provenance
+
 TOLERANCE_PCT = 1.0
 FIGURES = {"gate": "ANTENNAGATEAREA", "diffusion": "ANTENNADIFFAREA"}
 
@@ -242,13 +242,9 @@ def worst(rows):
 # REPORT
 def commit():
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=PROJECT_ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=PROJECT_ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as err:
-        raise AntennarefError(f"cannot read the commit: {err}") from None
-    return head + (" with uncommitted changes" if dirty else "")
+        return provenance.commit()
+    except provenance.ProvenanceError as err:
+        raise AntennarefError(str(err)) from None
 
 
 def area(value):

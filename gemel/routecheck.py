@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from gemel import access, tech
+from gemel import access, provenance, tech
 
 PROJECT_ROOT = Path(__file__).resolve().parents[1]
 PROBE = Path(__file__).with_name("routedb.py")
@@ -969,13 +969,9 @@ def render_short(results, origin):
 
 def commit():
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=PROJECT_ROOT,
-                              capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=PROJECT_ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as err:
-        raise RouteError(f"cannot read the commit: {err}") from None
-    return head + (" with uncommitted changes" if dirty else "")
+        return provenance.commit()
+    except provenance.ProvenanceError as err:
+        raise RouteError(str(err)) from None
 
 
 def main(argv=None):
