@@ -1,16 +1,17 @@
 Design review
 =============
 
-The plan in "gemel-voter: architecture" was reviewed three times before and during the first
-landings (see "gemel-voter: design review of the architecture"). Each finding is kept here with
-the case that fails without its fix, how serious that case is, what was changed, and the test or
-run that shows the fix holds. A finding whose part is not built yet is open under that part's
-row in signoff/pending, and the row is named.
+The plan in "gemel-voter: architecture" was reviewed before the first landing and again as the
+cells landed and the plan changed (see "gemel-voter: design review of the architecture"). Each
+finding is kept here with the case that fails without its fix, how serious that case is, what was
+changed, and the test or run that shows the fix holds. A finding whose part is not built yet is
+open under that part's row in signoff/pending, and the row is named.
 
 Steps are those of "gemel-voter: architecture", section 12. States:
 
 - covered: the named test or run passes on main.
 - open: the part is not built yet; its pending row is named.
+- no fix now: nothing is changed, for the reason given under fix.
 
 First review
 ------------
@@ -40,7 +41,7 @@ First review
      - high
      - Topology fixed so that deleting the Z device (opens) and the Z' device (shorted) leaves a
        static majority gate.
-     - hyst_th23_1 catching fault th23_no_hysteresis (step 7)
+     - hyst_th23_1 catching fault th23_no_hysteresis (step 8)
      - open: fault:th23_no_hysteresis
    * - DR3
      - Writing 1010 to 0101 on x0 and x1 only: x1 reaches 0.72 V and the store returns to 1010
@@ -63,7 +64,7 @@ First review
      - medium
      - A flip is any storage node or Q more than 10 % of vdd off its pre-strike rail 5 ns after
        the strike; glitches are counted apart; the cut gate of the fault is tied to a rail.
-     - seu_dicelat_1 and fault dicelat_cut_interlock (step 8), on the drawn and extracted
+     - seu_dicelat_1 and fault dicelat_cut_interlock (step 9), on the drawn and extracted
        gemel_dicelat_1 (1c37d2e); the write test already judges x0..x3 and Q by this 10 % rule
      - open: fault:dicelat_cut_interlock, gemel:spec:gemel_dicelat_1_single*
    * - DR5
@@ -72,7 +73,7 @@ First review
      - medium
      - Strike at the cap first; no flip there is an error with no figure; the figure is a charge
        seen to flip.
-     - seu_th22_1; a test with a stub that never flips must fail (step 8)
+     - seu_th22_1; a test with a stub that never flips must fail (step 9)
      - open: gemel:spec:gemel_th22_1*
    * - DR6
      - In Icarus every statetable cell of the NCL-E pipeline starts at X, each xnor2 enable
@@ -80,7 +81,7 @@ First review
      - high
      - ncle has an RST input that forces every stage enable high and opens the latches while
        the inputs are NULL; the bench asserts RST first.
-     - Icarus handshakes of all eight codes on the routed ncle (step 9)
+     - Icarus handshakes of all eight codes on the routed ncle (step 10)
      - open: routing:ncle
    * - DR7
      - One ngspice session a table point is about 7 hours on 2 cores, because loading the
@@ -100,7 +101,7 @@ First review
        sequences in one transient.
      - ``make all`` runs no bench (Makefile); kitcmp_maj3_1 is one session per corner in
        ``signoff run``; ``make kitref`` repeats its deck once per corner (about 20 s) as the
-       second source of its figures; hyst_th23_1 (step 7)
+       second source of its figures; hyst_th23_1 (step 8)
      - kitcmp covered; hysteresis open: fault:th23_no_hysteresis
    * - DR9
      - gcd at CORE_UTILIZATION 70: port buffering adds 53 eight-site buffers and placement
@@ -112,14 +113,14 @@ First review
        table); tests/test_routecheck.py at and just below the limit
      - covered for tmr4; ncle open: routing:ncle
    * - DR10
-     - tmr4 needs the Liberty of cells characterised later, and from step 9 only ncle uses
+     - tmr4 needs the Liberty of cells characterised later, and from step 10 only ncle uses
        every cell, so tmr4 would lose its DRC and LVS.
      - medium
      - Blocks read the committed views and fresh GDS; [[rebuilt]] proves the views; ncle
        becomes the [routed] block and signoff/tmr4.toml keeps tmr4 signed off.
      - [[rebuilt]] on the LEF, both libraries and the Verilog model; tmr4 with
        gemel_dicelat_1 routed from the committed views and fresh GDS, sign-off's routed check
-       passes (runs table); ncle (step 9)
+       passes (runs table); ncle (step 10)
      - covered for tmr4 without its acknowledge; ncle and the acknowledge open: routing:ncle,
        routing:tmr4
    * - DR11
@@ -140,7 +141,7 @@ First review
        arcs.
      - medium
      - th23e carries setup and hold of A, B and C against EN falling.
-     - sign-off's liberty and arcs checks on gemel_th23e_1 (step 9)
+     - sign-off's liberty and arcs checks on gemel_th23e_1 (step 10)
      - open: gemel:spec:gemel_th23e_1*
    * - DR14
      - The kit's maj3_1 B and C pins cover 2 track crossings and dlxtp_1's D one; a count that
@@ -176,14 +177,14 @@ Cases found by reading the plan and the specification; nothing was simulated.
      - medium
      - The EN-low set runs twice, closed on X = 0 and closed on X = 1 with the inputs at DATA;
        errors counted per set; steps at least 648 (limits row hyst_th23e_1).
-     - hyst_th23e_1 (step 9)
+     - hyst_th23e_1 (step 10)
      - open: gemel:spec:gemel_th23e_1*
    * - SR2
      - Setup of th23e bisected at 10 fF; with 150 fF on X, EN falling just after the tabulated
        setup turns the set path off before X rises, and STA reports nothing.
      - medium
      - Superseded by CR1: setup, hold and EN's pulse width tabulated against output load.
-     - sign-off's liberty and arcs checks on gemel_th23e_1 (step 9)
+     - sign-off's liberty and arcs checks on gemel_th23e_1 (step 10)
      - open: gemel:spec:gemel_th23e_1*
    * - SR3
      - gemel_dicelat_1 and dlxtp_1 share pins and function; repair swaps one on a failing path,
@@ -194,7 +195,7 @@ Cases found by reading the plan and the specification; nothing was simulated.
        gives each cell its own family's footprint (gemel_maj3), never the kit's.
      - footprint: tests/test_liberty.py; routecheck on tmr4 with its twelve gemel_dicelat_1:
        0 swapped cells, dont_touch on every gemel instance in the routed database
-       (doc/routing.md); tests/test_routecheck.py counts a swapped cell; ncle (step 9)
+       (doc/routing.md); tests/test_routecheck.py counts a swapped cell; ncle (step 10)
      - covered for tmr4; ncle open: routing:ncle
    * - SR4
      - A wrong interlock in dicec22's B branch flips only at A=0 B=1; strikes at A=1 B=0 show 0
@@ -202,7 +203,7 @@ Cases found by reading the plan and the specification; nothing was simulated.
      - medium
      - Both holding input states are struck for th22 and dicec22; seu_dicec22_1 single_strikes
        at least 160.
-     - seu_th22_1 (step 8), seu_dicec22_1 (step 9)
+     - seu_th22_1 (step 9), seu_dicec22_1 (step 10)
      - open: gemel:spec:gemel_th22_1*, gemel:spec:gemel_dicec22_1*
 
 Review of the changes at the first landing
@@ -224,7 +225,7 @@ Review of the changes at the first landing
      - medium
      - Setup, hold and pulse width tabulated against output load
        (related_out_total_output_net_capacitance), max_capacitance among the indices.
-     - sign-off's arcs check on gemel_th23e_1 (step 9)
+     - sign-off's arcs check on gemel_th23e_1 (step 10)
      - open: gemel:spec:gemel_th23e_1*
    * - CR2
      - The width rows turn ``make test`` red on the landing that copies the lock, because the
@@ -241,7 +242,7 @@ Review of the changes at the first landing
        set closed on X = 1 catches it.
      - low
      - The set closed on X = 1 is named in the plan; errors are counted per set.
-     - hyst_th23e_1 (step 9)
+     - hyst_th23e_1 (step 10)
      - open: gemel:spec:gemel_th23e_1*
    * - CR4
      - With maj3_1 one site over, ``gemel:spec:gemel_maj3_1*`` keeps the verdict OPEN and CI
@@ -251,3 +252,234 @@ Review of the changes at the first landing
      - ``signoff run signoff/gemel.toml``: gemel_maj3_1_width judged and under no pending row
        (runs table)
      - covered
+
+Review of the landed cells
+--------------------------
+
+Cases found with scratch benches on the extracted cells of main and the kit's models, and with
+ORFS trials of a 190-cell block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - LR1
+     - D feeds the access devices' sources, so a real driver cannot write a 1. From the kit's
+       inv_1, D stops at 0.35 V (tt) and Q stays 0, from buf_1 at 0.27 V, and from buf_4 with
+       three latches on its net at 0.51 V. Ideal sources in the benches hid it. D carries
+       21.6 fF against dlxtp_1's 1.77 fF.
+     - high
+     - D enters through two inverters inside the cell (db, dd), which drive the write stacks of
+       CR5, so inputs drive gates only. The topology validation refuses a pin on a diffusion
+       terminal, and d_cap_ratio is at most 2.0.
+     - write_dicelat_1 with the kit's inv_1 driving three latches, and d_cap_ratio in
+       kitcmp_dicelat_1 (not built); the topology validation's refusal of a pin on a diffusion
+       terminal (not built)
+     - open: gemel:spec:gemel_dicelat_1_write*, gemel:spec:gemel_dicelat_1_d_cap*
+   * - LR2
+     - No LEF of ours carries antenna areas, so OpenROAD sees no gate behind a gemel pin. Its
+       antenna repair reports 0 violations on tmr4, and a long met1 run to a gemel input is not
+       flagged.
+     - medium
+     - The LEF writer gives each input pin ANTENNAGATEAREA and each output pin ANTENNADIFFAREA,
+       read off the GDS. routecheck counts the nets that OpenROAD's check_antennas flags on the
+       routed block (antenna_violations_max = 0) and fails a block whose gemel input pin has no
+       ANTENNAGATEAREA.
+     - tests/test_lef.py (a drawn device's figures, an input with no gate and an output with
+       no diffusion fail, gemel_maj3_1's gate areas equal the hand sums of cells/maj3.cdl);
+       ``make antennaref`` against the extraction within 1 %; routecheck on tmr4: 0 antenna
+       violations, all 42 gemel inputs with ANTENNAGATEAREA, where the block routed with the
+       LEFs of 04784e5 had all 42 blind (runs table, doc/routing.md); tests/test_routecheck.py
+       (one violating net fails, a garbled or missing report fails, a blind input fails)
+     - covered
+   * - LR3
+     - On the extracted gemel_dicelat_1, 64 single strikes a corner (1 to 200 fC) flip nothing,
+       but two adjacent nodes holding opposite values flip the store at 13.1 fC (tt) and 7.7 fC
+       (ss), below the stretch of 20 fC.
+     - low
+     - None now. Raising the two-node charge is later work on the store's sizing.
+     - seu_dicelat_1's double_qcrit_fc against the stretch row
+       gemel_dicelat_1_double_qcrit_stretch (not built)
+     - no fix now; open: gemel:spec:gemel_dicelat_1_single*
+   * - LR4
+     - gemel_th22_1's met1 jumper ends 0.075 um below the wire on the met1 track at y 2.21. In
+       the first iteration of a 190-cell block the router puts 5 to 10 spacing markers there.
+     - low
+     - None now, because every marker clears by the end of routing (0 violations at 75, 85 and
+       88 % placed).
+     - routecheck's route_violations on tmr4, which holds three gemel_th22_1, is 0
+       (doc/routing.md)
+     - no fix now; the router clears it
+
+Review of the changes at the third turn
+---------------------------------------
+
+Cases found with scratch ngspice on the extracted latch and on schematics (CR5, CR6), by running
+routecheck's reader on the new key (CR8), and by reading (CR7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - CR5
+     - With LR1's first fix (nfet access from db and dd) and three latches on a D net from the
+       kit's inv_1, writing 0 over a stored 1 fails in all three at tt and ss. db stops at
+       0.13 V against the pull-downs of x1 and x3, so dd does not fall. An ideal D fails at ss
+       too.
+     - high
+     - Write by pull-down only: stacks of GATE and dd on x1 and x3, and of GATE and db on x0 and
+       x2. On a scratch netlist six writes to three latches pass at tt and ss, with d_cap_ratio
+       1.77 (tt) and 1.79 (ss).
+     - write_dicelat_1 and d_cap_ratio in kitcmp_dicelat_1 (not built)
+     - open: gemel:spec:gemel_dicelat_1_write*, gemel:spec:gemel_dicelat_1_d_cap*
+   * - CR6
+     - A schematic maj3 with a 4-finger output and its drive-1 first stage is 1.40 times (tt) and
+       1.55 times (ss) the kit's maj3_4 at 40 fF, over the row's 1.25. maj3_2 is 1.08 and 1.13
+       before extraction.
+     - high
+     - A drive sets its first stage too, by a measured run, in fingers where width would cost
+       access points. With about the kit's first stage (0.65/1.0 um) maj3_4 is 0.93 times. The
+       row stays.
+     - the delay_ratio rows of kitcmp_maj3_4 and kitcmp_maj3_2 (not built)
+     - open: gemel:spec:gemel_maj3_4*, gemel:spec:gemel_maj3_2*
+   * - CR7
+     - dicec22 write stacks gated by A and B on all four nodes pull them all low at A = B = 1
+       (all high at A = B = 0), while x0 and x2 must be opposite to x1 and x3, so the store
+       settles at random once A != B.
+     - medium
+     - Set pulls x1 and x3 low through A.B nfet stacks, and reset pulls x0 and x2 low through
+       A'.B' nfet stacks, with A' and B' from inverters inside the cell.
+     - a switch-level check over the CDL (not built); sign-off's logic check once
+       gemel_dicec22_1 is drawn
+     - open: gemel:spec:gemel_dicec22_1*
+   * - CR8
+     - Copying the lock adds antenna_violations_max to spec/routing.toml, and routecheck's
+       reader refuses it as a key it does not know. That is an error, which no pending row can
+       excuse, not a miss.
+     - low
+     - The lock copy with antenna_violations_max, the LEF antenna areas and routecheck's antenna
+       count land together, before the latch repair.
+     - CI at bc9dddf: pytest and routecheck read the refreshed spec/routing.toml, and
+       ``signoff lock`` passes (runs table)
+     - covered
+
+Behavioural study of the ncle block
+-----------------------------------
+
+Cases found with a scratch Icarus model of the block (UDP cells, delays from fixed seeds), and
+CR11 by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - CR9
+     - One token at a time completes 8 of 8 handshakes under every delay tried. With sender and
+       receiver independent, 10 to 13 of 16 tokens complete with 6 to 20 wrong values, then the
+       pipeline deadlocks: ack_in fell with enable_1 and stage 1 took the next code.
+     - high
+     - The input acknowledge rises only once enable_1 has closed (a C-element of completion and
+       the closed enable, or a stated and checked timing rule). The bench runs pipelined, with
+       delays from fixed seeds.
+     - the ncle pipelined bench: sender and receiver independent, at least 16 tokens (not
+       built)
+     - open: routing:ncle
+   * - CR10
+     - A slow control xnor2 (12 to 24 ns against unit gates) lets partial DATA and then NULL
+       into the latches before the receiver acknowledges, giving 4 to 6 hold violations. One
+       or2 drives twelve GATE pins.
+     - high
+     - The GATE drive is split or buffered, and the block flow checks the enable against the
+       next wavefront.
+     - the ncle pipelined bench (not built)
+     - open: routing:ncle
+   * - CR11
+     - Completion taken on the voted outputs sees two of three copies written. A slow third copy
+       is left stale when GATE falls, and the voter hides it until a strike on another copy.
+     - medium
+     - Completion is taken from all twelve latch copies.
+     - the ncle pipelined bench, which compares the three copies at each settled phase (not
+       built)
+     - open: routing:ncle
+   * - CR12
+     - With D and GATE swapped on one sum copy, 8 of 8 handshakes pass with 0 errors at unit
+       delay and three seeds. A check that the three copies agree finds 2 to 16 errors. The
+       EN/A swap on a th23e is caught at reset (all X).
+     - medium
+     - The bench compares the copies at each settled phase and checks for X after RST. RST is
+       released only after both completions read 0 (an RST of 2 to 8 gate delays left X).
+     - the ncle pipelined bench catching fault dicelat_swap_d_gate (not built)
+     - open: routing:ncle, fault:dicelat_swap_d_gate
+
+The pull-down write measured
+----------------------------
+
+The case was found with scratch ngspice on a netlist of the landed extraction with the CR5 fix
+applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - CR13
+     - With the pull-down write at W 0.42 and three latches on D from the kit's inv_1, a 1 is
+       stored only when D moves 0.4 to 0.6 ns (tt) and 0.8 to 1.2 ns (ss) before GATE falls. D
+       to Q is 494 ps (tt) and 864 ps (ss), 1.40 and 1.56 times dlxtp_1. Single strikes flip
+       nothing up to 200 fC, and the weakest pair is unchanged (x2 and x3 at D = 0).
+     - medium
+     - The latch repair sizes the write path by measured runs (inverters, stacks, store pfets,
+       or pfet stacks on the other parity) and records width, D to Q, setup and the two-node
+       charge.
+     - write_dicelat_1 and d_cap_ratio in kitcmp_dicelat_1 (not built)
+     - open: gemel:spec:gemel_dicelat_1_write*, gemel:spec:gemel_dicelat_1_d_cap*
+
+Schematic trials of th23e and dicec22
+-------------------------------------
+
+The case was found with scratch ngspice on schematics, with 1 fF stand-ins for the wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - CR14
+     - A th23e with th23's hold networks, EN gating only set and reset, leaves Zb driven by
+       nothing while EN is low with X = 0 at DATA (or X = 1 at NULL). Coupling lifts Zb to
+       1.92 V (tt), a 2 fC strike moves it for good and 10 fC flips X. The 648-step hysteresis
+       bench passes this gate at tt and ss.
+     - high
+     - The hold networks are gated by EN' as well (26 devices). On the schematic this gate has
+       0 errors in 648 steps at tt and ss, and a reset that ignores EN fails 214 of the 216
+       steps closed on X = 1.
+     - a switch-level check over the CDL (not built); hyst_th23e_1 (not built)
+     - open: gemel:spec:gemel_th23e_1*, which holds the rows of hyst_th23e_1

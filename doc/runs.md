@@ -26,6 +26,9 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 19993e5 | 8 | 417 | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
 | CI on a clean clone, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 4d1167c | 8 | 396 (characterisation 97) | exit 0; routecheck PASS; SIGNOFF OPEN (lock N/A: no ../shared beside the clone): 11 passed, open: spec |
 | sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`, `make block`) | a0042d6 | 8 | 20 | SIGNOFF OPEN gemel: 12 passed (lock and routed among them); open: spec |
+| CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | bc9dddf | 8 | 417 | exit 0; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them, 3 of 3), open: spec |
+| pytest | `make pytest` (within the CI run above) | bc9dddf | 8 | 17.1 | 409 passed |
+| sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`, `make block`) | e5cf1e9, before commit | 8 | 23 | SIGNOFF OPEN gemel: 12 passed (lef 9 of 9 with the antenna lines, rebuilt 8 of 8); open: spec |
 
 ## Cells
 
@@ -291,6 +294,49 @@ The latch session holds its arcs, the 3 x 3 setup and hold bisections of 8 steps
 width. Ten cells at an average of 65 s a session make 20 sessions, about 650 s on 2 cores, or
 11 minutes with the step check, against the budget of 15 minutes. With 8 jobs (`make`), the three
 cells take 100 s.
+
+## Antenna areas and the antenna count (commits e5cf1e9 to bc9dddf)
+
+Every signal pin of our LEFs carries the antenna areas of its net, read off the GDS by
+gemel.antenna: ANTENNAGATEAREA is the poly over diff of the gates on the net, and
+ANTENNADIFFAREA the diff outside poly on it, the net traced through licon1, li1, mcon and met1.
+An output that also drives gates inside the cell (th22's X) carries both, as the kit does on
+dlymetal6s2s_1's X. gemel_dicelat_1's D carries a diffusion area as well, because D still
+touches the access devices' sources (design review LR1, repaired in the next step).
+
+`make antennaref` at bc9dddf (in the CI run above) sets each figure beside Magic's extraction,
+the summed W x L of the devices gated by the net and, for an output, the source and drain areas on
+it. The kit's figures are read off its LEF (sky130_fd_sc_hd.lef).
+
+| cell | pin | ours, LEF | ours, extraction | kit cell | kit, LEF |
+|---|---|---|---|---|---|
+| gemel_maj3_1 | A | gate 0.252000 | 0.252000 | sky130_fd_sc_hd__maj3_1 | gate 0.252000 |
+| gemel_maj3_1 | B | gate 0.252000 | 0.252000 | sky130_fd_sc_hd__maj3_1 | gate 0.252000 |
+| gemel_maj3_1 | C | gate 0.126000 | 0.126000 | sky130_fd_sc_hd__maj3_1 | gate 0.252000 |
+| gemel_maj3_1 | X | diffusion 0.437250 | 0.437250 | sky130_fd_sc_hd__maj3_1 | diffusion 0.602250 |
+| gemel_th22_1 | A, B | gate 0.252000 | 0.252000 | none | |
+| gemel_th22_1 | X | gate 0.126000, diffusion 0.437250 | 0.126000, 0.437250 | none | |
+| gemel_dicelat_1 | D | gate 0.126000, diffusion 0.308700 | 0.126000, not compared (two n devices share the net) | sky130_fd_sc_hd__dlxtp_1 | gate 0.159000 |
+| gemel_dicelat_1 | GATE | gate 0.252000 | 0.252000 | sky130_fd_sc_hd__dlxtp_1 | gate 0.159000 |
+| gemel_dicelat_1 | Q | diffusion 0.643500 | 0.643500 | sky130_fd_sc_hd__dlxtp_1 | diffusion 0.470250 |
+
+Our C gates one n/p pair where the kit's maj3 gates two. The hand sums from cells/maj3.cdl (A
+and B four devices of 0.42 by 0.15 um, C two) equal the LEF's in tests/test_lef.py.
+
+routecheck reads the route step's check_antennas report (drt_antennas.log) and the last
+ANT-0002 count of its log, which must agree, and fails the count when a gemel input pin has no
+ANTENNAGATEAREA in the routed database.
+
+| run | command | commit | result |
+|---|---|---|---|
+| tmr4 routed with the LEFs of 04784e5 (no antenna areas) | `make block`, then `openroad -python -no_splash -exit gemel/routedb.py block ...` of bc9dddf on its 6_final.odb | 04784e5 (flow), bc9dddf (probe) | the route step's check_antennas: 0 nets; every one of the 42 gemel input pins has no gate area in the database, so the count is blind (the failing case of LR2) |
+| tmr4 routed with the LEFs of e5cf1e9 | `make block`, `make routecheck` (in the CI run above) | bc9dddf | antenna_violations 0; all 42 gemel input pins carry ANTENNAGATEAREA; routecheck PASS |
+| the mini block with the LEFs of e5cf1e9 | `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/tests/cases/routecheck/mini/config.mk` | e5cf1e9, before commit | check_antennas: 0 nets; the same route as the mini of f76c265 |
+| the mini with vote0/A given 0.0005 um2 of gate | `openroad -exit tests/cases/routecheck/antenna_tiny_gate.tcl` | bc9dddf, before commit | check_antennas flags 1 net, A[0] (mcon 57.8 against 3.0, via 45.0 against 6.0, met1 and met2 side area over 400); the fixtures of tests/test_routecheck.py |
+
+The tmr4 figures at 1adec12 are in doc/routing.md (`python -m gemel.routecheck --doc
+doc/routing.md`): utilisation 80.857 %, 0 route, pin-access, swapped-cell and antenna violations,
+least access count 3.
 
 ## tmr4 with gemel_dicelat_1 (commit a0042d6)
 
