@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gemel import provenance
+from gemel import cdl, provenance
 
 TOLERANCE_PCT = 1.0
 FIGURES = {"gate": "ANTENNAGATEAREA", "diffusion": "ANTENNADIFFAREA"}
@@ -89,66 +89,31 @@ def signal_pins(pins):
 
 
 # NETLIST
-def statements(text):
-    """(line number, words) of each statement, continuations joined and comments dropped."""
-    found = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+") and found:
-            found[-1][1].extend(word for word in (words[0][1:], *words[1:]) if word)
-            continue
-        found.append((number, words))
-    return found
-
-
-def device(path, number, words):
-    where = f"{path}:{number}: unparsed device line"
-    first = next((i for i, word in enumerate(words) if "=" in word), len(words))
-    if first != 6 or any("=" not in word for word in words[first:]):
-        raise AntennarefError(f"{where}, not 'NAME d g s b model key=value ...'")
-    model = words[5].lower()
-    kinds = [kind for kind in "np" if f"{kind}fet" in model]
+def device(path, item):
+    """One extracted device with its kind and its sizes and areas as numbers."""
+    kinds = [kind for kind in "np" if f"{kind}fet" in item.model.lower()]
     if len(kinds) != 1:
-        raise AntennarefError(f"{where}, {words[5]} is not an nfet or a pfet")
-    parameters = {}
-    for word in words[first:]:
-        key, _, value = word.partition("=")
+        raise AntennarefError(f"{path}: device {item.name}: {item.model} is not an nfet or a pfet")
+    parameters = {"w": item.w, "l": item.l}
+    for key, value in item.params.items():
         try:
             parameters[key.lower()] = float(value)
         except ValueError:
-            raise AntennarefError(f"{where}, {word} is not a plain number") from None
-    for key in ("w", "l"):
-        if key not in parameters:
-            raise AntennarefError(f"{path}:{number}: device {words[0]} has no {key}")
-    if parameters.get("m", 1.0) != 1.0 or parameters.get("mult", 1.0) != 1.0:
-        raise AntennarefError(f"{path}:{number}: device {words[0]} has a multiplier")
-    return Device(words[0], kinds[0], words[1], words[2], words[3], parameters)
+            raise AntennarefError(f"{path}: device {item.name}: {key}={value} is not a plain "
+                                  "number") from None
+    return Device(item.name, kinds[0], item.d, item.g, item.s, parameters)
 
 
 def read_subckt(path, cell):
     """(ports, devices) of one subcircuit of a Magic netlist or a CDL of the same form."""
     try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise AntennarefError(f"cannot read {path}: {err.strerror}") from None
-    ports, devices = None, []
-    for number, words in statements(text):
-        head = words[0].lower()
-        if ports is None:
-            if head == ".subckt" and words[1:2] == [cell]:
-                ports = words[2:]
-            continue
-        if head == ".ends":
-            return ports, devices
-        if head[0] in "mx":
-            devices.append(device(path, number, words))
-        elif head[0] != "c":
-            raise AntennarefError(f"{path}:{number}: unparsed line '{' '.join(words)}'")
-    if ports is None:
+        subckts = cdl.parse_extracted(path)
+    except cdl.CdlError as err:
+        raise AntennarefError(str(err)) from None
+    if cell not in subckts:
         raise AntennarefError(f"{path}: no .subckt {cell}")
-    raise AntennarefError(f"{path}: .subckt {cell} has no .ends")
+    subckt = subckts[cell]
+    return subckt.ports, [device(path, item) for item in subckt.devices.values()]
 
 
 def gate_area(devices, net):

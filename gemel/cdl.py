@@ -5,6 +5,10 @@ topology table that differs from it.  Only what a hand-kept cell CDL needs is ac
 comments ('*', '*.PININFO'), blank lines, '+' continuations, .SUBCKT/.ENDS and MOS lines
 `Mname d g s b model W=.. L=..`.  Anything else is an error naming the file and line, never
 skipped: a silently dropped line would make the comparison pass on a partial netlist.
+
+parse_extracted reads a netlist that Magic extracted (`signoff extract`) by the same rules, with
+X device lines besides M lines, plain numbers only, and C lines of wiring capacitance, which are
+counted and not kept.
 """
 
 from dataclasses import dataclass, field
@@ -41,6 +45,7 @@ class Subckt:
     ports: list
     devices: dict = field(default_factory=dict)  # name -> Device, in file order
     line: int = field(default=0, compare=False)
+    capacitors: int = field(default=0, compare=False)  # extracted netlists only
 
 
 # A plain number in um, optionally with the 'u' suffix; other SPICE scale suffixes are refused
@@ -78,7 +83,7 @@ def _statements(path, text):
     return statements
 
 
-def _device(path, lineno, tokens):
+def _device(path, lineno, tokens, plain=False):
     name = tokens[0]
     # 'W = 0.42' is read as 'W=0.42'
     words = re.sub(r"\s*=\s*", "=", " ".join(tokens[1:])).split()
@@ -110,6 +115,8 @@ def _device(path, lineno, tokens):
             raise CdlError(path, lineno, f"device {name}: no {key.upper()}= parameter")
         spelled, value = params.pop(key)
         um = _number_um(value)
+        if plain and um is not None and _UM_SUFFIX.search(value):
+            raise CdlError(path, lineno, f"device {name}: {spelled}={value} is not a plain number")
         if um is None:
             raise CdlError(path, lineno, f"device {name}: {spelled}={value} is not a number "
                                          "in um (plain or with a 'u' suffix)")
@@ -128,9 +135,24 @@ def _device(path, lineno, tokens):
                   {spelled: value for spelled, value in params.values()})
 
 
+def _capacitor(path, lineno, tokens):
+    if len(tokens) != 4 or _NUMBER.fullmatch(tokens[3]) is None:
+        raise CdlError(path, lineno, f"capacitor {tokens[0]}: not 'Cname node node farads'")
+
+
 def parse_cdl(path):
     """Every subcircuit of the CDL at 'path', by name, in file order."""
+    return _parse(path, extracted=False)
+
+
+def parse_extracted(path):
+    """Every subcircuit of a netlist that Magic extracted, by name, in file order."""
+    return _parse(path, extracted=True)
+
+
+def _parse(path, extracted):
     path_text = str(path)
+    device_heads = ("m", "x") if extracted else ("m",)
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
@@ -176,18 +198,21 @@ def parse_cdl(path):
         elif head.startswith("."):
             raise CdlError(path_text, lineno, f"dot-card {tokens[0]} is not accepted "
                                               "(only .SUBCKT and .ENDS)")
-        elif head.startswith("m"):
+        elif extracted and head.startswith("c") and current is not None:
+            _capacitor(path_text, lineno, tokens)
+            current.capacitors += 1
+        elif head.startswith(device_heads):
             if current is None:
                 raise CdlError(path_text, lineno, f"device {tokens[0]} outside any .SUBCKT")
-            device = _device(path_text, lineno, tokens)
+            device = _device(path_text, lineno, tokens, plain=extracted)
             if device.name.lower() in device_keys:
                 raise CdlError(path_text, lineno, f"device {device.name} appears twice in "
                                                   f".SUBCKT {current.name}")
             device_keys.add(device.name.lower())
             current.devices[device.name] = device
         else:
-            raise CdlError(path_text, lineno, f"element {tokens[0]} is not accepted "
-                                              "(only MOS devices, M...)")
+            accepted = "MOS devices, M... or X..., and capacitors" if extracted else "MOS devices, M..."
+            raise CdlError(path_text, lineno, f"element {tokens[0]} is not accepted (only {accepted})")
 
     if current is not None:
         raise CdlError(path_text, current.line, f".SUBCKT {current.name} has no .ENDS")

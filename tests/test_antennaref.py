@@ -10,7 +10,7 @@ CELL = "gemel_nand2_1"
 # A NAND2 driving an inverter: A and B each gate one nfet and one pfet of W 0.42 (0.126 um2),
 # X is the drain of one nfet and one pfet (0.17225 + 0.265 um2).
 NETLIST = """\
-* gemel_nand2_1, written by hand in the form Magic extracts
+* gemel_nand2_1 in the form Magic extracts
 .subckt gemel_nand2_1 A B VGND VNB VPB VPWR X
 X0 y A m VNB sky130_fd_pr__nfet_01v8 ad=0.1092 pd=1.36 as=0.0567 ps=0.69 w=0.42 l=0.15
 X1 m B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.0567 pd=0.69 as=0.1092 ps=1.36 w=0.42 l=0.15
@@ -162,11 +162,14 @@ def test_missing_files_cannot_run(tmp_path, monkeypatch, capsys):
     (dict(GOOD, B=("INPUT", None, None)), NETLIST, "B has no ANTENNAGATEAREA"),
     (dict(GOOD, X=("OUTPUT", None, None)), NETLIST, "X has no ANTENNADIFFAREA"),
     (dict(GOOD, X=("OUTPUT", 0.1, 0.43725)), NETLIST, "X is on no device gate"),
-    (GOOD, NETLIST.replace("X1 m B VGND VNB", "X1 m B VGND"), "unparsed device line"),
+    (GOOD, NETLIST.replace("X1 m B VGND VNB", "X1 m B VGND"), "X1: 4 of the 5 fields"),
     (GOOD, NETLIST.replace("w=0.65", "w=0.65u"), "w=0.65u is not a plain number"),
-    (GOOD, NETLIST.replace("Cw0", "R0 A B 10\nCw0"), "unparsed line 'R0 A B 10'"),
-    (GOOD, NETLIST.replace(" w=1 ", " "), "X5 has no w"),
-    (GOOD, NETLIST.replace(" l=0.15\nX5", "\nX5"), "X4 has no l"),
+    (GOOD, NETLIST.replace("Cw0", "R0 A B 10\nCw0"), "element R0 is not accepted"),
+    (GOOD, NETLIST.replace("Cw0 A B 1.7e-16", "Cw0 A B"), "capacitor Cw0"),
+    (GOOD, NETLIST.replace("ad=0.1092 pd=1.36 as=0.0567", "ad=0.1092 pd=1.36 as=small"),
+     "as=small is not a plain number"),
+    (GOOD, NETLIST.replace(" w=1 ", " "), "X5: no W= parameter"),
+    (GOOD, NETLIST.replace(" l=0.15\nX5", "\nX5"), "X4: no L= parameter"),
     (GOOD, NETLIST.replace(CELL, "gemel_nor2_1"), f"no .subckt {CELL}"),
     (GOOD, NETLIST.replace(" X\n", " Y\n", 1), "X is not a port"),
 ])

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from gemel.cdl import CdlError, Device, parse_cdl
+from gemel.cdl import CdlError, Device, parse_cdl, parse_extracted
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cdl"
@@ -90,3 +90,34 @@ def test_empty_file_fails(tmp_path):
 def test_comments_only_file_fails():
     with pytest.raises(CdlError, match="bad_no_subckt.cdl: no .SUBCKT"):
         parse_cdl(CASES / "bad_no_subckt.cdl")
+
+
+# EXTRACTED NETLISTS
+EXTRACTED = """* nokit_inv_1 in the form Magic extracts
+.subckt nokit_inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.17 pd=1.8 as=0.17 ps=1.8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.5 as=0.26 ps=2.5 w=1 l=0.15
+Cw0 A Y 1.2e-16
+Cw1 Y VGND 3.4e-16
+.ends
+"""
+
+
+def test_extracted_netlist_keeps_devices_and_counts_capacitors(tmp_path):
+    path = tmp_path / "nokit_inv_1.spice"
+    path.write_text(EXTRACTED)
+    subckt = parse_extracted(path)["nokit_inv_1"]
+    devices = [(device.name, device.g, device.w) for device in subckt.devices.values()]
+    assert devices == [("X0", "A", 0.65), ("X1", "A", 1.0)]
+    assert subckt.devices["X0"].params["as"] == "0.17" and subckt.capacitors == 2
+    with pytest.raises(CdlError, match="element X0 is not accepted"):
+        parse_cdl(path)
+
+
+@pytest.mark.parametrize("damage, match", [("w=0.65 ", "w=0.65u is not a plain number"),
+                                           ("1.2e-16", "capacitor Cw0")])
+def test_extracted_netlist_is_read_strictly(tmp_path, damage, match):
+    path = tmp_path / "nokit_inv_1.spice"
+    path.write_text(EXTRACTED.replace(damage, "w=0.65u " if damage.startswith("w") else "farads"))
+    with pytest.raises(CdlError, match=match):
+        parse_extracted(path)
