@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan in "gemel-voter: architecture" was reviewed before the first landing and again as the
-cells landed and the plan changed (see "gemel-voter: design review of the architecture"). Each
-finding is kept here with the case that fails without its fix, how serious that case is, what was
+The findings against the plan in "gemel-voter: architecture" are those of "gemel-voter: design
+review of the architecture", from before the first landing and from the turns at which cells
+landed and the plan changed. Each finding is kept here with the case that fails without its fix, how serious that case is, what was
 changed, and the test or run that shows the fix holds. A finding whose part is not built yet is
 open under that part's row in signoff/pending, and the row is named.
 
