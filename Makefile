@@ -34,7 +34,7 @@ VIEWS_LEF := $(CELLS:%=views/lef/%.lef)
 VIEWS_LIB := $(VIEW_CORNERS:%=views/lib/gemel_%.lib)
 VIEWS_VERILOG := $(CELLS:%=views/verilog/%.v)
 
-.PHONY: all venv gds lef views access extract characterize kitref antennaref writetest \
+.PHONY: all venv gds lef views access extract characterize kitref antennaref \
   setupref block routecheck signoff pytest test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
@@ -126,14 +126,8 @@ antennaref: $(LEF) $(EXTRACTED) $(VENV_STAMP)
 	  --out build/reports/antennaref_cells.md
 
 # LATCHES
-# The write test drives the extracted store from each previous value (design review DR3); the
-# setup check tries the characterised setup by a direct transient either side of it.
-writetest: $(EXTRACTED) $(VENV_STAMP)
-	@for cell in $(LATCHES); do \
-	  echo "$(PYTHON) -m gemel.writetest $$cell --corners $(VIEW_CORNERS)"; \
-	  $(PYTHON) -m gemel.writetest $$cell --corners $(VIEW_CORNERS) || exit 1; \
-	done
-
+# The setup check tries the characterised setup by a direct transient either side of it. The
+# latch's writes are judged by sign-off's bench write_dicelat_1.
 setupref: $(RESULTS) $(VENV_STAMP)
 	@for cell in $(LATCHES); do \
 	  echo "$(PYTHON) -m gemel.setupref $$cell --corners $(VIEW_CORNERS)"; \
@@ -165,7 +159,6 @@ test:
 	$(MAKE) pytest
 	$(MAKE) all
 	$(MAKE) access
-	$(MAKE) writetest
 	$(MAKE) setupref
 	$(MAKE) block
 	$(MAKE) kitref

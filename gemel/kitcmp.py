@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 import os
 import sys
 from pathlib import Path
@@ -28,6 +29,8 @@ LATCH_GATE = (1, 1, 1, 0, 0, 1, 0, 0, 1)
 LATCH_EDGES = {"d_q_rise": (0, "D", True), "d_q_fall": (1, "D", False),
                "gate_q_rise": (4, "GATE", True), "gate_q_fall": (7, "GATE", True)}
 EDGE_SLOTS = len(LATCH_D) - 1
+# Each latch's D pin sits behind its own 0 V source, whose current is D's charge into that cell.
+SENSED = ("D",)
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
@@ -35,13 +38,15 @@ class KitcmpError(Exception):
     pass
 
 
-def instance(name, cell, netlist, suffix, inputs):
-    """An instance line: inputs on the shared sources, its own supply and output nodes."""
+def instance(name, cell, netlist, suffix, inputs, sensed=()):
+    """An instance line: inputs on the shared sources, its own supply and output nodes, and
+    its own node behind a sense source for each input in `sensed`.
+    """
     pins = []
     for port in subckt_ports(netlist, cell):
         if port in SUPPLIES:
             pins.append(f"{SUPPLIES[port]}_{suffix}" if SUPPLIES[port] != "0" else "0")
-        elif port in inputs:
+        elif port in inputs and port not in sensed:
             pins.append(port)
         else:
             pins.append(f"{port.lower()}_{suffix}")
@@ -53,8 +58,18 @@ def sources(inputs, twin_inputs):
     return tuple(dict.fromkeys((*inputs, *twin_inputs, *LATCH_INPUTS)))
 
 
-def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin, slots):
-    """Our cell, the kit's twin ({"inputs", "output"}) and the kit's latch on shared sources."""
+def sense_source(pin, suffix):
+    return f"VSENSE_{pin}_{suffix} {pin} {pin.lower()}_{suffix} 0"
+
+
+def sense_current(pin, suffix):
+    return f"vsense_{pin.lower()}_{suffix}#branch"
+
+
+def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin, slots, sensed=()):
+    """Our cell, the kit's twin ({"inputs", "output"}) and the kit's latch on shared sources;
+    each pin in `sensed` reaches our cell and the kit's latch through a sense source of its own.
+    """
     twin_cell = KIT + TWINS[cell]
     latch = KIT + LATCH
     all_inputs = sources(inputs, twin["inputs"])
@@ -67,9 +82,10 @@ def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin, slots):
         "",
         *(f"VVPWR_{suffix} vpwr_{suffix} 0 {{vdd}}" for suffix in ("g", "k", "l")),
         *(source_line(pin, slots) for pin in all_inputs),
-        instance("XG", cell, netlist, "g", inputs),
+        *(sense_source(pin, suffix) for pin in sensed for suffix in ("g", "l")),
+        instance("XG", cell, netlist, "g", inputs, sensed),
         instance("XK", twin_cell, kit_netlists[0], "k", twin["inputs"]),
-        instance("XL", latch, kit_netlists[1], "l", LATCH_INPUTS),
+        instance("XL", latch, kit_netlists[1], "l", LATCH_INPUTS, sensed),
         f"CG {output.lower()}_g 0 {{cload}}",
         f"CK {twin['output'].lower()}_k 0 {{cload}}",
         "CL q_l 0 {cload}",
@@ -130,13 +146,17 @@ def state_holding(bench, output, suffix):
     return found
 
 
-def latch(bench, suffixes=("l",)):
-    """Each latch's D to Q and GATE to Q edges of the latch sequence, and their energy."""
+def latch(bench, suffixes=("l",), d_capacitance=False):
+    """Each latch's D to Q and GATE to Q edges of the latch sequence, and their energy; with
+    `d_capacitance`, D's capacitance of each latch behind its sense source too.
+    """
     levels = {pin: (0,) for pin in bench.inputs}
     levels.update({"D": LATCH_D, "GATE": LATCH_GATE})
     vectors = ["v(d)", "v(gate)"]
     for suffix in suffixes:
         vectors += [f"v(q_{suffix})", f"vvpwr_{suffix}#branch"]
+        if d_capacitance:
+            vectors.append(sense_current("D", suffix))
     waves = bench.drive(levels, SLEW_NS, LOAD_PF, vectors)
     figures = {suffix: {} for suffix in suffixes}
     for suffix in suffixes:
@@ -145,7 +165,32 @@ def latch(bench, suffixes=("l",)):
                               name.endswith("rise"))
             figures[suffix][name] = edge["delay_ns"] * 1e3
             figures[suffix][f"{name}_energy_fj"] = edge["supplied_pj"] * 1e3
+        if d_capacitance:
+            figures[suffix]["d_cap_ff"] = d_capacitance_ff(waves, suffix)
     return figures
+
+
+def d_capacitance_ff(waves, suffix):
+    """D's charge into one latch over the D rise and over the D fall with GATE high, each
+    window running from the edge to the next; their mean over vdd.
+    """
+    name = sense_current("D", suffix)
+    where = f"{waves.deck}: {waves.what}, D's charge into X{suffix.upper()}"
+    if name not in waves.data:
+        raise measure.MeasureError(f"{where}: no vector {name}")
+    charges = {}
+    for edge in ("rise", "fall"):
+        k = LATCH_EDGES[f"d_q_{edge}"][0]
+        try:
+            charges[edge] = measure.integral(waves.time, waves.data[name], waves.times[k],
+                                             waves.times[k + 1])
+        except measure.MeasureError as err:
+            raise measure.MeasureError(f"{where}, D {edge}: {err}") from None
+    charges["fall"] = -charges["fall"]
+    for edge, charge in charges.items():
+        if not charge > 0:
+            raise measure.MeasureError(f"{where}: {charge * 1e15:.4g} fC over the D {edge}")
+    return 0.5 * (charges["rise"] + charges["fall"]) / waves.vdd * 1e15
 
 
 def latch_printed(figures, prefix, pins=False):
@@ -193,6 +238,21 @@ def latch_figures_of(cell, found, latches):
     printed["d_q_ratio"] = printed["d_q_ps"] / printed[f"{kit}d_q_ps"]
     printed["gate_q_ratio"] = printed["gate_q_ps"] / printed[f"{kit}gate_q_ps"]
     printed["energy_ratio"] = printed["energy_fj"] / printed[f"{kit}energy_fj"]
+    printed.update(capacitance_printed(latches))
+    return printed
+
+
+def capacitance_printed(latches):
+    """D's capacitance of our latch and of the kit's, and ours over the kit's."""
+    printed = {}
+    for suffix, name in (("g", "d_cap_ff"), ("l", f"{LATCH}_kit_d_cap_ff")):
+        value = latches[suffix].get("d_cap_ff")
+        if value is None:
+            raise KitcmpError(f"no {name}: D's charge into X{suffix.upper()} was not measured")
+        if not (math.isfinite(value) and value > 0):
+            raise KitcmpError(f"{name} is {value}")
+        printed[name] = value
+    printed["d_cap_ratio"] = printed["d_cap_ff"] / printed[f"{LATCH}_kit_d_cap_ff"]
     return printed
 
 
@@ -235,16 +295,17 @@ def main(argv=None):
         inputs, output = facts["inputs"], facts["output"]
         table = logic.state_table(facts) if "statetable" in facts else None
         slots = max(EDGE_SLOTS, sequential.edge_slots(table)) if table else EDGE_SLOTS
+        sensed = SENSED if "latch" in facts else ()
         deck = folder / "kitcmp.cir"
         deck.write_text(deck_text(args.cell, header, netlist, kit_netlists, inputs, output, twin,
-                                  slots))
+                                  slots, sensed))
         os.chdir(folder)
         session = Session(deck, folder)
         if "latch" in facts:
             bench = Bench(session, vdd, sources(inputs, twin["inputs"]), edges=slots)
             found = combinational(bench, twin["inputs"], twin["output"], twin["function"],
                                   ("k",))
-            printed = latch_figures_of(args.cell, found, latch(bench, ("g", "l")))
+            printed = latch_figures_of(args.cell, found, latch(bench, ("g", "l"), d_capacitance=True))
         elif table:
             bench = sequential.Bench(session, vdd, table, sources(inputs, twin["inputs"]),
                                      edges=slots)

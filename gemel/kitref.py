@@ -1,5 +1,7 @@
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 from bisect import bisect_right
@@ -18,6 +20,9 @@ TOLERANCE_PCT = 15.0
 # The kit's ss_100C_1v60 tables run slower than its combined models at ss, so at ss the kit
 # comparison is recorded and gates nothing.
 KIT_GATED_CORNERS = ("tt",)
+
+LOAD_UNIT = re.compile(r'capacitive_load_unit\s*\(\s*([0-9]+(?:\.[0-9]*)?)\s*,\s*"?(\w+)"?\s*\)')
+CAPACITANCE_UNITS_FF = {"pf": 1e3, "ff": 1.0}
 
 
 class KitrefError(Exception):
@@ -92,6 +97,38 @@ def compare(measured, table, gated):
             rows.append((pin, edge, measured[pin][edge], table[pin][edge], error, gated,
                          abs(error) <= TOLERANCE_PCT))
     return sorted(rows, key=lambda row: -abs(row[4]))
+
+
+# PIN CAPACITANCE
+def liberty_capacitance_ff(liberty, cell, pin):
+    """A pin's capacitance in fF, by the library's capacitive_load_unit."""
+    try:
+        text = Path(liberty).read_text()
+    except OSError as err:
+        raise KitrefError(f"cannot read {liberty}: {err}") from None
+    unit = LOAD_UNIT.search(text)
+    if not unit or unit[2].lower() not in CAPACITANCE_UNITS_FF:
+        raise KitrefError(f"{liberty}: no capacitive_load_unit in pF or fF")
+    scale = float(unit[1]) * CAPACITANCE_UNITS_FF[unit[2].lower()]
+    value = read_cell(liberty, cell).find("pin", pin).attributes.get("capacitance")
+    if value is None:
+        raise KitrefError(f"{liberty}: pin {pin} of {cell} has no capacitance")
+    try:
+        number = float(value) * scale
+    except ValueError:
+        raise KitrefError(f"{liberty}: capacitance of pin {pin} of {cell} is '{value}'") from None
+    if not (math.isfinite(number) and number > 0):
+        raise KitrefError(f"{liberty}: capacitance of pin {pin} of {cell} is {value}")
+    return number
+
+
+def compare_capacitance(pin, measured_ff, liberty_ff):
+    """A gated row of a pin's capacitance; its difference is the Liberty's from kitcmp's."""
+    if not (math.isfinite(measured_ff) and measured_ff > 0):
+        raise KitrefError(f"kitcmp's capacitance of {pin} is {measured_ff}")
+    error = 100.0 * (liberty_ff - measured_ff) / measured_ff
+    return (pin, "capacitance", measured_ff, liberty_ff, error, True,
+            abs(error) <= TOLERANCE_PCT)
 
 
 def figure(figures, name):
@@ -182,21 +219,29 @@ def report(cell, corner_names, netlists, views, runs, slew_ns=kitcmp.SLEW_NS,
             energy = compare(measured_energy(figures, prefix, pins, corner.vdd, load_pf),
                              table_energy_fj(liberty, library_cell, output, pins, slew_ns,
                                              load_pf, own="latch" in facts), gated)
-            sections.append((where, delays + energy))
+            rows = delays + energy
+            if library_cell == cell and "latch" in facts:
+                data = facts["latch"]["data_in"]
+                rows.append(compare_capacitance(
+                    data, figure(figures, f"{data.lower()}_cap_ff"),
+                    liberty_capacitance_ff(liberty, cell, data)))
+            sections.append((where, rows))
     return sections
 
 
 def markdown(sections, command):
-    lines = [f"Made by `{command}`. Delays in ps; energy in fJ, rise plus fall less the "
-             "load's CV2.", ""]
+    lines = [f"Made by `{command}`. Delays in ps, energy in fJ (rise plus fall less the "
+             "load's CV2) and a latch's data capacitance in fF (charge over swing). A "
+             "capacitance's difference is the Liberty's from kitcmp's.", ""]
     for title, rows in sections:
         lines += [f"{title}:", "",
                   "| pin | figure | kitcmp | Liberty | difference | gated | result |",
                   "|---|---|---|---|---|---|---|"]
         for pin, edge, measured, table, error, gated, passed in rows:
             result = ("pass" if passed else "FAIL") if gated else "recorded"
-            lines.append(f"| {pin} | {edge} | {measured:.1f} | {table:.1f} | {error:+.1f} % "
-                         f"| {'yes' if gated else 'no'} | {result} |")
+            digits = 2 if edge == "capacitance" else 1
+            lines.append(f"| {pin} | {edge} | {measured:.{digits}f} | {table:.{digits}f} | "
+                         f"{error:+.1f} % | {'yes' if gated else 'no'} | {result} |")
         lines.append("")
     return "\n".join(lines)
 
@@ -220,9 +265,12 @@ def main(argv=None):
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(text)
-    failed = [row for _, rows in sections for row in rows if row[5] and not row[6]]
+    failed = [(title, row) for title, rows in sections for row in rows if row[5] and not row[6]]
+    for title, (pin, edge, measured, table, error, _, _) in failed:
+        print(f"kitref: {title}: {pin} {edge}: kitcmp {measured:.4g}, Liberty {table:.4g} "
+              f"({error:+.1f} %)", file=sys.stderr)
     if failed:
-        print(f"kitref: {len(failed)} delays differ from their Liberty by more than "
+        print(f"kitref: {len(failed)} figures differ from their Liberty by more than "
               f"{TOLERANCE_PCT:g} %", file=sys.stderr)
         return 1
     return 0

@@ -1,150 +1,286 @@
 import argparse
 import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from gemel import logic, topologies
 from gemel.characterize import grid, measure
-from gemel.characterize.combinational import Bench
-from gemel.characterize.corners import CORNERS, corner as find_corner
-from gemel.characterize.deck import DeckError, circuit
+from gemel.characterize.deck import DeckError, nodes_present, subckt_ports
 from gemel.characterize.ngspice import Session, SessionError
-from gemel.characterize.run import fresh_folder, in_processes, store_vectors
+
+KIT = "sky130_fd_sc_hd__"
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DATA_DRIVER = KIT + "inv_1"
+GATE_DRIVER = KIT + "clkbuf_1"
+LOAD = KIT + "inv_1"  # on each Q
+LATCHES = ("xl1", "xl2", "xl3")  # one D net, as in a TMR register
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 # WRITE SEQUENCE
-# From power-up (D low, GATE high) the latch closes on 0, then stores 1 over 0, 1 over 1, 0 over 1
-# and 0 over 0. D moves only while GATE is low, and the store is judged HOLD_S after each fall of
-# GATE.
-WRITES = (1, 1, 0, 0)
+# From 0: 0 over 0, 1 over 0, 1 over 1, 0 over 1, first with D moving while GATE is open, then
+# with D set before GATE opens. A moving D waits at the other value when GATE opens.
+START_VALUE = 0
+VALUES = (0, 1, 1, 0)
+
+# TIMING
+# GATE opens LEAD_S after D takes its level and stays open OPEN_S; a moving D moves MOVE_S after
+# GATE rises, 3 ns before it falls, well inside a block's setup. The store is judged HOLD_S after
+# GATE's 50 % fall at the latch pins.
+RAMP_S = 100e-12  # ideal sources, 0 to 100 %
+START_S = 3e-9  # GATE open from power-up with D low; this first close is not judged
+LEAD_S = 2e-9
+MOVE_S = 1e-9
+OPEN_S = 4e-9
 HOLD_S = 5e-9
-SLEW_NS = grid.SLEWS_NS[grid.PROBE[0]]
-LOAD_PF = grid.LOADS_PF[grid.PROBE[1]]
+GAP_S = 1e-9
 
 
 class WriteTestError(Exception):
     pass
 
 
-def sequence(latch, writes=WRITES):
-    """Levels of the data and the enable, and the closing edges to judge the store after.
+@dataclass(frozen=True)
+class Write:
+    value: int
+    before: int
+    moving: bool  # D moves while GATE is open, else it is set before GATE opens
 
-    Returns {pin: levels} and a list of (edge index, value written, value before).
-    """
-    data, enable = latch["data_in"], latch["enable"]
-    levels = {data: [0, 0], enable: [1, 0]}
-    checks = [(0, 0, None)]
-    stored = 0
-    for value in writes:
-        if levels[data][-1] != value:
-            levels[data].append(value)
-            levels[enable].append(0)
-        for gate in (1, 0):
-            levels[data].append(value)
-            levels[enable].append(gate)
-        checks.append((len(levels[data]) - 2, value, stored))
-        stored = value
-    return {pin: tuple(values) for pin, values in levels.items()}, checks
+    def __str__(self):
+        when = "D moves while GATE is open" if self.moving else "D set before GATE opens"
+        return f"{self.value} over {self.before}, {when}"
 
 
-def judge(values, targets, vdd):
-    """(whether every node lies within grid.RAIL_FRACTION of vdd of its target, the node furthest off,
-    its volts off)"""
-    name, off = measure.worst(values, targets)
-    return off <= grid.RAIL_FRACTION * vdd, name, off
+@dataclass(frozen=True)
+class Timing:
+    data: list  # (seconds, level) of D
+    gate: list  # (seconds, level) of GATE's source
+    closes: list  # when GATE's source starts to fall, one a write
+    stop: float
 
 
-def check_writes(waves, checks, output, store, vdd, ramp):
-    """For each check, (what was written, whether the store holds it, the node furthest off, its
-    volts, its volts off), judged HOLD_S after the enable's 50 % crossing."""
+@dataclass(frozen=True)
+class Judged:
+    write: Write
+    latch: str
+    node: str
+    volts: float
+    off: float
+    data_volts: float
+    ok: bool
+
+
+def sequence(values=VALUES, start=START_VALUE):
+    writes, stored = [], start
+    for moving in (True, False):
+        for value in values:
+            writes.append(Write(value, stored, moving))
+            stored = value
+    return writes
+
+
+def _step(points, time, level):
+    if points[-1][1] != level:
+        points += [(time, points[-1][1]), (time + RAMP_S, level)]
+
+
+def schedule(writes):
+    data, gate = [(0.0, START_VALUE)], [(0.0, 1)]
+    _step(gate, START_S, 0)
+    time = START_S + HOLD_S + GAP_S
+    closes = []
+    for write in writes:
+        _step(data, time, 1 - write.value if write.moving else write.value)
+        opens = time + LEAD_S
+        _step(gate, opens, 1)
+        if write.moving:
+            _step(data, opens + MOVE_S, write.value)
+        closes.append(opens + OPEN_S)
+        _step(gate, opens + OPEN_S, 0)
+        time = opens + OPEN_S + HOLD_S + GAP_S
+    return Timing(data, gate, closes, time)
+
+
+def probes(latch, store):
+    """{node: net} of one latch: Q on its own net, the store inside the instance."""
+    return {"Q": f"q_{latch}", **{node: f"{latch}.{node}" for node in store}}
+
+
+def targets(value, store, vdd):
+    """The rails after writing `value`: Q follows D, each storage node by its polarity."""
+    return {"Q": value * vdd,
+            **{node: (value if polarity else 1 - value) * vdd for node, polarity in store.items()}}
+
+
+def worst_latch(values, rails):
+    """(latch, node, volts off) furthest off its rail over every latch; the first of equals."""
     found = []
-    for k, value, before in checks:
-        at = waves.times[k] + ramp / 2 + HOLD_S
-        targets = {output: value * vdd,
-                   **{f"v({node})": (value if polarity else 1 - value) * vdd
-                      for node, polarity in store.items()}}
-        values = {name: measure.level_at(waves.time, waves.data[name], at) for name in targets}
-        ok, name, off = judge(values, targets, vdd)
-        what = f"closed on {value}" if before is None else f"{value} over {before}"
-        found.append((what, ok, name[2:-1].removeprefix("xdut."), values[name], off))
+    for latch in LATCHES:
+        if latch not in values:
+            raise measure.MeasureError(f"no value of {latch}")
+        found.append((latch, *measure.worst(values[latch], rails)))
+    return max(found, key=lambda item: item[2])
+
+
+def judge(values, rails, vdd):
+    """(whether every node of every latch lies within grid.RAIL_FRACTION of vdd of its rail,
+    the worst latch, its worst node, volts off)"""
+    latch, node, off = worst_latch(values, rails)
+    return off <= grid.RAIL_FRACTION * vdd, latch, node, off
+
+
+def judge_writes(data, writes, closes, store, vdd):
+    if len(writes) != len(closes):
+        raise WriteTestError(f"{len(writes)} writes and {len(closes)} closing edges")
+    if "time" not in data or "v(gate)" not in data or "v(d)" not in data:
+        raise measure.MeasureError("no time, v(gate) or v(d) to judge the writes by")
+    time = data["time"]
+    found = []
+    for write, close in zip(writes, closes):
+        falls = measure.crossing(time, data["v(gate)"], measure.DELAY_THRESHOLD * vdd, False,
+                                 close)
+        at = falls + HOLD_S
+        values = {}
+        for latch in LATCHES:
+            nets = probes(latch, store)
+            values[latch] = {node: measure.level_at(time, data[f"v({net})"], at)
+                             for node, net in nets.items() if f"v({net})" in data}
+        rails = targets(write.value, store, vdd)
+        ok, latch, node, off = judge(values, rails, vdd)
+        found.append(Judged(write, latch, probes(latch, store)[node], values[latch][node], off,
+                            measure.level_at(time, data["v(d)"], falls), ok))
     return found
 
 
-def run_corner(cell, corner_name, netlist, runs):
-    """One session: the write sequence at one corner. Returns report lines and failures."""
-    corner = find_corner(corner_name)
-    family, _ = topologies.split_cell_name(cell)
-    facts = logic.family_logic(family)
-    if "latch" not in facts:
-        raise WriteTestError(f"{cell} has no latch to write")
-    store = store_vectors(cell, netlist)
-    levels, checks = sequence(facts["latch"])
-    enable = facts["latch"]["enable"]
-    ramp = grid.ramp_s(SLEW_NS)
-    edges = len(levels[enable]) - 1
-    checked = {k for k, _, _ in checks}
-    windows = [ramp / 2 + HOLD_S + 2 * grid.STEP_S if k in checked
-               else grid.window_s(SLEW_NS, LOAD_PF) for k in range(edges)]
+def report(found, vdd):
+    """A comment line a write, then the figures."""
+    limit = grid.RAIL_FRACTION * vdd
+    lines = []
+    for k, item in enumerate(found, 1):
+        verdict = "holds" if item.ok else "fails"
+        lines.append(f"* write {k}: {item.write}; D at {item.data_volts:.3f} V as GATE fell; "
+                     f"worst {item.node} at {item.volts:.3f} V, {item.off:.3f} V off its rail "
+                     f"(limit {limit:.3f} V), {verdict}")
+    lines.append(f"writes = {len(found)}")
+    lines.append(f"errors = {sum(not item.ok for item in found)}")
+    return lines
 
-    folder = fresh_folder(Path(runs) / cell / corner_name)
-    deck = folder / "circuit.cir"
-    deck.write_text(circuit(cell, corner, netlist, facts["inputs"], [facts["output"]], edges))
+
+# DECK
+def kit_subckt(library, cell):
+    """A cell's .subckt as the kit's spice library writes it."""
+    try:
+        text = Path(library).read_text()
+    except OSError as err:
+        raise WriteTestError(f"cannot read {library}: {err}") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text,
+                      re.M | re.I | re.S)
+    if not match:
+        raise WriteTestError(f"{library}: no .subckt {cell} closed by .ends")
+    return match.group(0)
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise WriteTestError("PDK_ROOT is not set")
+    return Path(root) / KIT_LIBRARY
+
+
+def instance(name, cell, ports, nets):
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise DeckError(f"{cell}: no net for port {' '.join(unknown)}")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def pwl(name, node, points, vdd):
+    pairs = " ".join(f"{time:.9g} {level * vdd:.6g}" for time, level in points)
+    return f"{name} {node} 0 pwl({pairs})"
+
+
+def deck_text(cell, header, netlist, kit_cells, timing, vdd):
+    """Three latches on the kit inv_1's output, GATE from the kit's clkbuf_1, a kit inv_1 on each
+    Q. The data source is D inverted."""
+    latch_ports = subckt_ports(netlist, cell)
+    driver_ports = {name: subckt_ports(kit_cells, name)
+                    for name in (DATA_DRIVER, GATE_DRIVER, LOAD)}
+    data_b = [(time, 1 - level) for time, level in timing.data]
+    lines = [
+        f"* write_dicelat_1: three {cell} on one D net from {DATA_DRIVER}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{kit_cells}"',
+        "",
+        "VVPWR vpwr 0 {vdd}",
+        pwl("VDATA", "d_b", data_b, vdd),
+        pwl("VGATE", "gate_in", timing.gate, vdd),
+        instance("XDATA", DATA_DRIVER, driver_ports[DATA_DRIVER],
+                 {**SUPPLIES, "A": "d_b", "Y": "d"}),
+        instance("XGATE", GATE_DRIVER, driver_ports[GATE_DRIVER],
+                 {**SUPPLIES, "A": "gate_in", "X": "gate"}),
+    ]
+    for latch in LATCHES:
+        lines.append(instance(latch.upper(), cell, latch_ports,
+                              {**SUPPLIES, "D": "d", "GATE": "gate", "Q": f"q_{latch}"}))
+        lines.append(instance(f"XLOAD_{latch}", LOAD, driver_ports[LOAD],
+                              {**SUPPLIES, "A": f"q_{latch}", "Y": f"load_{latch}"}))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(cell, header, netlist, folder, vdd, timing, store):
+    """One session, one transient: the vectors that judge_writes reads."""
+    library = kit_library()
+    kit_cells = folder / "kit_cells.spice"
+    kit_cells.write_text("\n\n".join(kit_subckt(library, name) for name in
+                                     dict.fromkeys((DATA_DRIVER, GATE_DRIVER, LOAD))) + "\n")
+    deck = folder / "write.cir"
+    deck.write_text(deck_text(cell, header, netlist, kit_cells, timing, vdd))
+    vectors = ["v(d)", "v(gate)"]
+    for latch in LATCHES:
+        vectors += [f"v({net})" for net in probes(latch, store).values()]
     os.chdir(folder)
     session = Session(deck, folder)
-    bench = Bench(session, corner.vdd, facts["inputs"], edges=edges)
-    output = f"v({facts['output'].lower()})"
-    waves = bench.drive(levels, SLEW_NS, LOAD_PF, [output, *(f"v({node})" for node in store)],
-                        windows)
+    data = session.transient(grid.STEP_S, timing.stop, vectors)
     session.close()
-
-    try:
-        found = check_writes(waves, checks, output, store, corner.vdd, ramp)
-    except measure.MeasureError as err:
-        raise measure.MeasureError(f"{deck}: {err}") from None
-    lines, failures = [], []
-    for what, ok, node, volts, off in found:
-        text = (f"{cell} at {corner_name}: {what}: worst {node} at {volts:.4g} V, "
-                f"{off * 1e3:.1f} mV off its rail")
-        lines.append(text)
-        if not ok:
-            failures.append(f"{text} (limit {grid.RAIL_FRACTION * corner.vdd * 1e3:.0f} mV), "
-                            f"{HOLD_S * 1e9:g} ns after {enable} fell; deck {deck}")
-    return lines, failures
+    return data
 
 
-def _task(job):
-    try:
-        return run_corner(*job), None
-    except (WriteTestError, DeckError, SessionError, measure.MeasureError,
-            logic.LogicError) as err:
-        return None, f"{job[0]} at {job[1]}: {err}"
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise WriteTestError(f"{name} is not set: writetest runs as a sign-off command bench")
+    return value
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gemel.writetest")
     parser.add_argument("cell")
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss"], choices=sorted(CORNERS))
-    parser.add_argument("--netlists", default="build/extracted")
-    parser.add_argument("--runs", default="build/writetest")
     args = parser.parse_args(argv)
-    netlist = (Path(args.netlists) / f"{args.cell}.spice").resolve()
-    if not netlist.is_file():
-        print(f"writetest: no netlist {netlist}", file=sys.stderr)
+    try:
+        header = Path(environment("SIGNOFF_HEADER")).resolve()
+        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
+        vdd = float(environment("SIGNOFF_VDD"))
+        family, _ = topologies.split_cell_name(args.cell)
+        facts = logic.family_logic(family)
+        if "latch" not in facts or "store" not in facts:
+            raise WriteTestError(f"{args.cell} has no latch and store to write")
+        store = facts["store"]
+        nodes_present(netlist, args.cell, store)
+        writes = sequence()
+        timing = schedule(writes)
+        data = simulate(args.cell, header, netlist, folder, vdd, timing, store)
+        found = judge_writes(data, writes, timing.closes, store, vdd)
+    except (WriteTestError, DeckError, SessionError, measure.MeasureError, logic.LogicError,
+            ValueError) as err:
+        print(f"writetest: {err}", file=sys.stderr)
         return 1
-    jobs = [(args.cell, name, netlist, Path(args.runs).resolve()) for name in args.corners]
-    results = in_processes(_task, jobs, len(jobs))
-    status = 0
-    for found, error in results:
-        if error:
-            print(f"writetest: {error}", file=sys.stderr)
-            status = 1
-            continue
-        lines, failures = found
-        for line in lines:
-            print(line)
-        for failure in failures:
-            print(f"writetest: FAIL {failure}", file=sys.stderr)
-            status = 1
-    return status
+    for line in report(found, vdd):
+        print(line)
+    return 0
 
 
 if __name__ == "__main__":

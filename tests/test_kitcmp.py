@@ -1,6 +1,11 @@
+import math
+
+import numpy as np
 import pytest
 
 from gemel import kitcmp, logic
+from gemel.characterize import measure
+from gemel.characterize.combinational import Waves
 
 NETLIST = """* nokit
 .subckt nokit_maj3 A B C VGND VNB VPB VPWR X
@@ -90,6 +95,8 @@ def test_th22_deck_gives_the_kit_twin_its_own_third_input(tmp_path):
     assert [line.split()[0] for line in text.splitlines() if line.startswith("V") and
             "pwl" in line] == ["VA", "VB", "VC", "VD", "VGATE"]
     assert kitcmp.sources(("A", "B"), ("A", "B", "C")) == ("A", "B", "C", "D", "GATE")
+    assert "VSENSE" not in text
+    assert "XL D GATE 0 0 vpwr_l vpwr_l q_l sky130_fd_sc_hd__dlxtp_1" in text
 
 
 class ScriptedBench:
@@ -156,10 +163,10 @@ def test_latch_ratios_over_the_kit_latch_against_hand_figures():
                          "fall_energy_fj": 10.0}}}
     ours = {"d_q_rise": 190.0, "d_q_fall": 176.0, "gate_q_rise": 200.0, "gate_q_fall": 170.0,
             "d_q_rise_energy_fj": 50.0, "d_q_fall_energy_fj": 30.0,
-            "gate_q_rise_energy_fj": 44.0, "gate_q_fall_energy_fj": 36.0}
+            "gate_q_rise_energy_fj": 44.0, "gate_q_fall_energy_fj": 36.0, "d_cap_ff": 21.6}
     kit = {"d_q_rise": 400.0, "d_q_fall": 300.0, "gate_q_rise": 380.0, "gate_q_fall": 340.0,
            "d_q_rise_energy_fj": 60.0, "d_q_fall_energy_fj": 40.0,
-           "gate_q_rise_energy_fj": 70.0, "gate_q_fall_energy_fj": 50.0}
+           "gate_q_rise_energy_fj": 70.0, "gate_q_fall_energy_fj": 50.0, "d_cap_ff": 1.8}
     printed = kitcmp.latch_figures_of("gemel_dicelat_1", found, {"g": ours, "l": kit})
     assert printed["d_q_ps"] == pytest.approx(183.0)
     assert printed["gate_q_ps"] == pytest.approx(185.0)
@@ -177,6 +184,71 @@ def test_latch_ratios_over_the_kit_latch_against_hand_figures():
     assert printed["d_energy_fj"] == pytest.approx(40.0)
     assert printed["dlxtp_1_kit_gate_energy_fj"] == pytest.approx(60.0)
     assert "delay_ratio" not in printed
+    assert printed["d_cap_ff"] == 21.6 and printed["dlxtp_1_kit_d_cap_ff"] == 1.8
+    assert printed["d_cap_ratio"] == pytest.approx(12.0)
+    assert list(printed)[-3:] == ["d_cap_ff", "dlxtp_1_kit_d_cap_ff", "d_cap_ratio"]
+
+
+# D CAPACITANCE
+@pytest.mark.parametrize("ours, kit, ratio", [(21.6, 1.8, 12.0), (1.8, 3.6, 0.5)])
+def test_d_cap_ratio_is_ours_over_the_kit(ours, kit, ratio):
+    printed = kitcmp.capacitance_printed({"g": {"d_cap_ff": ours}, "l": {"d_cap_ff": kit}})
+    assert printed["d_cap_ratio"] == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("latches, message", [
+    ({"g": {}, "l": {"d_cap_ff": 1.8}}, "no d_cap_ff"),
+    ({"g": {"d_cap_ff": 21.6}, "l": {}}, "no dlxtp_1_kit_d_cap_ff"),
+    ({"g": {"d_cap_ff": math.nan}, "l": {"d_cap_ff": 1.8}}, "d_cap_ff is nan"),
+    ({"g": {"d_cap_ff": 21.6}, "l": {"d_cap_ff": 0.0}}, "dlxtp_1_kit_d_cap_ff is 0"),
+])
+def test_missing_or_garbled_d_capacitance_fails(latches, message):
+    with pytest.raises(kitcmp.KitcmpError, match=message):
+        kitcmp.capacitance_printed(latches)
+
+
+def sensed_waves(rise_fc, fall_fc, name="vsense_d_g#branch"):
+    """Waves of the latch sequence's first two windows, 1 ns each, with a 0.2 ns square of
+    current into D after each edge carrying the given charge.
+    """
+    time = np.linspace(0.0, 2.1e-9, 2101)
+    current = np.zeros_like(time)
+    current[(time >= 0.15e-9) & (time < 0.35e-9)] = rise_fc * 1e-15 / 0.2e-9
+    current[(time >= 1.15e-9) & (time < 1.35e-9)] = fall_fc * 1e-15 / 0.2e-9
+    return Waves({"time": time, name: current}, [0.1e-9, 1.1e-9], 1.8, 0.01, "nokit.cir",
+                 "D=01 GATE=11")
+
+
+def test_d_capacitance_is_the_mean_charge_over_swing():
+    # (20 fC + 16 fC) / 2 / 1.8 V
+    capacitance = kitcmp.d_capacitance_ff(sensed_waves(20.0, -16.0), "g")
+    assert capacitance == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("waves, message", [
+    (sensed_waves(20.0, -16.0, name="vsense_d_l#branch"), "no vector vsense_d_g#branch"),
+    (sensed_waves(20.0, 16.0), "over the D fall"),
+    (sensed_waves(0.0, -16.0), "over the D rise"),
+    (sensed_waves(math.nan, -16.0), "not a number"),
+])
+def test_missing_or_garbled_d_charge_fails(waves, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        kitcmp.d_capacitance_ff(waves, "g")
+
+
+def test_latch_deck_senses_d_of_each_latch_alone(tmp_path):
+    ours, kit, latch = tmp_path / "ours.spice", tmp_path / "kit.spice", tmp_path / "latch.spice"
+    ours.write_text(".subckt gemel_dicelat_1 D GATE VGND VNB VPB VPWR Q\n.ends\n")
+    kit.write_text(NETLIST.replace("nokit_maj3", kitcmp.KIT + "maj3_1"))
+    latch.write_text(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\n.ends\n")
+    text = kitcmp.deck_text("gemel_dicelat_1", tmp_path / "header.spice", ours, [kit, latch],
+                            ("D", "GATE"), "Q", logic.family_logic("maj3"), 8, kitcmp.SENSED)
+    lines = text.splitlines()
+    assert "VSENSE_D_g D d_g 0" in lines and "VSENSE_D_l D d_l 0" in lines
+    assert "XG d_g GATE 0 0 vpwr_g vpwr_g q_g gemel_dicelat_1" in lines
+    assert "XL d_l GATE 0 0 vpwr_l vpwr_l q_l sky130_fd_sc_hd__dlxtp_1" in lines
+    assert "XK A B C 0 0 vpwr_k vpwr_k x_k sky130_fd_sc_hd__maj3_1" in lines
+    assert kitcmp.sense_current("D", "g") == "vsense_d_g#branch"
 
 
 def test_gate_to_q_is_the_slower_in_either_order():

@@ -105,18 +105,15 @@ def test_th22_is_read_against_its_own_liberty_and_the_kit_maj3_against_the_kit(
 def test_dicelat_is_read_against_its_own_liberty_and_the_kit_latch_against_the_kit(
         monkeypatch, tmp_path):
     write_library([DICELAT], tmp_path / "gemel_tt.lib")
-    figures = {f"{prefix}{pin}_{edge}_ps": 200.0 for prefix in ("", "dlxtp_1_kit_")
-               for pin in ("d", "gate") for edge in ("rise", "fall")}
-    figures.update({f"{prefix}{pin}_energy_fj": 20.0 for prefix in ("", "dlxtp_1_kit_")
-                    for pin in ("d", "gate")})
-    monkeypatch.setattr(kitref, "run_kitcmp", lambda cell, corner, netlists, folder: figures)
+    monkeypatch.setattr(kitref, "run_kitcmp",
+                        lambda cell, corner, netlists, folder: dicelat_figures())
     sections = kitref.report("gemel_dicelat_1", ["tt"], tmp_path, tmp_path, tmp_path / "runs")
     (kit_title, kit_rows), (own_title, own_rows) = sections
     assert kit_title.startswith("sky130_fd_sc_hd__dlxtp_1 at tt")
     assert own_title == "gemel_dicelat_1 at tt, against gemel_tt.lib"
-    for rows in (kit_rows, own_rows):
-        assert {row[:2] for row in rows} == {(pin, figure) for pin in ("D", "GATE")
-                                             for figure in ("rise", "fall", "energy")}
+    timing = {(pin, figure) for pin in ("D", "GATE") for figure in ("rise", "fall", "energy")}
+    assert {row[:2] for row in kit_rows} == timing
+    assert {row[:2] for row in own_rows} == timing | {("D", "capacitance")}
     # the table's energy of GATE holds its own two rises besides the output's rise and fall
     result = dicelat()
     arc = next(arc for arc in result["arcs"] if arc["pin"] == "GATE")
@@ -125,6 +122,105 @@ def test_dicelat_is_read_against_its_own_liberty_and_the_kit_latch_against_the_k
     around = [(arc["tables"]["rise"]["energy_pj"][i][j] + arc["tables"]["fall"]["energy_pj"][i][j]
                + 2 * own[i]) * 1e3 for i in (2, 3) for j in (3, 4)]
     assert min(around) < energy < max(around)
+
+
+def dicelat_figures(d_cap_ff=10.0):
+    figures = {f"{prefix}{pin}_{edge}_ps": 200.0 for prefix in ("", "dlxtp_1_kit_")
+               for pin in ("d", "gate") for edge in ("rise", "fall")}
+    figures.update({f"{prefix}{pin}_energy_fj": 20.0 for prefix in ("", "dlxtp_1_kit_")
+                    for pin in ("d", "gate")})
+    if d_cap_ff is not None:
+        figures["d_cap_ff"] = d_cap_ff
+    return figures
+
+
+# D CAPACITANCE
+@pytest.mark.parametrize("liberty_ff, passed", [
+    (22.99, True), (23.01, False), (17.01, True), (16.99, False)])
+def test_capacitance_within_fifteen_percent_of_the_bench_either_side(liberty_ff, passed):
+    row = kitref.compare_capacitance("D", 20.0, liberty_ff)
+    assert row[:4] == ("D", "capacitance", 20.0, liberty_ff)
+    assert row[4] == pytest.approx(100.0 * (liberty_ff - 20.0) / 20.0)
+    assert row[5] is True and row[6] is passed
+
+
+def test_capacitance_of_the_bench_zero_or_garbled_fails():
+    for measured in (0.0, float("nan")):
+        with pytest.raises(kitref.KitrefError, match="capacitance of D"):
+            kitref.compare_capacitance("D", measured, 20.0)
+
+
+def test_liberty_capacitance_is_the_mean_of_rise_and_fall_in_ff(tmp_path):
+    write_library([DICELAT], tmp_path / "gemel_tt.lib")
+    pin = dicelat()["pins"]["D"]
+    expected = 0.5 * (pin["rise_capacitance_pf"] + pin["fall_capacitance_pf"]) * 1e3
+    assert kitref.liberty_capacitance_ff(tmp_path / "gemel_tt.lib", "gemel_dicelat_1",
+                                         "D") == pytest.approx(expected, rel=1e-6)
+
+
+LIBERTY = """library (nokit) {
+    capacitive_load_unit (1, "UNIT");
+    cell ("nokit_latch") {
+        pin ("D") {
+            direction : "input";
+            CAPACITANCE
+        }
+    }
+}
+"""
+
+
+@pytest.mark.parametrize("unit, capacitance, ff", [
+    ("pf", "capacitance : 0.0123;", 12.3), ("ff", "capacitance : 12.3;", 12.3)])
+def test_liberty_capacitance_follows_the_load_unit(tmp_path, unit, capacitance, ff):
+    path = tmp_path / "nokit.lib"
+    path.write_text(LIBERTY.replace("UNIT", unit).replace("CAPACITANCE", capacitance))
+    assert kitref.liberty_capacitance_ff(path, "nokit_latch", "D") == pytest.approx(ff)
+
+
+@pytest.mark.parametrize("unit, capacitance, pin, error, message", [
+    ("pf", "capacitance : 0.0123;", "GATE", LibertyError, "0 groups pin GATE"),
+    ("pf", "", "D", kitref.KitrefError, "has no capacitance"),
+    ("pf", "capacitance : small;", "D", kitref.KitrefError, "is 'small'"),
+    ("pf", "capacitance : 0;", "D", kitref.KitrefError, "is 0"),
+    ("kohm", "capacitance : 0.0123;", "D", kitref.KitrefError, "no capacitive_load_unit"),
+])
+def test_missing_liberty_pin_or_garbled_capacitance_fails(tmp_path, unit, capacitance, pin,
+                                                          error, message):
+    path = tmp_path / "nokit.lib"
+    path.write_text(LIBERTY.replace("UNIT", unit).replace("CAPACITANCE", capacitance))
+    with pytest.raises(error, match=message):
+        kitref.liberty_capacitance_ff(path, "nokit_latch", pin)
+
+
+def test_missing_liberty_file_fails(tmp_path):
+    with pytest.raises(kitref.KitrefError, match="cannot read"):
+        kitref.liberty_capacitance_ff(tmp_path / "none.lib", "nokit_latch", "D")
+
+
+def test_missing_d_capacitance_from_kitcmp_fails(monkeypatch, tmp_path):
+    write_library([DICELAT], tmp_path / "gemel_tt.lib")
+    monkeypatch.setattr(kitref, "run_kitcmp",
+                        lambda cell, corner, netlists, folder: dicelat_figures(None))
+    with pytest.raises(kitref.KitrefError, match="printed no d_cap_ff"):
+        kitref.report("gemel_dicelat_1", ["tt"], tmp_path, tmp_path, tmp_path / "runs")
+
+
+def test_capacitance_past_fifteen_percent_fails_with_both_numbers(monkeypatch, tmp_path,
+                                                                  capsys):
+    write_library([DICELAT], tmp_path / "gemel_tt.lib")
+    pin = dicelat()["pins"]["D"]
+    liberty_ff = 0.5 * (pin["rise_capacitance_pf"] + pin["fall_capacitance_pf"]) * 1e3
+    monkeypatch.setattr(kitref, "run_kitcmp",
+                        lambda cell, corner, netlists, folder: dicelat_figures(2.0 * liberty_ff))
+    out = tmp_path / "kitref.md"
+    assert kitref.main(["gemel_dicelat_1", "--corners", "tt", "--netlists", str(tmp_path),
+                        "--views", str(tmp_path), "--runs", str(tmp_path / "runs"),
+                        "--out", str(out)]) == 1
+    said = capsys.readouterr().err
+    assert (f"gemel_tt.lib: D capacitance: kitcmp {2.0 * liberty_ff:.4g}, "
+            f"Liberty {liberty_ff:.4g} (-50.0 %)") in said
+    assert "| D | capacitance |" in out.read_text()
 
 
 def test_own_energy_of_an_edge_arc_is_two_rises():

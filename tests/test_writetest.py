@@ -1,79 +1,183 @@
+import itertools
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from gemel import logic, writetest
-from gemel.characterize import grid
+from gemel.characterize import grid, measure
+from gemel.characterize.ngspice import SessionError
 
+CASES = Path(__file__).parent / "cases" / "writetest"
 VDD = 1.8
-STORE = {"xdut.x0": 1, "xdut.x1": 0, "xdut.x2": 1, "xdut.x3": 0}
-LATCH = logic.family_logic("dicelat")["latch"]
+STORE = logic.family_logic("dicelat")["store"]
+RAILS_1 = writetest.targets(1, STORE, VDD)
 
 
-def test_every_value_written_over_each_with_d_moving_only_while_closed():
-    levels, checks = writetest.sequence(LATCH)
-    data, enable = levels["D"], levels["GATE"]
-    assert len(data) == len(enable)
-    for k in range(len(data) - 1):
-        if data[k] != data[k + 1]:
-            assert enable[k] == enable[k + 1] == 0
-    assert [(value, before) for _, value, before in checks] == [
-        (0, None), (1, 0), (1, 1), (0, 1), (0, 0)]
-    for k, value, _ in checks:
-        assert (enable[k], enable[k + 1]) == (1, 0)
-        assert data[k + 1] == value
+def all_latches(rails=RAILS_1):
+    return {latch: dict(rails) for latch in writetest.LATCHES}
 
 
-@pytest.mark.parametrize("first, second", [("x1", "x2"), ("x2", "x1")])
-def test_the_worst_of_two_nodes_off_is_named_in_both_orders(first, second):
-    targets = {"q": VDD, "x0": VDD, "x1": 0.0, "x2": VDD, "x3": 0.0}
-    values = dict(targets)
-    values[first] = abs(targets[first] - 0.25)
-    values[second] = abs(targets[second] - 0.40)
-    assert writetest.judge(values, targets, VDD) == (False, second, pytest.approx(0.40))
+# JUDGE
+@pytest.mark.parametrize("first, second", [("xl1", "xl3"), ("xl3", "xl1")])
+def test_the_worst_node_of_the_worst_latch_in_both_orders(first, second):
+    values = all_latches()
+    values[first]["x1"] += 0.25
+    values[second]["x2"] -= 0.40
+    ok, latch, node, off = writetest.judge(values, RAILS_1, VDD)
+    assert (ok, latch, node, off) == (False, second, "x2", pytest.approx(0.40))
 
 
-def test_a_tenth_of_vdd_off_passes_and_just_past_fails():
-    targets = {"q": 0.0, "x0": 0.0}
+def test_just_past_a_tenth_of_vdd_fails_and_just_within_passes():
     limit = grid.RAIL_FRACTION * VDD
-    assert writetest.judge({"q": 0.0, "x0": 0.999 * limit}, targets, VDD)[0]
-    assert not writetest.judge({"q": 0.0, "x0": 1.001 * limit}, targets, VDD)[0]
+    values = all_latches()
+    values["xl2"]["Q"] -= 0.999 * limit
+    assert writetest.judge(values, RAILS_1, VDD)[0]
+    values["xl2"]["Q"] = VDD - 1.001 * limit
+    assert not writetest.judge(values, RAILS_1, VDD)[0]
 
 
-class Waves:
-    """The write sequence on a store of which `stuck` nodes never move from power-up."""
+def test_a_latch_without_values_fails():
+    values = all_latches()
+    del values["xl3"]
+    with pytest.raises(measure.MeasureError):
+        writetest.judge(values, RAILS_1, VDD)
 
-    def __init__(self, stuck=()):
-        levels, self.checks = writetest.sequence(LATCH)
-        edges = len(levels["GATE"]) - 1
-        self.times = [k * 10e-9 for k in range(edges)] + [edges * 10e-9]
-        self.time = np.linspace(0.0, self.times[-1], 4001)
-        stored = np.zeros(self.time.size)
-        for k in range(edges):
-            if levels["GATE"][k + 1]:
-                stored[self.time >= self.times[k] + 1e-9] = levels["D"][k + 1]
-        self.data = {"v(q)": stored * VDD}
+
+def test_a_count_below_the_minimum_is_printed_as_it_is():
+    write = writetest.Write(1, 0, True)
+    found = [writetest.Judged(write, "xl1", "xl1.x0", 1.8, 0.0, 1.8, True),
+             writetest.Judged(write, "xl2", "q_xl2", 0.4, 1.4, 0.35, False),
+             writetest.Judged(write, "xl3", "xl3.x3", 1.7, 0.1, 1.8, True)]
+    lines = writetest.report(found, VDD)
+    assert lines[-2:] == ["writes = 3", "errors = 1"]
+    for line in lines[:-2]:
+        assert line.startswith("* write ") and "=" not in line
+    assert "worst q_xl2 at 0.400 V, 1.400 V off its rail" in lines[1]
+
+
+# SEQUENCE
+def level(points, time):
+    times, levels = zip(*points)
+    return float(np.interp(time, times, levels))
+
+
+def test_both_values_are_written_from_each_previous_value_in_both_timings():
+    writes = writetest.sequence()
+    timing = writetest.schedule(writes)
+    assert len(writes) >= 8
+    stored, seen = writetest.START_VALUE, set()
+    for write, close in zip(writes, timing.closes):
+        opens = close - writetest.OPEN_S
+        assert level(timing.gate, opens - 1e-12) == 0 and level(timing.gate, close) == 1
+        assert level(timing.gate, close + writetest.RAMP_S + writetest.HOLD_S + 1e-10) == 0
+        at_open = level(timing.data, opens + writetest.RAMP_S)
+        at_close = level(timing.data, close)
+        assert at_close == write.value and write.before == stored
+        assert (at_open != at_close) == write.moving
+        assert level(timing.data, close + writetest.RAMP_S + writetest.HOLD_S) == write.value
+        seen.add((write.before, write.value, write.moving))
+        stored = write.value
+    assert seen == set(itertools.product((0, 1), (0, 1), (True, False)))
+
+
+def test_the_kit_cell_is_taken_whole_and_an_unclosed_one_fails():
+    library = CASES / "nokit_library.spice"
+    text = writetest.kit_subckt(library, "nokit_inv_1")
+    assert text.startswith(".subckt nokit_inv_1 A VGND") and text.endswith(".ends")
+    assert text.count("\nX") == 2
+    with pytest.raises(writetest.WriteTestError):
+        writetest.kit_subckt(library, "nokit_buf_1")
+    with pytest.raises(writetest.WriteTestError):
+        writetest.kit_subckt(library, "nokit_inv_2")
+
+
+# BENCH
+def ideal_waves(timing, stuck=None):
+    """The three latches as ideal ones, each node at its rail; `stuck` (latch, node) stays at
+    its power-up level."""
+    time = np.linspace(0.0, timing.stop, 40001)
+    gate = np.interp(time, *zip(*timing.gate)) * VDD
+    data = np.interp(time, *zip(*timing.data)) * VDD
+    stored = np.full(time.size, float(writetest.START_VALUE))
+    for close in [writetest.START_S, *timing.closes]:
+        stored[time >= close + writetest.RAMP_S] = level(timing.data, close)
+    waves = {"time": time, "v(gate)": gate, "v(d)": data}
+    for latch in writetest.LATCHES:
+        nets = writetest.probes(latch, STORE)
+        waves[f"v({nets['Q']})"] = stored * VDD
         for node, polarity in STORE.items():
-            level = stored if polarity else 1 - stored
-            if node.removeprefix("xdut.") in stuck:
-                level = np.full(self.time.size, 0.0 if polarity else 1.0)
-            self.data[f"v({node})"] = level * VDD
+            values = stored if polarity else 1 - stored
+            if stuck == (latch, node):
+                values = np.full(time.size, values[0])
+            waves[f"v({nets[node]})"] = values * VDD
+    return waves
 
 
-def test_a_whole_store_passes_every_write():
-    waves = Waves()
-    found = writetest.check_writes(waves, waves.checks, "v(q)", STORE, VDD,
-                                   grid.ramp_s(writetest.SLEW_NS))
-    assert [ok for _, ok, _, _, _ in found] == [True] * 5
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "gemel_dicelat_1.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+    def run(change=None, stuck=None):
+        def simulate(cell, header, netlist, folder, vdd, timing, store):
+            waves = ideal_waves(timing, stuck)
+            if change:
+                change(waves)
+            return waves
+        monkeypatch.setattr(writetest, "simulate", simulate)
+        return writetest.main(["gemel_dicelat_1"])
+    return run
 
 
-def test_a_store_written_in_part_fails_naming_the_node():
-    waves = Waves(stuck=("x2",))
-    found = writetest.check_writes(waves, waves.checks, "v(q)", STORE, VDD,
-                                   grid.ramp_s(writetest.SLEW_NS))
-    failed = [(what, node) for what, ok, node, _, _ in found if not ok]
-    assert failed == [("1 over 0", "x2"), ("1 over 1", "x2")]
+def test_ideal_latches_pass_every_write(bench, capsys):
+    assert bench() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == ["writes = 8", "errors = 0"]
+    assert len(lines) == 10
 
 
-def test_a_missing_netlist_fails(tmp_path, capsys):
-    assert writetest.main(["gemel_dicelat_1", "--netlists", str(tmp_path)]) == 1
-    assert "no netlist" in capsys.readouterr().err
+def test_a_stuck_node_fails_the_writes_of_the_other_value(bench, capsys):
+    assert bench(stuck=("xl2", "x3")) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "errors = 4"
+    failed = [line for line in lines if line.endswith("fails")]
+    assert len(failed) == 4 and all("worst xl2.x3 " in line for line in failed)
+    assert all(" 1 over " in line for line in failed)
+
+
+def test_a_missing_measure_fails_with_no_figure(bench, capsys):
+    assert bench(change=lambda waves: waves.pop("v(xl3.x2)")) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "no value of x2" in err
+
+
+def test_a_garbled_measure_fails_with_no_figure(bench, capsys):
+    def garble(waves):
+        waves["v(q_xl1)"][1000] = np.nan
+    assert bench(change=garble) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "not a number" in err
+
+
+def test_gate_that_never_falls_fails_with_no_figure(bench, capsys):
+    def hold(waves):
+        waves["v(gate)"][:] = VDD
+    assert bench(change=hold) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_a_failed_simulation_fails_with_no_figure(bench, capsys):
+    def fail(waves):
+        raise SessionError("write.cir: 'tran 5e-12 1.05e-07' failed: timestep too small")
+    assert bench(change=fail) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "timestep too small" in err
+
+
+def test_outside_sign_off_it_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert writetest.main(["gemel_dicelat_1"]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err

@@ -37,9 +37,9 @@ session per cell and corner, `JOBS` sessions at once, `nproc` by default). `make
 the built LEF, Liberty (tt and ss) and Verilog to the committed views/, which sign-off's
 [[rebuilt]] check compares with build/.
 
-`make writetest` writes both values into the extracted gemel_dicelat_1 from each previous
-value, closes GATE and fails unless all four storage nodes and Q sit within 10 % of vdd of
-their rails 5 ns later (tt and ss). `make setupref` tries the latch's characterised setup time
+Sign-off's bench write_dicelat_1 writes both values into three extracted gemel_dicelat_1 from
+each previous value, with D driven by the kit's inv_1 as in a block, and counts an error when a
+storage node or Q is more than 10 % of vdd off its rail 5 ns after GATE falls. `make setupref` tries the latch's characterised setup time
 by a direct transient 10 ps either side of it and fails unless D is captured past it and missed
 or captured late short of it.
 
