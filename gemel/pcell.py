@@ -95,7 +95,8 @@ def build_cell(cell_name):
         raise ValueError(f"{family} has no drive {drive} (drawn: "
                          f"{', '.join(map(str, table.DRIVES))})")
     params = table.DRIVES[drive]
-    topology.validate(cell_name, table.PORTS, table.devices(params), cdl_path(family))
+    inputs = [pin for pin in table.PORTS if table.DIRECTIONS[pin] == "INPUT"]
+    topology.validate(cell_name, table.PORTS, table.devices(params), cdl_path(family), inputs)
     db.Library.library_by_name(LIBRARY_NAME) or GemelLibrary()
     ly = db.Layout()
     ly.dbu = tech.DBU

@@ -61,6 +61,7 @@ RULES = {
     "licon.9+psdm.5a": 0.235,  # poly licon spacing to p-diffusion (Magic's sky130A.tech)
     # npc, implants, hvtp
     "npc.1": 0.27,
+    "npc.2": 0.27,          # npc spacing
     "npc.4": 0.09,          # npc spacing to gate
     "hvtp.3": 0.18,         # hvtp enclosure of pfet gate
     # li1

@@ -3,7 +3,8 @@
 A topology table (gemel/topologies/FAMILY.py) gives a cell's port order and its devices as
 dicts {"name", "model", "d", "g", "s", "b", "w", "l"}, w and l in um.  The CDL is the schematic
 LVS judges against; the layout is drawn from the table, so the two must name the same devices
-with the same models, nets and sizes before anything is drawn.
+with the same models, nets and sizes before anything is drawn. Every input pin drives gates
+only: a table that ties an input to a source or drain is refused, whatever the CDL says.
 """
 
 import math
@@ -66,19 +67,36 @@ def _pair(a, b):
     return "/".join(sorted((a, b)))
 
 
-def validate(cell, ports, devices, cdl_path):
-    """Raise TopologyError unless the table equals the CDL's .SUBCKT 'cell'."""
+def _input_problems(cell, inputs, devices):
+    """An input pin on a diffusion terminal: Liberty's pin capacitance, the delay tables and the
+    router's antenna areas all take an input to be gates only."""
+    problems = []
+    for entry in devices:
+        for key, terminal in (("d", "drain"), ("s", "source")):
+            if entry[key] in inputs:
+                problems.append(f"{cell}: input pin {entry[key]} on the {terminal} of device "
+                                f"{entry['name']}; an input must drive gates only")
+    return problems
+
+
+def validate(cell, ports, devices, cdl_path, inputs):
+    """Raise TopologyError unless the table equals the CDL's .SUBCKT 'cell' and its input pins
+    drive gates only."""
     problems = _table_problems(cell, ports, devices)
     if problems:
         raise TopologyError(problems)
+    unknown = [pin for pin in inputs if pin not in ports]
+    if unknown:
+        raise TopologyError([f"{cell}: input pin(s) {', '.join(unknown)} not among the ports"])
+    problems = _input_problems(cell, set(inputs), devices)
 
     try:
         subckts = parse_cdl(cdl_path)
     except CdlError as exc:
-        raise TopologyError([f"{cell}: cannot check against the CDL: {exc}"]) from exc
+        raise TopologyError(problems + [f"{cell}: cannot check against the CDL: {exc}"]) from exc
     where = str(cdl_path)
     if cell not in subckts:
-        raise TopologyError([f"{cell}: no .SUBCKT {cell} in {where}"])
+        raise TopologyError(problems + [f"{cell}: no .SUBCKT {cell} in {where}"])
     subckt = subckts[cell]
 
     if list(ports) != subckt.ports:

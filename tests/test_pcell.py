@@ -51,7 +51,7 @@ def test_the_latch_refuses_what_its_layout_cannot_draw():
     params = dict(table.DRIVES[1])
     with pytest.raises(ValueError, match="2 fingers is not drawn"):
         table.layout(dict(params, fingers=2))
-    with pytest.raises(ValueError, match="drawn at W 0.42/0.42 only"):
+    with pytest.raises(ValueError, match="drawn at W 0.65/0.42 only"):
         table.devices(dict(params, w_p=0.5))
     with pytest.raises(ValueError, match="output stage is drawn at W 0.65/1.0 only"):
         table.layout(dict(params, w_out_p=1.2))
@@ -65,7 +65,25 @@ def test_the_latch_store_is_the_cdl_interlock():
     for i in range(4):
         assert (devices[f"MN{i}"]["d"], devices[f"MN{i}"]["g"]) == (f"x{i}", f"x{(i + 1) % 4}")
         assert (devices[f"MP{i}"]["d"], devices[f"MP{i}"]["g"]) == (f"x{i}", f"x{(i + 3) % 4}")
-        assert devices[f"MA{i}"]["s"] == ("D" if i % 2 == 0 else "db")
+
+
+
+def test_the_latch_is_written_by_pull_down_stacks_from_inverters_of_d():
+    """GATE at each storage node over a data device to VGND: db on x0 and x2, dd on x1 and x3;
+    D drives the db inverter's gates and nothing else."""
+    devices = {d["name"]: d for d in topologies.load("dicelat").devices(1)}
+    below = {}
+    for i in range(4):
+        access = devices[f"MA{i}"]
+        assert (access["d"], access["g"]) == (f"x{i}", "GATE")
+        below[i] = access["s"]
+    data = {d["d"]: d for d in devices.values() if d["name"].startswith("MW")}
+    for i, middle in below.items():
+        assert (data[middle]["g"], data[middle]["s"]) == ("db" if i % 2 == 0 else "dd", "VGND")
+    assert below[1] == below[3] and below[0] != below[2]
+    assert {(d["d"], d["g"]) for d in devices.values() if "D" in (d["d"], d["g"], d["s"])} == {
+        ("db", "D")}
+    assert {d["g"] for d in devices.values() if d["d"] == "dd"} == {"db"}
 
 
 def test_output_stage_width_reaches_the_devices_and_the_drawing():

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MAJ3_CDL = ROOT / "cells" / "maj3.cdl"
 CELL = "gemel_maj3_1"
 PORTS = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"]
+INPUTS = ("A", "B", "C")
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
 # gemel_maj3_1 as cells/maj3.cdl gives it, kept apart from the generator's table: name, d, g, s, b, model, W, L
@@ -40,12 +41,12 @@ def device(table, name):
 
 def refused(table, ports=PORTS, cdl=MAJ3_CDL, cell=CELL):
     with pytest.raises(TopologyError) as caught:
-        validate(cell, ports, table, cdl)
+        validate(cell, ports, table, cdl, INPUTS)
     return str(caught.value)
 
 
 def test_exact_table_passes(table):
-    validate(CELL, PORTS, table, MAJ3_CDL)
+    validate(CELL, PORTS, table, MAJ3_CDL, INPUTS)
 
 
 def test_missing_device_fails_naming_it(table):
@@ -71,7 +72,7 @@ def test_width_past_half_a_nanometre_fails_naming_device(table, w):
 @pytest.mark.parametrize("w", [0.4204, 0.4196, 0.4205, 0.4195])
 def test_width_within_half_a_nanometre_passes(table, w):
     device(table, "MNA1")["w"] = w
-    validate(CELL, PORTS, table, MAJ3_CDL)
+    validate(CELL, PORTS, table, MAJ3_CDL, INPUTS)
 
 
 def test_length_differing_fails(table):
@@ -93,7 +94,7 @@ def test_renamed_drain_fails(table):
 def test_drain_source_swapped_passes(table):
     for entry in table:
         entry["d"], entry["s"] = entry["s"], entry["d"]
-    validate(CELL, PORTS, table, MAJ3_CDL)
+    validate(CELL, PORTS, table, MAJ3_CDL, INPUTS)
 
 
 def test_model_differing_fails(table):
@@ -166,5 +167,51 @@ def test_devices_not_a_list_fails(table):
 
 def test_table_not_changed_by_validation(table):
     before = copy.deepcopy(table)
-    validate(CELL, PORTS, table, MAJ3_CDL)
+    validate(CELL, PORTS, table, MAJ3_CDL, INPUTS)
     assert table == before
+
+
+# THE LANDED LATCH
+# gemel_dicelat_1 as it landed at 566b445, with D on the access devices' sources (LR1)
+LANDED_CDL = ROOT / "tests" / "cases" / "topology" / "dicelat_landed.cdl"
+LANDED_PORTS = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+LANDED_ROWS = [
+    *((f"MN{i}", f"x{i}", f"x{(i + 1) % 4}", "VGND", "VNB", NFET, 0.42, 0.15) for i in range(4)),
+    *((f"MP{i}", f"x{i}", f"x{(i - 1) % 4}", "VPWR", "VPB", PFET, 0.42, 0.15) for i in range(4)),
+    *((f"MA{i}", f"x{i}", "GATE", "D" if i % 2 == 0 else "db", "VNB", NFET, 0.42, 0.15)
+      for i in range(4)),
+    ("MNDB", "db", "D", "VGND", "VNB", NFET, 0.42, 0.15),
+    ("MPDB", "db", "D", "VPWR", "VPB", PFET, 0.42, 0.15),
+    ("MNQ", "Q", "x1", "VGND", "VNB", NFET, 0.65, 0.15),
+    ("MPQ", "Q", "x1", "VPWR", "VPB", PFET, 1.0, 0.15),
+]
+
+
+def landed_table():
+    keys = ("name", "d", "g", "s", "b", "model", "w", "l")
+    return [dict(zip(keys, row)) for row in LANDED_ROWS]
+
+
+def test_landed_latch_refused_for_d_on_the_access_sources():
+    with pytest.raises(TopologyError) as caught:
+        validate("gemel_dicelat_1", LANDED_PORTS, landed_table(), LANDED_CDL, ("D", "GATE"))
+    lines = str(caught.value).splitlines()
+    assert lines == [
+        "gemel_dicelat_1: input pin D on the source of device MA0; an input must drive gates only",
+        "gemel_dicelat_1: input pin D on the source of device MA2; an input must drive gates only",
+    ]
+
+
+def test_landed_latch_equals_its_cdl_apart_from_the_input_rule():
+    validate("gemel_dicelat_1", LANDED_PORTS, landed_table(), LANDED_CDL, ())
+
+
+def test_input_on_a_drain_fails_naming_pin_and_device(table):
+    device(table, "MNX")["d"] = "A"
+    assert f"{CELL}: input pin A on the drain of device MNX; an input must drive gates only" \
+        in refused(table)
+
+
+def test_input_pin_not_a_port_fails(table):
+    with pytest.raises(TopologyError, match="input pin\\(s\\) EN not among the ports"):
+        validate(CELL, PORTS, table, MAJ3_CDL, ("A", "EN"))

@@ -10,15 +10,16 @@ CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)
 # BISECTION
 # Each setup, hold and pulse width is bracketed, the top seen to pass and the bottom to fail,
 # then halved this many times.
-STEPS = 8
+STEPS = 9
 # The data's edge ranges this far beyond both half ramps on either side of the enable's edge.
-REACH_S = 0.5e-9
+# The latch's store takes a 1 only once the interlock has raised x0 and x2, which at ss is
+# more than half a nanosecond after D moves.
+REACH_S = 1.5e-9
 # An enable pulse this much longer than its own ramp must store.
 PULSE_REACH_S = 1e-9
 
-# The data pin's charge grows with its slew, because the store fights the access devices for as
-# long as the edge lasts (at ss, 7.5 fF at 10 ps and 23 fF at 280 ps). Its capacitance is taken
-# at this slew of the grid (53 ps), near the fast edge at which sign-off measures it.
+# The data pin's capacitance is taken at this slew of the grid (53 ps), near the fast edge at
+# which sign-off measures it.
 DATA_CAPACITANCE_SLEW = 2
 
 # Quiet edges carry a few fJ, which a 5 ps step puts off by up to half at a 10 ps slew (a slow
@@ -163,21 +164,26 @@ class Bench(sequential.Bench):
     # QUIET EDGES
     def quiet_edges(self, slew_ns, supply="vvpwr"):
         """Energy and capacitance of each input edge that leaves the output still: the enable
-        closes, the data rises and falls, the enable opens on the data it holds.
+        closes, the data rises and falls, and the enable opens and closes twice on the data it
+        holds. The enable's figures are its second pulse's.
 
         Returns {pin: {"rise": {...}, "fall": {...}}}.
         """
-        levels = {self.enable: (1, 0, 0, 0, 1), self.data: (0, 0, 1, 0, 0)}
-        outputs = [self.table.output_level({self.data: 0, self.enable: 1}, 0)] * 5
+        # A data pulse while the enable is low discharges the inner node of one pair of write
+        # stacks, which the enable's next rise charges again from the store (about 4 fJ at
+        # tt). The enable's table holds a pulse with the data steady, as a clock toggles.
+        levels = {self.enable: (1, 0, 0, 0, 1, 0, 1), self.data: (0, 0, 1, 0, 0, 0, 0)}
+        edges = len(levels[self.enable]) - 1
+        outputs = [self.table.output_level({self.data: 0, self.enable: 1}, 0)] * (edges + 1)
         node = self.output.lower()
         waves = self.run(levels, outputs, slew_ns, grid.LOADS_PF[0],
                          [f"v({node})", f"{supply}#branch",
                           *(f"v{pin.lower()}#branch" for pin in self.inputs)],
-                         [sequential.hold_window_s(slew_ns)] * 4,
+                         [sequential.hold_window_s(slew_ns)] * edges,
                          min(self.step, grid.ramp_s(slew_ns) / QUIET_STEPS_PER_RAMP))
         self.rests(waves, node, outputs)
         found = {pin: {} for pin in self.inputs}
-        for k in range(4):
+        for k in range(edges):
             pin = next(p for p in self.inputs if levels[p][k] != levels[p][k + 1])
             edge = "rise" if levels[pin][k + 1] else "fall"
             found[pin][edge] = waves.quiet_edge(k, pin, supply)

@@ -31,9 +31,9 @@ module gemel_dicelat_1 (
   assign Q = IQ;
 
   specify
-    (D => Q) = (0.286, 0.283);
-    (posedge GATE => (Q +: D)) = (0.268, 0.242);
-    $setuphold(negedge GATE, D, 0.552, -0.531);
+    (D => Q) = (0.419, 0.467);
+    (posedge GATE => (Q +: D)) = (0.271, 0.351);
+    $setuphold(negedge GATE, D, 0.629, -0.574);
   endspecify
 endmodule
 `endcelldefine

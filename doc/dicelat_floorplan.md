@@ -1,12 +1,14 @@
 # Floorplan of the DICE latch
 
 gemel_dicelat_1 (cells/dicelat.cdl) holds its state on four nodes x0..x3. Node xi is pulled up
-by a pfet gated by x(i-1) and pulled down by an nfet gated by x(i+1); nfet access devices gated
-by GATE write x0 and x2 from D and x1 and x3 from db, an inverter of D; Q is an inverter of x1.
-The schematic writes both values and holds them after GATE falls at tt and ss.
+by a pfet gated by x(i-1) and pulled down by an nfet gated by x(i+1); Q is an inverter of x1.
+D enters through two inverters (db = !D, dd = !db), and while GATE is high the store is written
+by pulling one parity low through nfet stacks: GATE and dd on x1 and x3, GATE and db on x0 and
+x2. The interlock raises the other pair.
 
-This note records why its wiring cannot stay on li1 as the mirror cells' does, and what was
-drawn (gemel/topologies/dicelat.py, commit 1c37d2e).
+This note records why its wiring cannot stay on li1 as the mirror cells' does, what was drawn
+first (commit 1c37d2e, nfet access from D and db), and how the write stacks were added to that
+drawing (the last section).
 
 ## The store crosses the channel four times
 
@@ -62,3 +64,29 @@ No two storage nodes share a diffusion: along the n-row the node drains follow x
 gap the n-row node and the p-row node are of the same parity (x0 under x2, x1 under x3 and the
 reverse), their licons 1.42 um apart. The seu bench's pair sweep is to name the weakest pair on
 this layout.
+
+## The write stacks (the latch repair)
+
+The first drawing's access devices took their sources from D and db, so the D pin fed a
+diffusion and a real driver could not write a 1 (design review LR1). The repair keeps the store
+strip, its columns and its node wiring as they were, and changes only its ends and the input
+strip:
+
+    VGND | db | s0 | GATE | x0/x2 | ... | x2/x0 | GATE | s2 | db | VGND | dd | s13
+    db | D | VGND/VPWR | db | dd          (input strip)
+
+- The gaps that held D at the store's ends become the inner nodes s0 and s2 of the x0 and x2
+  stacks. They carry no contact, and a db device stands beyond each, so each of x0 and x2 has
+  a stack of its own.
+- The middle gap that held db becomes s13, which x1 and x3 share. It reaches one dd device at
+  the store's right end on the met1 lane that db took before.
+- The input strip holds the db inverter (gate on the D pin's track) and the dd inverter. db runs
+  on the T6 lane that D took before, from MW0's gate at the left end to the dd inverter's gate,
+  and on li1 above the gate row to MW2. dd runs on T2 east of x0's turn to MW13.
+- The data devices are n-only columns, so their gate contacts stand off the npc band where the
+  columns beside them leave room (MW0 under its T6 mcon, MW2 above the gate row), each with its
+  own npc.
+
+No pin touches a diffusion, and the topology validation refuses a table in which one does. The
+cell grows from 18 to 20 sites, the specification's limit. The n-row of the store strip is at
+W 0.65 and the db inverter at 0.65/1.0, set by measured runs (doc/runs.md).
