@@ -8,7 +8,8 @@ from pathlib import Path
 from gemel import logic, topologies
 from gemel.characterize import measure, sequential
 from gemel.characterize.combinational import Bench
-from gemel.characterize.deck import DeckError, parameters, source_line, subckt_ports
+from gemel.characterize.deck import (DeckError, parameters, signoff_environment, source_line,
+                                     subckt_ports)
 from gemel.characterize.ngspice import Session, SessionError
 
 KIT = "sky130_fd_sc_hd__"
@@ -267,23 +268,16 @@ def figures_of(cell, found, latch_figures):
     return printed
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise KitcmpError(f"{name} is not set: kitcmp runs as a sign-off command bench")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gemel.kitcmp")
     parser.add_argument("cell", choices=sorted(TWINS))
     parser.add_argument("--kit-netlists", default="build/extracted")
     args = parser.parse_args(argv)
     try:
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        vdd = float(environment("SIGNOFF_VDD"))
+        header = Path(signoff_environment("SIGNOFF_HEADER", "kitcmp")).resolve()
+        netlist = Path(signoff_environment("SIGNOFF_NETLIST", "kitcmp")).resolve()
+        folder = Path(signoff_environment("SIGNOFF_DIR", "kitcmp")).resolve()
+        vdd = float(signoff_environment("SIGNOFF_VDD", "kitcmp"))
         kit_netlists = [Path(args.kit_netlists, f"{KIT}{name}.spice").resolve()
                         for name in (TWINS[args.cell], LATCH)]
         for path in kit_netlists:

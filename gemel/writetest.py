@@ -7,7 +7,8 @@ from pathlib import Path
 
 from gemel import logic, topologies
 from gemel.characterize import grid, measure
-from gemel.characterize.deck import DeckError, nodes_present, subckt_ports
+from gemel.characterize.deck import (DeckError, nodes_present, signoff_environment,
+                                     subckt_ports)
 from gemel.characterize.ngspice import Session, SessionError
 
 KIT = "sky130_fd_sc_hd__"
@@ -248,22 +249,15 @@ def simulate(cell, header, netlist, folder, vdd, timing, store):
     return data
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise WriteTestError(f"{name} is not set: writetest runs as a sign-off command bench")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gemel.writetest")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
     try:
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        vdd = float(environment("SIGNOFF_VDD"))
+        header = Path(signoff_environment("SIGNOFF_HEADER", "writetest")).resolve()
+        netlist = Path(signoff_environment("SIGNOFF_NETLIST", "writetest")).resolve()
+        folder = Path(signoff_environment("SIGNOFF_DIR", "writetest")).resolve()
+        vdd = float(signoff_environment("SIGNOFF_VDD", "writetest"))
         family, _ = topologies.split_cell_name(args.cell)
         facts = logic.family_logic(family)
         if "latch" not in facts or "store" not in facts:

@@ -104,3 +104,11 @@ def circuit(cell, corner, netlist, inputs, outputs, edges=2, held=()):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def signoff_environment(name, bench):
+    """A variable that sign-off sets for a command bench; a bench run outside it stops."""
+    value = os.environ.get(name)
+    if not value:
+        raise DeckError(f"{name} is not set: {bench} runs as a sign-off command bench")
+    return value
