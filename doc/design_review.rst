@@ -51,11 +51,11 @@ First review
        access a same-parity pair alone does not write a 1 either: the write test, run on a
        copy of the schematic with access on x0 and x2 only (made outside the repository), left
        x2 or Q off its rail at tt and ss, so cells/dicelat.cdl writes all four.
-     - ``make writetest`` (in ``make test``): both values from each previous one on the
-       extracted gemel_dicelat_1, GATE closed, x0..x3 and Q within 10 % of vdd 5 ns later; it
-       passes at tt and ss at 1c37d2e (every node within 0.1 mV of its rail, doc/runs.md) and
-       failed on a copy of the schematic with access on x0 and x1 only (outside the
-       repository); tests/test_writetest.py fails a store with a stuck node
+     - write_dicelat_1 in ``signoff run`` (it replaced ``make writetest``): both values from
+       each previous one into three extracted gemel_dicelat_1 on a D net from the kit's inv_1,
+       GATE closed, x0..x3 and Q of every latch within 10 % of vdd 5 ns later; 8 writes, 0
+       errors at tt and ss (doc/runs.md). tests/test_writetest.py fails a store with a stuck
+       node
      - covered
    * - DR4
      - 100 fC on x0 of an intact DICE store: Q dips to -0.03 V and recovers, so counting any
@@ -278,10 +278,13 @@ ORFS trials of a 190-cell block.
      - D enters through two inverters inside the cell (db, dd), which drive the write stacks of
        CR5, so inputs drive gates only. The topology validation refuses a pin on a diffusion
        terminal, and d_cap_ratio is at most 2.0.
-     - write_dicelat_1 with the kit's inv_1 driving three latches, and d_cap_ratio in
-       kitcmp_dicelat_1 (not built); the topology validation's refusal of a pin on a diffusion
-       terminal (not built)
-     - open: gemel:spec:gemel_dicelat_1_write*, gemel:spec:gemel_dicelat_1_d_cap*
+     - write_dicelat_1 (the kit's inv_1 driving three latches): 8 writes, 4 errors at tt and ss
+       on the cell as first drawn (every write of a 1 fails), 8 writes and 0 errors on the
+       repaired cell; d_cap_ratio in kitcmp_dicelat_1, 10.7 (tt) and 9.67 (ss) as first drawn,
+       1.29 repaired, with the Liberty D capacitance within 15 % of it (``make kitref``);
+       tests/test_topology.py refuses the table as first drawn, naming D on MA0 and MA2
+       (runs: doc/runs.md, the latch repair)
+     - covered
    * - LR2
      - No LEF of ours carries antenna areas, so OpenROAD sees no gate behind a gemel pin. Its
        antenna repair reports 0 violations on tmr4, and a long met1 run to a gemel input is not
@@ -342,8 +345,10 @@ routecheck's reader on the new key (CR8), and by reading (CR7).
      - Write by pull-down only: stacks of GATE and dd on x1 and x3, and of GATE and db on x0 and
        x2. On a scratch netlist six writes to three latches pass at tt and ss, with d_cap_ratio
        1.77 (tt) and 1.79 (ss).
-     - write_dicelat_1 and d_cap_ratio in kitcmp_dicelat_1 (not built)
-     - open: gemel:spec:gemel_dicelat_1_write*, gemel:spec:gemel_dicelat_1_d_cap*
+     - write_dicelat_1 on the repaired cell (pull-down stacks of GATE and db on x0 and x2, of
+       GATE and dd on x1 and x3): 8 writes, 0 errors at tt and ss, every write of 0 over 1
+       among them; d_cap_ratio 1.29 (doc/runs.md, the latch repair)
+     - covered
    * - CR6
      - A schematic maj3 with a 4-finger output and its drive-1 first stage is 1.40 times (tt) and
        1.55 times (ss) the kit's maj3_4 at 40 fF, over the row's 1.25. maj3_2 is 1.08 and 1.13
@@ -454,8 +459,12 @@ applied.
      - The latch repair sizes the write path by measured runs (inverters, stacks, store pfets,
        or pfet stacks on the other parity) and records width, D to Q, setup and the two-node
        charge.
-     - write_dicelat_1 and d_cap_ratio in kitcmp_dicelat_1 (not built)
-     - open: gemel:spec:gemel_dicelat_1_write*, gemel:spec:gemel_dicelat_1_d_cap*
+     - The drawn cell (store strip's n-row at W 0.65, db inverter 0.65/1.0): D to Q 1.25 (tt)
+       and 1.29 (ss) times dlxtp_1, setup of a rising D 332 ps (tt) and 581 ps (ss), 20 sites;
+       the study benches/dicelat_sizing.py gives the trade of twelve sizings on the schematic,
+       the pfet pull-up among them, with each one's weakest two-node charge (doc/runs.md, the
+       latch repair)
+     - covered
 
 Schematic trials of th23e and dicec22
 -------------------------------------

@@ -31,6 +31,7 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 0cdb0d8 | 8 | 369 | exit 0; 409 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them), open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 2b4b330 | 8 | 419 | exit 0; 414 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them), open: spec |
 | sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`, `make block`) | e5cf1e9, before commit | 8 | 23 | SIGNOFF OPEN gemel: 12 passed (lef 9 of 9 with the antenna lines, rebuilt 8 of 8); open: spec |
+| CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | acb0463 | 8 | 524 | exit 0; 454 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them, arcs 112 of 112), open: spec |
 
 ## Cells
 
@@ -38,10 +39,11 @@ Wall time is in seconds and the result is the last line of the run.
 |---|---|---|---|---|---|
 | gemel_maj3_1 | 9 | 11.261 | 4.52 (row gemel_maj3_1_width: at most 4.52) | sky130_fd_sc_hd__maj3_1, 8 sites | 10.01 |
 | gemel_th22_1 | 9 | 11.261 | 4.52 (row gemel_th22_1_width: at most 4.52; stretch 3.60, 7 sites, missed) | none (the kit has no C-element) | |
-| gemel_dicelat_1 | 18 | 22.522 | 8.66 (row gemel_dicelat_1_width: at most 9.58; stretch 6.82, 14 sites, missed) | sky130_fd_sc_hd__dlxtp_1, 12 sites | 15.01 |
+| gemel_dicelat_1 | 20 | 25.024 | 9.58 (row gemel_dicelat_1_width: at most 9.58; stretch 6.82, 14 sites, missed) | sky130_fd_sc_hd__dlxtp_1, 12 sites | 15.01 |
 
 The area is lvs's figure gemel_maj3_1.area_um2 and the width is the spec row's figure, both from
-`signoff run signoff/gemel.toml -v` at 28884c2. The stretch row gemel_maj3_1_width_kit (at most
+`signoff run signoff/gemel.toml -v` at 28884c2 (gemel_dicelat_1's at acb0463, after the latch
+repair; it was 18 sites before). The stretch row gemel_maj3_1_width_kit (at most
 4.06 um, the kit's 8 sites) is missed by one site.
 
 ## gemel_maj3_1
@@ -193,7 +195,148 @@ decks in 82 and 75 s at 194268c; we have not found the cause of the difference. 
 12.7 minutes with the step check, within the 15-minute budget; the latch and the setup and hold
 bisections are still to be measured.
 
-## gemel_dicelat_1 (commit 1c37d2e)
+## The latch repair (commits 0afe0ad and acb0463)
+
+gemel_dicelat_1 as first drawn fed D into its access devices' sources (design review LR1). The
+repair puts D through two inverters inside the cell (db = !D, dd = !db) and writes the store by
+pulling one parity low: GATE and db stacks on x0 and x2, one each, and GATE and dd stacks on x1
+and x3, which share their dd device (cells/dicelat.cdl, 21 devices). The layout keeps the first
+drawing's store strip and wiring and changes its ends and the input strip
+(doc/dicelat_floorplan.md). No pin touches a diffusion.
+
+### The failing case
+
+write_dicelat_1 (gemel/writetest.py at 0afe0ad) drives D of three latches from the kit's inv_1
+and GATE from its clkbuf_1, each Q loading a kit inv_1, and writes both values from each previous
+value, once with D moving while GATE is open and once with D set before GATE opens. We ran it on
+the extraction of the cell as first drawn (566b445), with `signoff sim signoff/gemel.toml
+write_dicelat_1 --corner tt` and `--corner ss`, while build/extracted still held that cell:
+
+| corner | writes | errors | what fails |
+|---|---|---|---|
+| tt | 8 | 4 | every write of a 1 in all three latches; D reaches 0.12 V as GATE falls and no 1 is ever stored |
+| ss | 8 | 4 | the same; D reaches 0.18 V |
+
+kitcmp_dicelat_1 at 0afe0ad on the same extraction (`signoff sim signoff/gemel.toml
+kitcmp_dicelat_1 --corner tt`, `--corner ss`) gave D 21.88 fF (tt) and 19.35 fF (ss) against
+dlxtp_1's 2.04 and 2.00 fF, d_cap_ratio 10.70 and 9.67 against the row's 2.0. The kit's own
+Liberty gives dlxtp_1's D as 1.77 fF at tt, so the 1.77 fF of LR1 is the Liberty figure and
+2.04 fF the extraction's by charge over swing.
+
+### Sizing
+
+benches/dicelat_sizing.py measures a sizing on the schematic, each node loaded by the wiring of
+the first drawing's extraction and each drain and source by a diffusion of 0.26 um: the least
+setup of D to GATE's fall that writes each value into three latches on a D net from the kit's
+inv_1 (GATE from its buf_1), D to Q and GATE to Q beside dlxtp_1's extraction, D's
+capacitance, and the weakest two-node charge (every pair of storage nodes struck at once, both
+stored values, 1 to 100 fC then eight halvings). Every candidate also takes 100 fC on each
+single node without a flip. The twelve sizings below come from `.venv/bin/python
+benches/dicelat_sizing.py --corner tt ss --kit-netlist build/extracted/sky130_fd_sc_hd__dlxtp_1.spice`
+run before the drawn candidate was added (the same code for them; 28 minutes with three
+workers); drawn and narrow come from the same command with `--candidates drawn narrow` at
+fb34721. Widths are in um; store is pfet/nfet, db and dd nfet/pfet. Stacks are one per node
+except in drawn, where x1 and x3 share their dd device.
+
+| candidate | widths | setup of 1, tt / ss (ps) | d_q ratio, tt / ss | D cap ratio, tt | weakest pair, tt / ss (fC) |
+|---|---|---|---|---|---|
+| narrow | all 0.42 | 367 / 653 | 1.30 / 1.43 | 0.78 | 13.1 / 7.6 |
+| stack_0.64 | stacks 0.64 | 328 / 557 | 1.22 / 1.25 | 0.78 | 13.3 / 7.8 |
+| stack_1.0 | stacks 1.0 | 322 / 541 | 1.22 / 1.23 | 0.78 | 13.5 / 8.0 |
+| inverters_stack_0.42 | db 0.42/0.64, dd 0.65/1.0 | 329 / 598 | 1.23 / 1.32 | 0.90 | 13.1 / 7.6 |
+| inverters_stack_0.64 | the same, stacks 0.64 | 289 / 485 | 1.13 / 1.13 | 0.90 | 13.3 / 7.8 |
+| special | stacks 0.64, store nfets 0.36 | 328 / 540 | 1.20 / 1.23 | 0.78 | 13.5 / 7.1 |
+| store_0.55 | stacks 0.64, store pfets 0.55 | 328 / 575 | 1.19 / 1.22 | 0.78 | 15.4 / 9.2 |
+| store_0.64_stack_0.42 | store pfets 0.64, inverters as above | 393 / 911 | 1.33 / 1.77 | 0.90 | 16.8 / 10.0 |
+| store_0.64_stack_0.64 | the same, stacks 0.64 | 308 / 521 | 1.10 / 1.10 | 0.90 | 16.9 / 10.1 |
+| store_0.64_stack_1.0 | the same, stacks 1.0 | 288 / 476 | 1.04 / 1.00 | 0.90 | 17.1 / 10.3 |
+| store_1.0_stack_1.0 | store pfets 1.0, stacks 1.0 | 308 / 533 | 1.02 / 1.00 | 0.90 | 21.8 / 13.0 |
+| pull_up | pfet stacks of !GATE and data on every node, all 0.42 (32 devices) | 343 / 570 | 1.28 / 1.34 | 0.78 | 13.4 / 7.8 |
+| pull_up_0.64 | the same at 0.64 | 318 / 516 | 1.24 / 1.25 | 0.78 | 13.6 / 8.0 |
+| drawn | stacks and store nfets 0.65, db 0.65/1.0, one dd device | 372 / 643 | 1.16 / 1.18 | 1.25 | 15.2 / 9.4 |
+
+The weakest pair is x2 and x3 holding D = 0 in every candidate, and only store pfets of 1.0 um
+reach the 20 fC stretch at tt; none reaches it at ss. The pfet pull-up costs ten devices for at
+most 83 ps of setup and no charge. Wider store pfets raise the charge but need wide stacks to
+write against them.
+
+The drawing decides what is possible. The store pfets stand in the lowered p-row under the
+GATE strap and cannot be wider than 0.42 um there, and the store strip's n-row can reach 0.65 um
+under the gate-contact row (licon.14, npc.4). So the drawn cell takes the n-row at 0.65 for the
+store nfets and both devices of every stack, which also lifts the weakest pair from 13.1 to
+15.2 fC (tt), and a db inverter of 0.65/1.0, which drives three stacks and the dd inverter
+across the cell. x1 and x3 share one dd device because the first drawing's middle gap already
+joins their stacks. The drawn cell's setup of a 1 (372 ps at tt) is the longest among the
+candidates with stacks of 0.64 um or more; the study does not part the shared device's share
+of it from the wider store nfets'. We first
+tried these widths by editing a copy of the extraction, outside the repository; the figures
+here are the study's and sign-off's. The weakest pair on the extracted cell is the hardening
+step's (seu_dicelat_1).
+
+### The repaired cell (commit acb0463)
+
+`signoff run signoff/gemel.toml` at acb0463 (after `make`, `make block`) ends SIGNOFF OPEN with
+drc, lvs (21 devices), abutment, pex, lef, original, routed, logic, liberty, arcs (112 of 112)
+and rebuilt passing; the open rows are the specification's cells and benches not built yet.
+
+| figure | tt | ss | row |
+|---|---|---|---|
+| width (um, 20 sites) | 9.58 | | at most 9.58 (met); stretch 6.82 (missed) |
+| write_dicelat_1 writes, errors | 8, 0 | 8, 0 | at least 4, at most 0 |
+| D to Q (ps) | 442.2 | 714.9 | |
+| GATE to Q (ps) | 310.8 | 507.8 | |
+| dlxtp_1 D to Q, GATE to Q (ps) | 352.7, 361.0 | 554.6, 582.0 | |
+| d_q_ratio | 1.254 | 1.289 | at most 2.0; stretch 1.3 (met) |
+| gate_q_ratio | 0.861 | 0.873 | at most 2.0 |
+| energy per transition, D to Q (fJ) | 105.2 | 86.7 | |
+| dlxtp_1's (fJ) | 41.4 | 34.2 | |
+| energy_ratio | 2.54 | 2.53 | |
+| D capacitance, ours and dlxtp_1's (fF) | 2.64, 2.04 | 2.59, 2.00 | |
+| d_cap_ratio | 1.291 | 1.294 | at most 2.0 |
+
+The energy doubles against the first drawing (57.5 fJ at tt), because D now switches two
+inverters and the 0.65 um stacks on every edge.
+
+Setup and hold against GATE falling, from build/characterize/gemel_dicelat_1/{tt,ss}.json at
+acb0463 (`make`), both slews 0.01 ns:
+
+| figure | tt | ss |
+|---|---|---|
+| setup, D rise (ps) | 331.8 | 580.6 |
+| setup, D fall (ps) | 219.2 | 361.4 |
+| hold, D rise (ps) | -231.1 | -391.0 |
+| hold, D fall (ps) | -213.3 | -349.5 |
+| min_pulse_width, GATE high (ps) | 181.0 | 332.6 |
+| D capacitance (fF) | 2.64 | 2.59 |
+| GATE capacitance, rise (fF) | 4.68 | 4.60 |
+
+The setup grows from 125 ps (tt) because a 1 is stored only once the interlock has raised x0
+and x2 through the store's pfets (design review CR13); the largest entry of the tables is
+1.14 ns (tt) and 1.58 ns (ss), at the slowest slews. The characteriser's setup bracket was
+widened from 0.5 to 1.5 ns past both half ramps for it. `make setupref` at acb0463 (a direct
+transient either side of the characterised setup, D rising) stores D 10 ps past it and does
+not store it 10 ps short of it at tt and ss.
+
+The second source for d_cap_ratio is the Liberty: `make kitref` at acb0463 gives D's Liberty
+capacitance 2.64 fF (tt) and 2.59 fF (ss), within 0.1 % of kitcmp's charge over swing (the
+row's tolerance is 15 %).
+
+The enable's Liberty energy is taken from a second GATE pulse with D steady. A D pulse while
+GATE is low discharges s13 through the dd device, and the next GATE rise charges it again from
+x1 and x3, about 3.9 fJ at tt. Sign-off's arcs check, which toggles GATE with D steady, found
+that 3.9 fJ in the table and -0.8 to 0.8 fJ in ngspice, and failed the GATE energy at tt and ss
+until the characteriser took the steady pulse.
+
+The LEF's antenna areas (`make antennaref`, the same figures as Magic's extraction): D gate
+0.2475 um2 and no diffusion (it was gate 0.126 and diffusion 0.3087), GATE gate 0.39, Q
+diffusion 0.6435. dlxtp_1's D and GATE carry 0.159 each.
+
+tmr4 holds twelve latches of 20 sites, which seven rows of 50 sites no longer place (DPL-0036,
+`make block` at acb0463 before the core grew). On seven rows of 54 sites routecheck passes:
+utilisation 81.2 %, 0 route, pin-access, swapped-cell and antenna violations, least access
+count 3 (doc/routing.md).
+
+## gemel_dicelat_1 as first drawn (commit 1c37d2e)
 
 The D latch on a dual-interlocked store (cells/dicelat.cdl: 16 devices, nfet access on all four
 nodes, Q an inverter of x1), drawn by gemel/topologies/dicelat.py on the strip routine in three
@@ -218,7 +361,7 @@ the commands named in the rows.
 | width | 8.66 um, 18 sites (the specification's 20 met; the stretch of 14 is missed) | signoff spec, row gemel_dicelat_1_width |
 | pin access, geometric count | D 5, GATE 4, Q 4 (least 4; the stretch of 4 is met) | gemel.access; OpenROAD's on-track count is the same at every pin (doc/routing.md) |
 | liberty, logic, arcs, rebuilt | pass at tt and ss, with gemel_maj3_1 and gemel_th22_1 (41, 13 and 112 items for the three cells) | signoff |
-| write test | writes 1 and 0 from each previous value at tt and ss; every node and Q within 0.1 mV of its rail 5 ns after GATE falls | `make writetest` |
+| write test | writes 1 and 0 from each previous value at tt and ss from an ideal D source; every node and Q within 0.1 mV of its rail 5 ns after GATE falls. From the kit's inv_1 it fails (the latch repair, above) | `make writetest` of 1c37d2e |
 
 Width: the store strip's gaps are widened where a vertical li1 or met1 of one node passes a
 contact of another (1.65 to 6.45 um), and the pins need tracks clear of the met1 lanes. We did
@@ -304,7 +447,8 @@ gemel.antenna: ANTENNAGATEAREA is the poly over diff of the gates on the net, an
 ANTENNADIFFAREA the diff outside poly on it, the net traced through licon1, li1, mcon and met1.
 An output that also drives gates inside the cell (th22's X) carries both, as the kit does on
 dlymetal6s2s_1's X. gemel_dicelat_1's D carries a diffusion area as well, because D still
-touches the access devices' sources (design review LR1, repaired in the next step).
+touched the access devices' sources then (design review LR1, repaired since: the latch repair,
+above).
 
 `make antennaref` at bc9dddf (in the CI run above) sets each figure beside Magic's extraction,
 the summed W x L of the devices gated by the net and, for an output, the source and drain areas on
