@@ -282,6 +282,7 @@ and rebuilt passing; the open rows are the specification's cells and benches not
 | figure | tt | ss | row |
 |---|---|---|---|
 | width (um, 20 sites) | 9.58 | | at most 9.58 (met); stretch 6.82 (missed) |
+| pin access, least over D, GATE and Q (`python -m gemel.access`, doc/routing.md) | 4 | | at least 3; stretch 4 (met) |
 | write_dicelat_1 writes, errors | 8, 0 | 8, 0 | at least 4, at most 0 |
 | D to Q (ps) | 442.2 | 714.9 | |
 | GATE to Q (ps) | 310.8 | 507.8 | |
