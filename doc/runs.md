@@ -32,6 +32,7 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 2b4b330 | 8 | 419 | exit 0; 414 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them), open: spec |
 | sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`, `make block`) | e5cf1e9, before commit | 8 | 23 | SIGNOFF OPEN gemel: 12 passed (lef 9 of 9 with the antenna lines, rebuilt 8 of 8); open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | acb0463 | 8 | 524 | exit 0; 454 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them, arcs 112 of 112), open: spec |
+| CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 28eb77c | 8 | 469 | exit 0; 454 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them), open: spec |
 
 ## Cells
 
