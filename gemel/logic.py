@@ -14,6 +14,11 @@ STATE_FUNCTIONS = {
     "th22": {"inputs": ("A", "B"), "output": "X", "function": "IQ",
              "statetable": {"node": "IQ",
                             "table": ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")}},
+    "th23": {"inputs": ("A", "B", "C"), "output": "X", "function": "IQ",
+             "statetable": {"node": "IQ",
+                            "table": ("L L L : - : L", "H H - : - : H", "H L H : - : H",
+                                      "L H H : - : H", "L L H : - : N", "L H L : - : N",
+                                      "H L L : - : N")}},
 }
 
 # LATCHES

@@ -6,9 +6,11 @@ from pathlib import Path
 
 import pytest
 
+from gemel import logic
 from gemel.liberty import ResultError, library_text, main, write_library
 from gemel.liberty_reader import read_library as read_liberty
-from cases.results import CASES, DICELAT, GOOD, TH22, dicelat, good, saved, th22
+from cases.results import (CASES, DICELAT, GOOD, TH22, dicelat, good, saved, th22, th23,
+                           th23_mismatches)
 
 COMPLAINT = re.compile(r"\b(Warning|WARNING|Error|ERROR)\b")
 TIMING_TABLES = (("cell_rise", "rise", "delay_ns"), ("cell_fall", "fall", "delay_ns"),
@@ -256,7 +258,8 @@ def test_maj3_beside_th22_keeps_its_own_text(tmp_path):
 
 def test_readers_take_the_statetable_cell_without_warning(tmp_path):
     assert shutil.which("sta") and shutil.which("yosys"), "sta or yosys is not on PATH"
-    lib = write_library([GOOD, TH22], tmp_path / "gemel_tt.lib")
+    lib = write_library([GOOD, TH22, saved(tmp_path, th23(), "th23_tt.json")],
+                        tmp_path / "gemel_tt.lib")
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {lib}\n"
                       "foreach cell [get_lib_cells */*] { puts \"cell [get_name $cell]\" }\n")
@@ -264,12 +267,12 @@ def test_readers_take_the_statetable_cell_without_warning(tmp_path):
                          capture_output=True, text=True, timeout=60)
     output = run.stdout + run.stderr
     assert run.returncode == 0 and not complaints(output), output
-    assert "cell gemel_th22_1" in output
+    assert "cell gemel_th22_1" in output and "cell gemel_th23_1" in output
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"],
                          capture_output=True, text=True, timeout=60)
     output = run.stdout + run.stderr
     assert run.returncode == 0 and not complaints(output), output
-    assert "Imported 2 cell types" in output
+    assert "Imported 3 cell types" in output
 
 
 def table_rows(result):
@@ -332,6 +335,58 @@ def test_statetable_refusal(tmp_path, capsys, change, message):
     change(result)
     path = saved(tmp_path, result, "th22_tt.json")
     assert_refused(tmp_path, capsys, path, message)
+
+
+# TH23
+def written_th23(tmp_path, result):
+    """The statetable of gemel_th23_1 read back from the library written of `result`."""
+    out = write_library([saved(tmp_path, result, "th23_tt.json")], tmp_path / "gemel_tt.lib")
+    cell = read_liberty(out.read_text()).find("cell", "gemel_th23_1")
+    statetable = cell.find("statetable")
+    rows = [" ".join(row.split()) for row in statetable.attributes["table"].split(",")]
+    return cell, statetable.arguments, rows
+
+
+def test_th23_statetable_reads_back_as_th23(tmp_path):
+    result = th23()
+    cell, arguments, rows = written_th23(tmp_path, result)
+    assert arguments == ["A B C", "IQ"]
+    assert rows == result["statetable"]["table"]
+    assert th23_mismatches(logic.StateTable(("A", "B", "C"), "IQ", rows, "IQ")) == []
+    output = cell.find("pin", "X")
+    assert output.attributes["function"] == "IQ"
+    assert output.attributes["internal_node"] == "IQ"
+    assert sorted(group.attributes["related_pin"] for group in output.groups
+                  if group.kind == "timing") == ["A", "B", "C"]
+
+
+WRONG_TH23_ROWS = [
+    ({"H L L : - : N": "H L L : - : H"}, ["A&!B&!C with IQ=0: 1, TH23 gives 0"]),
+    ({"L L H : - : N": "L L H : - : L"}, ["!A&!B&C with IQ=1: 0, TH23 gives 1"]),
+    # a plain majority gate, the hold devices taken out
+    ({"L L H : - : N": "L L H : - : L", "L H L : - : N": "L H L : - : L",
+      "H L L : - : N": "H L L : - : L"},
+     ["!A&!B&C with IQ=1: 0, TH23 gives 1", "!A&B&!C with IQ=1: 0, TH23 gives 1",
+      "A&!B&!C with IQ=1: 0, TH23 gives 1"]),
+]
+
+
+@pytest.mark.parametrize("changes, wrong", WRONG_TH23_ROWS,
+                         ids=["sets_on_one_input", "resets_with_one_high", "no_hysteresis"])
+def test_th23_wrong_row_is_caught_in_the_written_table(tmp_path, changes, wrong):
+    result = th23()
+    rows = result["statetable"]["table"]
+    result["statetable"]["table"] = [changes.get(row, row) for row in rows]
+    _, _, rows = written_th23(tmp_path, result)
+    assert rows == result["statetable"]["table"]
+    assert th23_mismatches(logic.StateTable(("A", "B", "C"), "IQ", rows, "IQ")) == wrong
+
+
+def test_th23_row_of_two_inputs_refused(tmp_path, capsys):
+    result = th23()
+    result["statetable"]["table"][0] = "L L : - : L"
+    assert_refused(tmp_path, capsys, saved(tmp_path, result, "th23_tt.json"),
+                   r"th23_tt.json: statetable: .*expected 3 input symbols")
 
 
 # LATCHES

@@ -1,6 +1,7 @@
 import pytest
 
 from gemel import logic
+from cases.results import th23_mismatches
 
 MAJ3 = "(A&B) | (A&C) | (B&C)"
 
@@ -81,6 +82,15 @@ def test_th23_as_data_sets_on_a_majority_and_resets_on_all_low():
     # one input high holds either value
     assert table.settle({"A": 1, "B": 0, "C": 0}, 1) == 1
     assert table.settle({"A": 1, "B": 0, "C": 0}, 0) == 0
+
+
+def test_th23_family_sets_on_a_majority_and_resets_only_at_all_low():
+    table = logic.state_table(logic.family_logic("th23"))
+    assert table.inputs == ("A", "B", "C")
+    assert th23_mismatches(table) == []
+    assert table.power_up() == ({"A": 0, "B": 0, "C": 0}, 0)
+    # all low at 0, each majority at 1, each single high input at either
+    assert len(table.reachable()) == 11
 
 
 def test_inverted_output_gives_negative_arcs():

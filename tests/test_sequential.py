@@ -1,3 +1,5 @@
+import itertools
+
 import numpy as np
 import pytest
 
@@ -238,6 +240,50 @@ def test_one_way_arc_is_refused():
 
     with pytest.raises(ValueError, match=r"C: moves X one way only"):
         sequential.characterize(OneWay(), "X")
+
+
+# TH23
+def th23():
+    return logic.state_table(logic.family_logic("th23"))
+
+
+def test_th23_arcs_from_each_side_state_that_moves_x():
+    arcs = {arc["pin"]: arc for arc in logic.state_arcs(th23())}
+    assert sorted(arcs) == ["A", "B", "C"]
+    for pin, arc in arcs.items():
+        first, second = (other for other in "ABC" if other != pin)
+        assert arc["sense"] == "positive_unate"
+        # rising sets X only beside exactly one high input, falling resets it only beside none
+        assert arc["sides"] == {
+            "rise": [{first: 0, second: 1, "IQ": 0}, {first: 1, second: 0, "IQ": 0}],
+            "fall": [{first: 0, second: 0, "IQ": 1}]}
+
+
+def test_th23_runs_meet_each_side_state_at_the_measured_edge():
+    table = th23()
+    slots = sequential.edge_slots(table)
+    for arc in logic.state_arcs(table):
+        pin = arc["pin"]
+        for rise, fall in itertools.product(arc["sides"]["rise"], arc["sides"]["fall"]):
+            levels, measured, outputs = sequential.plan(table, pin, {"rise": rise, "fall": fall})
+            vectors = list(zip(*(levels[other] for other in table.inputs)))
+            assert len(vectors) - 1 <= slots
+            for before, after in zip(vectors, vectors[1:]):
+                assert sum(a != b for a, b in zip(before, after)) == 1
+            for edge, side in (("rise", rise), ("fall", fall)):
+                k, moved = measured[edge], ((0, 1) if edge == "rise" else (1, 0))
+                assert (levels[pin][k], levels[pin][k + 1]) == moved
+                assert (outputs[k], outputs[k + 1]) == moved
+                assert {other: levels[other][k] for other in side if other != "IQ"} == {
+                    other: level for other, level in side.items() if other != "IQ"}
+                assert outputs[k] == side["IQ"]
+
+
+def test_th23_leakage_run_rests_in_all_eleven_states():
+    table = th23()
+    run, positions = sequential.leakage_run(table)
+    assert len(positions) == 11
+    assert sorted(positions) == sorted((table.vector(v), s) for v, s in table.reachable())
 
 
 # CELL FACTS AND DECK

@@ -10,7 +10,8 @@ from gemel import logic
 from gemel.liberty import ResultError, write_library
 from gemel.verilog import main, model_text, udp_rows, write_model
 from gemel.liberty_reader import read_library as read_liberty
-from cases.results import CASES, DICELAT, GOOD, TH22, dicelat, good, saved, th22
+from cases.results import (CASES, DICELAT, GOOD, TH22, dicelat, good, saved, th22, th23,
+                           th23_next)
 
 SPECIFY = re.compile(r"^\s*\((\w+) (=>|-=>) (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
 TH23 = ("H H - : - : H", "H - H : - : H", "- H H : - : H", "L L L : - : L",
@@ -205,8 +206,10 @@ def test_th22_specify_is_the_middle_point_of_each_table():
         assert fall == round(arc["tables"]["fall"]["delay_ns"][3][3], 3)
 
 
-def test_udp_rows_of_th23_as_data():
-    table = logic.StateTable(("A", "B", "C"), "IQ", TH23, "IQ")
+@pytest.mark.parametrize("statetable", [TH23, logic.family_logic("th23")["statetable"]["table"]],
+                         ids=["overlapping", "family"])
+def test_udp_rows_of_th23(statetable):
+    table = logic.StateTable(("A", "B", "C"), "IQ", statetable, "IQ")
     rows = {(levels, present): state for levels, present, state in udp_rows(table)}
     assert rows[("1", "1", "x"), "?"] == 1
     assert rows[("0", "0", "0"), "?"] == 0
@@ -220,6 +223,39 @@ def test_udp_rows_of_th23_as_data():
         for bits in itertools.product(*choices):
             for held in presents:
                 assert table.settle(dict(zip("ABC", bits)), held) == state
+
+
+# Each single high input is held from both states, each pair sets from 0, and each input is the
+# last to fall in one reset.
+TH23_STEPS = [{"A": 1, "B": 0, "C": 0}, {"A": 0}, {"A": 1}, {"C": 1}, {"A": 0}, {"B": 1},
+              {"C": 0}, {"B": 0}, {"B": 1}, {"C": 1}, {"A": 1}, {"B": 0, "C": 0}, {"A": 0},
+              {"C": 1}, {"A": 1, "B": 1}, {"A": 0, "B": 0}, {"C": 0}]
+
+
+@pytest.mark.parametrize("changes, first_wrong", [
+    ({}, None),
+    ({"H L L : - : N": "H L L : - : H"}, 1),  # sets on A alone
+    ({"L L H : - : N": "L L H : - : L"}, 5),  # resets with C high
+], ids=["th23", "sets_on_one_input", "resets_with_one_high"])
+def test_th23_sets_on_a_majority_holds_and_resets_only_at_all_low(tmp_path, changes,
+                                                                   first_wrong):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not on PATH"
+    result = th23()
+    rows = result["statetable"]["table"]
+    result["statetable"]["table"] = [changes.get(row, row) for row in rows]
+    model = write_model(saved(tmp_path, result, "th23_tt.json"), tmp_path / "gemel_th23_1.v")
+    assert sorted(specify_paths(model.read_text())) == ["A", "B", "C"]
+    shown = simulate(tmp_path, model, TH23_STEPS, "gemel_th23_1", ("A", "B", "C"))
+    assert len(shown) == len(TH23_STEPS) + 1
+    assert shown[0] == ("xxx", "x")
+    values, state, wrong = {}, None, []
+    for k, (step, (levels, level)) in enumerate(zip(TH23_STEPS, shown[1:]), start=1):
+        values.update(step)
+        assert levels == "".join(str(values[pin]) for pin in "ABC")
+        state = th23_next(values, state)
+        if level != ("x" if state is None else str(state)):
+            wrong.append(k)
+    assert (wrong[0] if wrong else None) == first_wrong, (wrong, shown)
 
 
 # LATCHES
