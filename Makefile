@@ -165,6 +165,7 @@ test:
 	$(MAKE) antennaref
 	@status=0; $(MAKE) routecheck || status=$$?; \
 	$(MAKE) signoff || status=$$?; \
+	$(PYTHON) -m gemel.delaytable signoff/gemel.toml || status=$$?; \
 	echo "== open items: signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
