@@ -25,7 +25,7 @@ def table_of(run, config="library.toml"):
     return delaytable.rows(delaytable.read_config(path), path, run)
 
 
-@pytest.mark.parametrize("log, pin", [("a_slower.log", "A"), ("b_slower.log", "B")])
+@pytest.mark.parametrize("log, pin", [("a_slower.txt", "A"), ("b_slower.txt", "B")])
 def test_slowest_input_in_both_orders(tmp_path, log, pin):
     table, verdict = table_of(run_folder(tmp_path, {"tt": log, "ss": log}))
     assert verdict == "OPEN"
@@ -36,7 +36,7 @@ def test_slowest_input_in_both_orders(tmp_path, log, pin):
 
 
 def test_ratio_is_ours_over_the_kits(tmp_path, capsys):
-    run = run_folder(tmp_path, {"tt": "a_slower.log", "ss": "b_slower.log"})
+    run = run_folder(tmp_path, {"tt": "a_slower.txt", "ss": "b_slower.txt"})
     table, _ = table_of(run)
     assert table[0]["tt"]["ratio"] == pytest.approx({"maj3_1": 0.8, "dlxtp_1": 0.5})
     assert delaytable.main([str(CASES / "library.toml"), "--run", str(run)]) == 0
@@ -46,11 +46,11 @@ def test_ratio_is_ours_over_the_kits(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("logs, config, says", [
-    ({"tt": "a_slower.log", "ss": "no_kit.log"}, "library.toml", "no maj3_1_kit_tpd_ps"),
-    ({"tt": "a_slower.log", "ss": "a_slower.log"}, "no_bench.toml", "gemel_maj3_1 needs"),
-    ({"tt": "garbled.log", "ss": "a_slower.log"}, "library.toml", "garbled line"),
-    ({"tt": "a_slower.log"}, "library.toml", "ss/command.log"),
-    ({"tt": "tpd_disagrees.log", "ss": "a_slower.log"}, "library.toml", "slowest input A"),
+    ({"tt": "a_slower.txt", "ss": "no_kit.txt"}, "library.toml", "no maj3_1_kit_tpd_ps"),
+    ({"tt": "a_slower.txt", "ss": "a_slower.txt"}, "no_bench.toml", "gemel_maj3_1 needs"),
+    ({"tt": "garbled.txt", "ss": "a_slower.txt"}, "library.toml", "garbled line"),
+    ({"tt": "a_slower.txt"}, "library.toml", "ss/command.log"),
+    ({"tt": "tpd_disagrees.txt", "ss": "a_slower.txt"}, "library.toml", "slowest input A"),
 ])
 def test_missing_or_garbled_figures_fail(tmp_path, capsys, logs, config, says):
     run = run_folder(tmp_path, logs)
@@ -63,6 +63,6 @@ def test_missing_or_garbled_figures_fail(tmp_path, capsys, logs, config, says):
 
 
 def test_missing_report_fails(tmp_path):
-    run = run_folder(tmp_path, {"tt": "a_slower.log", "ss": "a_slower.log"}, report=False)
+    run = run_folder(tmp_path, {"tt": "a_slower.txt", "ss": "a_slower.txt"}, report=False)
     with pytest.raises(delaytable.DelayTableError, match="no sign-off report"):
         table_of(run)

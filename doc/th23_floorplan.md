@@ -35,7 +35,17 @@ the table with the GDS still built from them.
 
 ## Width
 
-Strip 2 gains four columns on th22's, about 0.5 um each at the pitch of th22's strip 2, so the
-cell comes to 13 or 14 sites against the specification's 13 (aim 11). Uncontacted gaps (p4, p5,
-n1/p1) take 0.21 um instead of 0.28 um, and the columns of one input beside each other can share
-a gate contact; both are needed to stay within 13.
+th22's strip 2 ends at x = 3.94 um in a cell of 9 sites. At the least pitch of a contacted gap
+(0.43 um from gate to gate) the four new columns end the diffusion at 5.66 um, so the cell
+fits 13 sites (5.98 um) with 0.18 um to spare and no room for a 14th site's worth of slack.
+Two things decide whether that pitch holds:
+
+- Gate contacts of neighbouring columns 0.43 um apart collide in one row (a poly pad is
+  0.27 um wide and poly.2 asks 0.21 um), so the X, A, B and C columns' contacts must be
+  staggered or moved off the columns.
+- X, the third A, the third B and the second C cross the A and B pins' li1 on their way from
+  the left half, so they need met1 lanes, as y's jumper already does in th22.
+
+Uncontacted gaps (p4, p5, n1/p1) take 0.21 um instead of 0.28 um where their n-row partner has
+no contact either, which is not the case here (n3 and VGND are contacted), so they do not save
+width in this order.
