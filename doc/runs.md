@@ -33,6 +33,23 @@ Wall time is in seconds and the result is the last line of the run.
 | sign-off, whole | `signoff run signoff/gemel.toml -v` (after `make`, `make block`) | e5cf1e9, before commit | 8 | 23 | SIGNOFF OPEN gemel: 12 passed (lef 9 of 9 with the antenna lines, rebuilt 8 of 8); open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | acb0463 | 8 | 524 | exit 0; 454 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them, arcs 112 of 112), open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 28eb77c | 8 | 469 | exit 0; 454 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them), open: spec |
+| CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | b598e21 | 8 | 562 | exit 0; 476 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them), open: spec; the delay table below |
+
+## Delay beside the kit's cells
+
+`make test` prints this table after sign-off (`python -m gemel.delaytable`, from the kitcmp
+benches' logs of `signoff run signoff/gemel.toml`). The copy is from the CI run at b598e21.
+Delays are in ps; a tpd is the mean of rise and fall from the slowest input, for the latch the
+slower of D to Q and GATE to Q, and each ratio is ours over the kit's cell in the same bench.
+
+| cell | slowest input tt | tpd tt | slowest input ss | tpd ss | maj3_1 tt | maj3_1 ss | dlxtp_1 tt | dlxtp_1 ss | over maj3_1 tt | over maj3_1 ss | over dlxtp_1 tt | over dlxtp_1 ss |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| gemel_maj3_1 | B | 327.1 | B | 539.0 | 333.7 | 547.2 | 361.0 | 582.0 | 0.980 | 0.985 | 0.906 | 0.926 |
+| gemel_th22_1 | B | 346.8 | B | 570.5 | 333.7 | 547.2 | 361.0 | 582.0 | 1.039 | 1.042 | 0.961 | 0.980 |
+| gemel_dicelat_1 | D | 442.2 | D | 714.9 | 333.7 | 547.2 | 361.0 | 582.0 | 1.325 | 1.306 | 1.225 | 1.228 |
+
+The latch's ratio over dlxtp_1 here is tpd over tpd, and dlxtp_1's tpd is its GATE to Q; the
+specification's d_q_ratio sets D to Q beside D to Q (1.254 and 1.289).
 
 ## Cells
 
