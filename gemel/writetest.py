@@ -7,8 +7,8 @@ from pathlib import Path
 
 from gemel import logic, topologies
 from gemel.characterize import grid, measure
-from gemel.characterize.deck import (DeckError, nodes_present, signoff_environment,
-                                     subckt_ports)
+from gemel.characterize.deck import (DeckError, nodes_present, read_netlist,
+                                     signoff_environment, subckt_ports)
 from gemel.characterize.ngspice import Session, SessionError
 
 KIT = "sky130_fd_sc_hd__"
@@ -171,10 +171,7 @@ def report(found, vdd):
 # DECK
 def kit_subckt(library, cell):
     """A cell's .subckt as the kit's spice library writes it."""
-    try:
-        text = Path(library).read_text()
-    except OSError as err:
-        raise WriteTestError(f"cannot read {library}: {err}") from None
+    text = read_netlist(library)
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text,
                       re.M | re.I | re.S)
     if not match:

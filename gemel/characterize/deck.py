@@ -20,12 +20,16 @@ def models_path():
     return path
 
 
+def read_netlist(path):
+    try:
+        return Path(path).read_text()
+    except OSError as err:
+        raise DeckError(f"cannot read {path}: {err}") from None
+
+
 def subckt_ports(netlist, cell):
     """The port list of CELL's .subckt line in a flat netlist."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as err:
-        raise DeckError(f"cannot read {netlist}: {err}") from None
+    text = read_netlist(netlist)
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
     if not match:
         raise DeckError(f"{netlist}: no .subckt {cell}")
@@ -34,10 +38,7 @@ def subckt_ports(netlist, cell):
 
 def nodes_present(netlist, cell, nodes):
     """Fail unless CELL's subcircuit in the netlist has a net of each name in `nodes`."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as err:
-        raise DeckError(f"cannot read {netlist}: {err}") from None
+    text = read_netlist(netlist)
     body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.M | re.I | re.S)
     if not body:
         raise DeckError(f"{netlist}: no .subckt {cell} closed by .ends")
