@@ -21,11 +21,12 @@ check and fault not met yet stands on `signoff/pending`.
     make          builds the library: GDS and LEF of every cell, the netlists that
                   `signoff extract` writes, and the characterised views (Liberty at tt and
                   ss in build/lib/, a Verilog model of each cell in build/verilog/)
-    make test     runs pytest, builds the library, counts pin access, runs the latch's write
-                  test and its setup check, routes the tmr4 block, compares kitcmp's figures
-                  with the Liberty tables (build/reports/kitref*.md) and the LEF's antenna
-                  areas with the extraction (build/reports/antennaref*.md), runs the routing
-                  check and `signoff run signoff/gemel.toml` whole, and prints signoff/pending
+    make test     runs pytest, builds the library, counts pin access, runs the latch's setup
+                  check, routes the tmr4 block, compares kitcmp's figures with the Liberty
+                  tables (build/reports/kitref*.md) and the LEF's antenna areas with the
+                  extraction (build/reports/antennaref*.md), runs the routing check and
+                  `signoff run signoff/gemel.toml` whole, and prints the delay table and
+                  signoff/pending
 
 Both start by building the project's venv (.venv) from pyproject.toml when it is missing or
 older than pyproject.toml. `make BASE_PYTHON=/path/to/python3` picks the interpreter it is built
@@ -83,6 +84,20 @@ may otherwise swap one for the other. Note that
 `global_connect` skips dont_touch instances, which leaves their supply pins open: lift the flag
 around it, as blocks/connect_power.tcl does after the PDN. Our cells carry footprints of their
 own (gemel_maj3, gemel_th22, gemel_dicelat) for the same reason.
+
+## The tmr4 block
+
+tmr4 (blocks/tmr4/) is a triplicated 4-bit register: twelve gemel_dicelat_1, four gemel_maj3_1
+voters and a gemel_th22_1 completion tree, placed and routed by ORFS on a fixed core of seven
+rows of 54 sites. The acknowledge of the three enables, a gemel_th23_1, comes with that cell.
+`make test` runs it and reports four things:
+
+| check | command | what it reports |
+|---|---|---|
+| routed at the fixed utilisation | `make block`, `make routecheck` | placed utilisation against spec/routing.toml's floor, route violations |
+| pin access | `make routecheck` | pins with no access point or accessed with a violation (none allowed) |
+| access points | `make routecheck`, `make access` | each gemel pin's on-track access points in the block and alone in a row, against the target of 3 (stretch 4) |
+| delay beside the kit | `signoff run signoff/gemel.toml`, then `python -m gemel.delaytable` | each cell's slowest input and its delay beside sky130_fd_sc_hd__maj3_1 and sky130_fd_sc_hd__dlxtp_1 at tt and ss |
 
 `make block` runs tmr4 (`FLOW_HOME` must name ORFS's flow folder) into build/blocks/tmr4/.
 `make routecheck` judges what sign-off does not: placed utilisation, router and pin-access
