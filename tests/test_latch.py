@@ -191,3 +191,47 @@ def test_a_held_output_that_glitched_is_not_steady():
     data["v(q)"][3] = 0.5 * VDD
     assert bench.holds(data, 0, 0.9e-9)[0]
     assert bench.holds(data, 0, 0.9e-9, steady=True) == (False, "v(q)", pytest.approx(0.9))
+
+
+# QUIET EDGES
+class QuietWaves:
+    def quiet_edge(self, k, pin, supply):
+        return {"edge": k, "pin": pin}
+
+
+class QuietBench(latch.Bench):
+    """A latch bench whose runs return the index of each edge in place of its energy."""
+
+    def __init__(self):
+        facts = logic.family_logic("dicelat")
+        self.inputs = tuple(facts["inputs"])
+        self.data, self.enable = facts["latch"]["data_in"], facts["latch"]["enable"]
+        self.table = logic.state_table(facts)
+        self.output = facts["output"]
+        self.step = grid.STEP_S
+        self.levels = None
+
+    def run(self, levels, outputs, slew_ns, load_pf, vectors, windows, step=None):
+        self.levels = levels
+        assert len(windows) == len(levels[self.enable]) - 1 == len(outputs) - 1
+        return QuietWaves()
+
+    def rests(self, waves, node, outputs):
+        pass
+
+
+def test_the_enables_energy_is_its_second_pulse_with_the_data_steady():
+    """A data pulse while the enable is low leaves a write stack's inner node to be charged at
+    the enable's next rise, so the edges measured follow a whole pulse with the data still."""
+    bench = QuietBench()
+    found = bench.quiet_edges(grid.SLEWS_NS[0])
+    enable, data = bench.levels[bench.enable], bench.levels[bench.data]
+    last_data_edge = max(k for k in range(len(data) - 1) if data[k] != data[k + 1])
+    measured = {edge: found[bench.enable][edge]["edge"] for edge in ("rise", "fall")}
+    assert (enable[measured["rise"]], enable[measured["rise"] + 1]) == (0, 1)
+    assert (enable[measured["fall"]], enable[measured["fall"] + 1]) == (1, 0)
+    first_rise = min(k for k in range(last_data_edge, len(enable) - 1)
+                     if (enable[k], enable[k + 1]) == (0, 1))
+    assert last_data_edge < first_rise < min(measured.values())
+    assert {found[bench.data][edge]["edge"] for edge in ("rise", "fall")} <= set(
+        range(last_data_edge + 1))
