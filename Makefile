@@ -1,4 +1,4 @@
-CELLS = gemel_maj3_1 gemel_th22_1 gemel_dicelat_1
+CELLS = gemel_maj3_1 gemel_th22_1 gemel_th23_1 gemel_dicelat_1
 LATCHES = gemel_dicelat_1
 CELL ?= gemel_maj3_1
 

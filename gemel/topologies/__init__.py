@@ -1,7 +1,7 @@
 """Topology tables: one module a cell family (devices, placement and wiring)."""
 import importlib
 
-FAMILIES = ("maj3", "th22", "dicelat")
+FAMILIES = ("maj3", "th22", "th23", "dicelat")
 
 
 def load(family):

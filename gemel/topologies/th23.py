@@ -1,0 +1,306 @@
+from gemel import strip, tech, topologies
+from gemel.strip import Column, Gap
+
+# TH23 with hysteresis on the inner node y (cells/th23.cdl), and an output inverter. Two strips,
+# left to right, each column an n and a p device of one gate:
+#
+#     inverter:  X | y | VGND/VPWR
+#     logic:     y/q | X | n3/y | A | VGND/p4 | B | n3/p5 | C | VGND/VPWR | A | n1/p1 | B | y/q
+#                | C | n2/p2 | A | VGND/VPWR | B | n2/p2
+#
+# The X column holds the hysteresis devices MNF and MPF. The B gates are joined by a poly strap
+# above the lowered p-row; A and C run on li1 lanes in the channel, whose track crossings are
+# their pins' access points:
+#     low lane    0.765 .. 0.935   n3 from its first gap to its second; C, on met1 track 0.85
+#     gate row    1.105 .. 1.275   gate contacts; y from the inverter's gate to its met1
+#     high lane   1.445 .. 1.615   X back to its column; A, on met1 track 1.53
+# y runs on met1 track 0.51 over the n contacts and rises to its p contact; n2 takes the same
+# track further right. q and p2 run on li1 above the p-row, so the VPWR contacts under them reach
+# the rail on met1. Every met1 shape is an obstruction in the LEF.
+#
+# Without MNF and MPF (a static majority gate) the X column is not drawn: its n-row is cut and
+# its p-row is plain diffusion, which joins y and q.
+
+FAMILY = "th23"
+PORTS = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"]
+DIRECTIONS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT",
+              "VGND": "INOUT", "VNB": "INOUT", "VPB": "INOUT", "VPWR": "INOUT"}
+USES = {"A": "SIGNAL", "B": "SIGNAL", "C": "SIGNAL", "X": "SIGNAL",
+        "VGND": "GROUND", "VNB": "GROUND", "VPB": "POWER", "VPWR": "POWER"}
+
+SITES = 13
+L = strip.L
+C = tech.rule("licon.1")
+W = 0.42                       # every first-stage device
+W_OUT_N, W_OUT_P = 0.65, 1.0   # output stage
+P_LOW = 1.705                  # logic p-row, low enough for the B strap above it
+HYSTERESIS = ("MNF", "MPF")
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def parameters():
+    return dict(w_n=W, w_p=W, w_out_n=W_OUT_N, w_out_p=W_OUT_P, fingers=1)
+
+
+DRIVES = {1: parameters()}
+
+
+def resolve(drive):
+    params = topologies.parameter_set(FAMILY, DRIVES, drive)
+    if (params["w_n"], params["w_p"]) != (W, W):
+        raise ValueError(f"{FAMILY}: the first stage is drawn at W {W} only")
+    if params["fingers"] != 1:
+        raise ValueError(f"{FAMILY}: an output stage of {params['fingers']} fingers is not drawn")
+    if (params["w_out_n"], params["w_out_p"]) != (W_OUT_N, W_OUT_P):
+        raise ValueError(f"{FAMILY}: the output stage is drawn at W {W_OUT_N}/{W_OUT_P} only")
+    return params
+
+
+def devices(drive):
+    params = resolve(drive)
+
+    def dev(name, model, d, g, s, b, w):
+        return dict(name=name, model=model, d=d, g=g, s=s, b=b, w=w, l=L)
+    return [
+        dev("MNA1", NFET, "n1", "A", "VGND", "VNB", W),
+        dev("MNB1", NFET, "y", "B", "n1", "VNB", W),
+        dev("MNA2", NFET, "n2", "A", "VGND", "VNB", W),
+        dev("MNB2", NFET, "n2", "B", "VGND", "VNB", W),
+        dev("MNC", NFET, "y", "C", "n2", "VNB", W),
+        dev("MNF", NFET, "y", "X", "n3", "VNB", W),
+        dev("MNA3", NFET, "n3", "A", "VGND", "VNB", W),
+        dev("MNB3", NFET, "n3", "B", "VGND", "VNB", W),
+        dev("MNC3", NFET, "n3", "C", "VGND", "VNB", W),
+        dev("MPA1", PFET, "p1", "A", "VPWR", "VPB", W),
+        dev("MPB1", PFET, "q", "B", "p1", "VPB", W),
+        dev("MPA2", PFET, "p2", "A", "VPWR", "VPB", W),
+        dev("MPB2", PFET, "p2", "B", "VPWR", "VPB", W),
+        dev("MPC", PFET, "q", "C", "p2", "VPB", W),
+        dev("MPF", PFET, "y", "X", "q", "VPB", W),
+        dev("MPC3", PFET, "p5", "C", "VPWR", "VPB", W),
+        dev("MPB3", PFET, "p4", "B", "p5", "VPB", W),
+        dev("MPA3", PFET, "y", "A", "p4", "VPB", W),
+        dev("MNX", NFET, "X", "y", "VGND", "VNB", params["w_out_n"]),
+        dev("MPX", PFET, "X", "y", "VPWR", "VPB", params["w_out_p"]),
+    ]
+
+
+def hysteresis(drive):
+    """True when the table holds MNF and MPF, False when it holds neither."""
+    names = {device["name"] for device in devices(drive)}
+    present = [name in names for name in HYSTERESIS]
+    if any(present) != all(present):
+        raise ValueError(f"{FAMILY}: MNF and MPF are drawn together or not at all")
+    return all(present)
+
+
+# HEIGHTS (um)
+N_LICON = (0.335, 0.505)       # logic n contacts; li1 takes li.5 along, up to 0.585
+M1_LOW = (0.41, 0.58)          # mcons on the n contacts, one m1.2 above the VGND rail
+T1_LANE = (0.425, 0.565)
+P_LICON = (1.865, 2.035)       # logic p contacts; li1 takes li.5 along, down to 1.785
+LOW_LANE = (0.765, 0.935)
+GATE_ROW = (1.105, 1.275)      # 15 nm above the kit's band, so that the npc is widened to match
+HIGH_LANE = (1.445, 1.615)
+TOP_LANE = (2.295, 2.465)      # q and p2, one li.3 below the li1 rail
+INVERTER_ROW = (1.075, 1.245)  # licon.9 + psdm.5a below the 1.0 um p-row
+STRIP1_RAIL_N = 0.38           # strip 1's VGND contact, licon.5c inside its row's end
+STRIP1_RAIL_P = 2.0            # strip 1's VPWR contact, clear of the high lane
+NPC = (0.975, 1.375)
+
+# X (um)
+INVERTER_LICON = 0.57          # left edge of the inverter's gate licon, li.3 clear of the X pin
+Y_DROP = 0.95                  # y leaves the gate row for met1 here
+B_PIN = (5.205, 5.835)         # B's li1 over tracks 5.29 and 5.75
+LOGIC_X0 = 1.085               # strip 2's diffusion, difftap.3 from strip 1's
+
+# Gap widths of the logic strip after each column, chosen so that neighbouring gate pads keep
+# poly.2 and li.3 and that n3's and C's low-lane risers keep li.3.
+LOGIC_GAPS = [0.35, 0.28, 0.405, 0.35, 0.27, 0.28, 0.35, 0.35]
+
+
+def strips(params, with_x):
+    inverter = strip.place([Gap("X", "X"), Gap("VGND", "VPWR")],
+                           [Column("y", params["w_out_n"], params["w_out_p"])],
+                           x0=tech.rule("difftap.3") / 2)
+    strip.move_contact(inverter, 1, tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH)
+    low = dict(p_bottom=P_LOW)
+    nets = [("y", "q"), ("n3", "y"), ("VGND", "p4"), ("n3", "p5"), ("VGND", "VPWR"),
+            ("n1", "p1"), ("y", "q"), ("n2", "p2"), ("VGND", "VPWR"), ("n2", "p2")]
+    contacts = {2: ("n",), 3: ("n",), 5: ()}
+    gaps = []
+    for k, (n, p) in enumerate(nets):
+        width = LOGIC_GAPS[k - 1] if 0 < k < len(nets) - 1 else None
+        gaps.append(Gap(n if (k or with_x) else None, p,
+                        contacts=contacts.get(k, strip.ROWS), width=width))
+    columns = [Column("X", W if with_x else None, W, **low)]
+    columns += [Column(g, W, W, **low) for g in "ABCABCAB"]
+    logic = strip.place(gaps, columns, x0=LOGIC_X0)
+    # n3's second contact against its left gate, li.3 from C's riser
+    strip.move_contact(logic, 3, logic.gate_x[2] + L + tech.rule("licon.11") + C / 2)
+    return inverter, logic
+
+
+def layout(drive):
+    """Shapes beyond the template: {layer: [(net, box)]}, labels, sites, signal pins."""
+    params = resolve(drive)
+    with_x = hysteresis(drive)
+    s = {k: [] for k in ("diff", "poly", "licon1", "npc", "li1", "mcon", "met1")}
+
+    def add(layer, box, net=None):
+        s[layer].append((net, tuple(round(v, 4) for v in box)))
+
+    inverter, logic = strips(params, with_x)
+    h = C / 2
+    li5 = tech.rule("li.5")
+    enc, enc_a = tech.rule("licon.8"), tech.rule("licon.8a")
+    m14, m15 = tech.rule("m1.4"), tech.rule("m1.5")
+    endcap = tech.rule("poly.8")
+
+    def mcon(net, x, y_lo, across=True):
+        """An mcon and its met1 pad, m1.5 across (in x) or along (in y)."""
+        add("mcon", (x - h, y_lo, x + h, y_lo + C), net)
+        wide_x, wide_y = (m15, m14) if across else (m14, m15)
+        add("met1", (x - h - wide_x, y_lo - wide_y, x + h + wide_x, y_lo + C + wide_y), net)
+
+    # DIFFUSION
+    for placement in (inverter, logic):
+        for _, box in strip.diffusion(placement):
+            add("diff", box)
+
+    # GATES
+    x_inv = inverter.gate_x[0]
+    x_x, x_rail1 = inverter.contact_x
+    gap_x = logic.contact_x
+    centre = [logic.gate_centre(k) for k in range(len(logic.columns))]
+    strap_lo = P_LOW + W + endcap + tech.rule("poly.2")
+    strap = (strap_lo, strap_lo + L)
+    b_columns = [k for k, column in enumerate(logic.columns) if column.gate == "B"]
+    extend = {k: (strip.N_BOTTOM - endcap, strap[1]) for k in b_columns}
+    for k, (net, box) in enumerate(strip.gates(logic, extend)):
+        if k == 0 and not with_x:
+            continue                     # no gate: the p diffusion joins y and q
+        add("poly", box, net)
+    add("poly", (logic.gate_x[b_columns[0]], strap[0], logic.gate_x[b_columns[-1]] + L, strap[1]),
+        "B")
+    for net, box in strip.gates(inverter):
+        add("poly", box, net)
+    i_licon = (INVERTER_LICON, INVERTER_ROW[0], INVERTER_LICON + C, INVERTER_ROW[1])
+    add("poly", (x_inv, INVERTER_ROW[0] - enc_a, i_licon[2] + enc, INVERTER_ROW[1] + enc_a), "y")
+    add("licon1", i_licon, "y")
+
+    # GATE CONTACTS
+    # Every logic gate contact but B's first two, each with li1 along the row (li.5) so that the
+    # lanes above and below keep li.3.
+    pads = {}
+    for k, column in enumerate(logic.columns):
+        if (k == 0 and not with_x) or k in b_columns[:2]:
+            continue
+        x = centre[k]
+        add("licon1", (x - h, GATE_ROW[0], x + h, GATE_ROW[1]), column.gate)
+        add("poly", (x - h - enc, GATE_ROW[0] - enc_a, x + h + enc, GATE_ROW[1] + enc_a),
+            column.gate)
+        add("li1", (x - h - li5, GATE_ROW[0], x + h + li5, GATE_ROW[1]), column.gate)
+        pads[k] = x
+    add("npc", (min(pads.values()) - h - tech.rule("licon.15"), NPC[0],
+                max(pads.values()) + h + tech.rule("licon.15"), NPC[1]))
+
+    # DIFFUSION CONTACTS
+    n_centre = [(N_LICON[0] + N_LICON[1]) / 2]
+    p_centre = [(P_LICON[0] + P_LICON[1]) / 2]
+    x_n = strip.contact_stack(inverter, 0, "n", anchor="low")
+    x_p = strip.contact_stack(inverter, 0, "p", anchor="low")
+    contacts = [(inverter, 0, "n", x_n), (inverter, 0, "p", x_p),
+                (inverter, 1, "n", strip.contact_at(inverter, 1, "n", [STRIP1_RAIL_N])),
+                (inverter, 1, "p", strip.contact_at(inverter, 1, "p", [STRIP1_RAIL_P]))]
+    for k, gap in enumerate(logic.gaps):
+        for row, net, centres in (("n", gap.n, n_centre), ("p", gap.p, p_centre)):
+            if net is not None and row in gap.contacts:
+                contacts.append((logic, k, row, strip.contact_at(logic, k, row, centres)))
+    for placement, k, row, centres in contacts:
+        for net, box in strip.licons(placement, k, row, centres):
+            add("licon1", box, net)
+
+    def n_contact(k, net, top=None):
+        add("li1", (gap_x[k] - h, N_LICON[0] - li5, gap_x[k] + h, top or N_LICON[1] + li5), net)
+
+    def p_contact(k, net, top=None):
+        add("li1", (gap_x[k] - h, P_LICON[0] - li5, gap_x[k] + h, top or P_LICON[1] + li5), net)
+
+    # INVERTER: X on the first li1 track, its rail contacts, y from its gate
+    add("li1", (x_x - 0.115, x_n[0] - h, x_x + 0.055, x_p[-1] + h), "X")
+    for cy in x_n + x_p:
+        add("li1", (x_x - h - li5, cy - h, x_x + h + li5, cy + h), "X")
+    add("li1", (x_rail1 - h, -0.085, x_rail1 + h, STRIP1_RAIL_N + h + li5), "VGND")
+    add("li1", (x_rail1 - h, STRIP1_RAIL_P - h - li5, x_rail1 + h, 2.805), "VPWR")
+    add("li1", (i_licon[0] - li5, INVERTER_ROW[0], Y_DROP + h, GATE_ROW[1]), "y")
+
+    # RAILS OF THE LOGIC STRIP
+    # VGND contacts reach the li1 rail; the VPWR contacts under the top lane reach the met1 rail.
+    for k in (2, 4, 8):
+        n_contact(k, "VGND")
+        add("li1", (gap_x[k] - h, -0.085, gap_x[k] + h, N_LICON[1]), "VGND")
+    for k in (4, 8):
+        p_contact(k, "VPWR")
+        mcon("VPWR", gap_x[k], P_LICON[0], across=False)
+        add("met1", (gap_x[k] - h - m14, P_LICON[0], gap_x[k] + h + m14, 2.48), "VPWR")
+
+    # Y: the gate row to met1 at Y_DROP, met1 along track 0.51 over its n contacts, up to its p
+    # contact
+    mcon("y", Y_DROP, GATE_ROW[0])
+    add("met1", (Y_DROP - h - m15, T1_LANE[0], Y_DROP + h + m15, GATE_ROW[1]), "y")
+    y_end = gap_x[6]
+    for k in ((0, 6) if with_x else (6,)):
+        n_contact(k, "y")
+        mcon("y", gap_x[k], M1_LOW[0])
+    add("met1", (Y_DROP - h - m15, T1_LANE[0], y_end + h + m15, T1_LANE[1]), "y")
+    p_contact(1, "y")
+    mcon("y", gap_x[1], P_LICON[0], across=False)
+    add("met1", (gap_x[1] - h - m14, T1_LANE[0], gap_x[1] + h + m14, P_LICON[1]), "y")
+
+    # N2: met1 on track 0.51
+    for k in (7, 9):
+        n_contact(k, "n2")
+        mcon("n2", gap_x[k], M1_LOW[0])
+    add("met1", (gap_x[7] - h - m15, T1_LANE[0], gap_x[9] + h + m15, T1_LANE[1]), "n2")
+
+    # N3: the low lane between its two contacts
+    for k in (1, 3):
+        n_contact(k, "n3", top=LOW_LANE[1])
+    add("li1", (gap_x[1] - h, LOW_LANE[0], gap_x[3] + h, LOW_LANE[1]), "n3")
+
+    # Q AND P2: the top lane
+    for k, net in ((0, "q"), (6, "q"), (7, "p2"), (9, "p2")):
+        p_contact(k, net, top=TOP_LANE[1])
+    add("li1", (gap_x[0] - h, TOP_LANE[0], gap_x[6] + h, TOP_LANE[1]), "q")
+    add("li1", (gap_x[7] - h, TOP_LANE[0], gap_x[9] + h, TOP_LANE[1]), "p2")
+
+    # X BACK TO ITS COLUMN
+    if with_x:
+        add("li1", (x_x - 0.115, HIGH_LANE[0], centre[0] + h, HIGH_LANE[1]), "X")
+        add("li1", (centre[0] - h, GATE_ROW[0], centre[0] + h, HIGH_LANE[1]), "X")
+
+    # A: the high lane from its first column to past its last
+    a_columns = [k for k, column in enumerate(logic.columns) if column.gate == "A"]
+    for k in a_columns:
+        add("li1", (centre[k] - h, GATE_ROW[0], centre[k] + h, HIGH_LANE[1]), "A")
+    a_end = tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 10 + h
+    add("li1", (centre[a_columns[0]] - h, HIGH_LANE[0], a_end, HIGH_LANE[1]), "A")
+
+    # C: the low lane between its columns
+    c_columns = [k for k, column in enumerate(logic.columns) if column.gate == "C"]
+    for k in c_columns:
+        add("li1", (centre[k] - h, LOW_LANE[0], centre[k] + h, GATE_ROW[1]), "C")
+    add("li1", (centre[c_columns[0]] - h, LOW_LANE[0], centre[c_columns[-1]] + h, LOW_LANE[1]),
+        "C")
+
+    # B: the last column's contact and li1 over two tracks
+    add("li1", (B_PIN[0], GATE_ROW[0], B_PIN[1], HIGH_LANE[1]), "B")
+
+    labels = [("li1.label", "X", (x_x - 0.03, 1.53)),
+              ("li1.label", "A", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 5, 1.53)),
+              ("li1.label", "B", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 11, 1.53)),
+              ("li1.label", "C", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 6, 0.85))]
+    return dict(sites=SITES, shapes=s, labels=labels, pins=("A", "B", "C", "X"))
