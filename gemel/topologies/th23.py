@@ -119,6 +119,10 @@ LOGIC_X0 = 1.085               # strip 2's diffusion, difftap.3 from strip 1's
 # Gap widths of the logic strip after each column, chosen so that neighbouring gate pads keep
 # poly.2 and li.3 and that n3's and C's low-lane risers keep li.3.
 LOGIC_GAPS = [0.35, 0.28, 0.405, 0.35, 0.27, 0.28, 0.35, 0.35]
+# The last A and B gate licons sit 30 nm right of their columns, so that C's second pad can
+# reach over the crossing at x 4.37.
+PAD_SHIFT = {7: 0.03, 8: 0.03}
+PAD_REACH = {6: 0.03}
 
 
 def strips(params, with_x):
@@ -198,11 +202,12 @@ def layout(drive):
     for k, column in enumerate(logic.columns):
         if (k == 0 and not with_x) or k in b_columns[:2]:
             continue
-        x = centre[k]
+        x = centre[k] + PAD_SHIFT.get(k, 0.0)
         add("licon1", (x - h, GATE_ROW[0], x + h, GATE_ROW[1]), column.gate)
         add("poly", (x - h - enc, GATE_ROW[0] - enc_a, x + h + enc, GATE_ROW[1] + enc_a),
             column.gate)
-        add("li1", (x - h - li5, GATE_ROW[0], x + h + li5, GATE_ROW[1]), column.gate)
+        add("li1", (x - h - li5, GATE_ROW[0], x + h + li5 + PAD_REACH.get(k, 0.0), GATE_ROW[1]),
+            column.gate)
         pads[k] = x
     add("npc", (min(pads.values()) - h - tech.rule("licon.15"), NPC[0],
                 max(pads.values()) + h + tech.rule("licon.15"), NPC[1]))
@@ -285,7 +290,7 @@ def layout(drive):
     # A: the high lane from its first column to past its last
     a_columns = [k for k, column in enumerate(logic.columns) if column.gate == "A"]
     for k in a_columns:
-        add("li1", (centre[k] - h, GATE_ROW[0], centre[k] + h, HIGH_LANE[1]), "A")
+        add("li1", (pads[k] - h, GATE_ROW[0], pads[k] + h, HIGH_LANE[1]), "A")
     a_end = tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 10 + h
     add("li1", (centre[a_columns[0]] - h, HIGH_LANE[0], a_end, HIGH_LANE[1]), "A")
 
