@@ -28,6 +28,7 @@ def test_undrawn_drive_and_family_are_refused():
 
 @pytest.mark.parametrize("cell, pins", [("gemel_maj3_1", {"A", "B", "C", "X"}),
                                         ("gemel_th22_1", {"A", "B", "X"}),
+                                        ("gemel_th23_1", {"A", "B", "C", "X"}),
                                         ("gemel_dicelat_1", {"D", "GATE", "Q"})])
 def test_every_signal_pin_reaches_the_minimum_of_track_crossings(tmp_path, cell, pins):
     gds = pcell.write_gds(cell, str(tmp_path / f"{cell}.gds"))
@@ -44,6 +45,36 @@ def test_parameters_the_layout_cannot_draw_are_refused():
         table.layout(dict(params, fingers=2))
     with pytest.raises(ValueError, match="first stage is drawn at W 0.42"):
         table.layout(dict(params, w_n=0.5))
+
+
+TH23_DEVICES = topologies.load("th23").devices(1)
+
+
+def _without(names, rename=None):
+    rename = rename or {}
+    return [dict(d, d=rename.get(d["d"], d["d"]), s=rename.get(d["s"], d["s"]))
+            for d in TH23_DEVICES if d["name"] not in names]
+
+
+def test_th23_draws_both_hysteresis_devices_or_neither(monkeypatch):
+    table = topologies.load("th23")
+    monkeypatch.setattr(table, "devices", lambda drive: _without({"MNF"}))
+    with pytest.raises(ValueError, match="MNF and MPF are drawn together"):
+        table.layout(1)
+    monkeypatch.setattr(table, "devices", lambda drive: _without({"MPF"}, {"q": "y"}))
+    with pytest.raises(ValueError, match="MNF and MPF are drawn together"):
+        table.layout(1)
+
+
+def test_th23_without_hysteresis_leaves_out_the_x_column(monkeypatch):
+    table = topologies.load("th23")
+    drawn = table.layout(1)["shapes"]
+    assert any(net == "X" for net, _ in drawn["poly"])
+    monkeypatch.setattr(table, "devices", lambda drive: _without({"MNF", "MPF"}, {"q": "y"}))
+    static = table.layout(1)["shapes"]
+    assert not any(net == "X" for net, _ in static["poly"])
+    assert len(static["poly"]) == len(drawn["poly"]) - 2     # the X gate and its pad
+    assert len(static["licon1"]) == len(drawn["licon1"]) - 2     # its gate and y's n contact
 
 
 def test_the_latch_refuses_what_its_layout_cannot_draw():

@@ -9,12 +9,12 @@ from gemel.strip import Column, Gap
 #                | C | n2/p2 | A | VGND/VPWR | B | n2/p2
 #
 # The X column holds the hysteresis devices MNF and MPF. The B gates are joined by a poly strap
-# above the lowered p-row; A and C run on li1 lanes in the channel, whose track crossings are
-# their pins' access points:
-#     low lane    0.765 .. 0.935   n3 from its first gap to its second; C, on met1 track 0.85
-#     gate row    1.105 .. 1.275   gate contacts; y from the inverter's gate to its met1
-#     high lane   1.445 .. 1.615   X back to its column; A, on met1 track 1.53
-# y runs on met1 track 0.51 over the n contacts and rises to its p contact; n2 takes the same
+# above the lowered p-row. A and C run on li1 lanes in the channel, and the lanes' track
+# crossings are their pins' access points:
+#     low lane    0.765 .. 0.935   n3 between its two gaps, and C (met1 track 0.85)
+#     gate row    1.105 .. 1.275   gate contacts, and y from the inverter's gate to its met1
+#     high lane   1.445 .. 1.615   X back to its column, and A (met1 track 1.53)
+# y runs on met1 track 0.51 over its n contacts and rises to its p contact, and n2 takes the same
 # track further right. q and p2 run on li1 above the p-row, so the VPWR contacts under them reach
 # the rail on met1. Every met1 shape is an obstruction in the LEF.
 #
@@ -110,7 +110,7 @@ STRIP1_RAIL_N = 0.38           # strip 1's VGND contact, licon.5c inside its row
 STRIP1_RAIL_P = 2.0            # strip 1's VPWR contact, clear of the high lane
 NPC = (0.975, 1.375)
 
-# X (um)
+# POSITIONS ALONG THE ROW (um)
 INVERTER_LICON = 0.57          # left edge of the inverter's gate licon, li.3 clear of the X pin
 Y_DROP = 0.95                  # y leaves the gate row for met1 here
 B_PIN = (5.205, 5.835)         # B's li1 over tracks 5.29 and 5.75

@@ -1,51 +1,59 @@
-# Floorplan of the TH23 gate (plan)
+# Floorplan of the TH23 gate
 
 gemel_th23_1 (cells/th23.cdl) holds its state on the inner node y = !X. Its pull-down is the
 majority mirror A.B + C.(A+B) beside MNF (gated by X) over A||B||C, and its pull-up is
-A'.B'.C' beside MPF (gated by X) over the mirror A'.B' + C'.(A'+B'). The layout is not drawn
-yet; this note records the column order we intend to draw, so that the layout starts from the
-mirror cells' drawing (gemel/topologies/mirror.py).
+A'.B'.C' beside MPF (gated by X) over the mirror A'.B' + C'.(A'+B'). The layout is drawn by
+gemel/topologies/th23.py on the strip routine, in 13 sites.
 
-## One column order for both rows
+## Column order
 
-The mirror part is maj3's strip 2 with C as its third input, except that its p-row ends on q,
-the node between MPF and the p mirror, where maj3's ends on y. The hysteresis devices and the
-A'.B'.C' stack follow it in the same strip, each column holding an n and a p device of one gate:
+The output inverter has a strip of its own on the left. Every logic device sits in a second
+strip of nine columns, each column an n and a p device of one gate:
 
-    strip 1:  X | y (inverter) | VGND/VPWR | B | n2/p2
-    strip 2:  y/q | C | n2/p2 | A | VGND/VPWR | A | n1/p1 | B | y/q | X | n3/y | A | VGND/p4
-              | B | n3/p5 | C | VGND/VPWR
+    inverter:  X | y | VGND/VPWR
+    logic:     y/q | X | n3/y | A | VGND/p4 | B | n3/p5 | C | VGND/VPWR | A | n1/p1 | B | y/q
+               | C | n2/p2 | A | VGND/VPWR | B | n2/p2
 
-(gaps as n-row/p-row nets, columns by gate net). n1/p1, p4 and p5 are inner nodes with no
-contact. Every device of cells/th23.cdl has its place: MNF and MPF share the X column, MNA3 and
-MPA3 the next A column, MNB3 and MPB3 the next B column, MNC3 and MPC3 the last C column.
+(gaps as n-row/p-row nets). The p4, p5, n1 and p1 gaps carry no contact. The earlier plan kept
+th22's drawing and added four columns, which spreads every input over both strips. In this order
+the B gates alone are strapped, and A and C run on li1 in the channel.
 
 ## Wiring
 
-- n2/p2 runs from strip 1 to strip 2's second gap in the li1 lanes that th22 uses.
-- y joins strip 2's first and fifth n contacts, the p contact right of the X column and the
-  inverter's gate; q joins the first and fifth p contacts; n3 joins the two n3 contacts.
-- X runs from strip 1's output to the X column's gate, as th22's feedback lane does.
-- A has three columns, B three (one in strip 1) and C two, each input joined in poly where the
-  columns allow and its pin on a free li1 track.
+- B: the three B gates rise to a poly strap above the lowered p-row (1.705 um), and one gate
+  contact on the last column feeds the pin.
+- A and C: li1 lanes in the channel, A at 1.445 to 1.615 um and C at 0.765 to 0.935 um, with
+  the gate contacts between them at 1.105 to 1.275 um. Each lane's track crossings are its pin's
+  access points. The gate row sits 15 nm above the kit's band, so the cell widens its npc to
+  1.375 um over the logic strip.
+- n3: li1 in C's lane height, left of C's first riser.
+- y: li1 from the inverter's gate to a met1 drop, then met1 on track 0.51 um over its two n
+  contacts, and up to its p contact. n2 takes the same track further right.
+- q and p2: li1 above the p-row. The VPWR contacts under them reach the rail on met1.
+- X: li1 from the pin on the first track back to its column, at A's lane height.
 
-The patch of the hysteresis fault (use case 2) deletes MNF, which leaves n3's three devices
-hanging, and shorts MPF, which joins y and q. The drawing must let both happen in the CDL and
-the table with the GDS still built from them.
+Every met1 shape is an obstruction in the LEF. The pins reach these crossings:
+
+| pin | crossings |
+|---|---|
+| A | 9 |
+| B | 4 |
+| C | 4 |
+| X | 6 |
 
 ## Width
 
-th22's strip 2 ends at x = 3.94 um in a cell of 9 sites. At the least pitch of a contacted gap
-(0.43 um from gate to gate) the four new columns end the diffusion at 5.66 um, so the cell
-fits 13 sites (5.98 um) with 0.18 um to spare and no room for a 14th site's worth of slack.
-Two things decide whether that pitch holds:
+The logic strip runs from 1.085 um to 5.60 um, inside the 5.98 um of 13 sites. Each row needs
+two diffusion runs (with the inverter, both networks have four nodes of odd degree), so the cell
+has one strip break. At 11 sites the eight inner gaps of the logic strip would have to average
+0.245 um, below the 0.28 um of a contacted gap, and only the n1/p1 gap can go uncontacted. At
+12 sites they would have 2.42 um. They take 2.635 um, because gate contacts in neighbouring
+columns need a 0.5 um pitch (li.3 between their li1) and n3's second contact stands li.3 from
+C's first riser.
 
-- Gate contacts of neighbouring columns 0.43 um apart collide in one row (a poly pad is
-  0.27 um wide and poly.2 asks 0.21 um), so the X, A, B and C columns' contacts must be
-  staggered or moved off the columns.
-- X, the third A, the third B and the second C cross the A and B pins' li1 on their way from
-  the left half, so they need met1 lanes, as y's jumper already does in th22.
+## Removing the hysteresis
 
-Uncontacted gaps (p4, p5, n1/p1) take 0.21 um instead of 0.28 um where their n-row partner has
-no contact either, which is not the case here (n3 and VGND are contacted), so they do not save
-width in this order.
+The fault of use case 2 deletes MNF and shorts MPF (q becomes y) in the CDL and the table. The
+layout follows the table: with neither device it draws no X gate and no X contact, the n-row
+starts at the n3 gap, and the p-row of the X column is plain diffusion, which joins y and q. A
+table that holds only one of the two is refused.
