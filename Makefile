@@ -114,6 +114,7 @@ access: $(GDS) $(VENV_STAMP)
 kitref: $(EXTRACTED) $(KIT_EXTRACTED) $(VENV_STAMP)
 	$(PYTHON) -m gemel.kitref gemel_maj3_1 --corners $(VIEW_CORNERS)
 	$(PYTHON) -m gemel.kitref gemel_th22_1 --corners $(VIEW_CORNERS) --out build/reports/kitref_th22.md
+	$(PYTHON) -m gemel.kitref gemel_th23_1 --corners $(VIEW_CORNERS) --out build/reports/kitref_th23.md
 	$(PYTHON) -m gemel.kitref gemel_dicelat_1 --corners $(VIEW_CORNERS) \
 	  --out build/reports/kitref_dicelat.md
 

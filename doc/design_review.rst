@@ -41,7 +41,10 @@ First review
      - high
      - Topology fixed so that deleting the Z device (opens) and the Z' device (shorted) leaves a
        static majority gate.
-     - hyst_th23_1 catching fault th23_no_hysteresis (step 8)
+     - gemel_th23_1 is drawn with MNF and MPF in one column, which the table leaves out when
+       both are deleted (MNF's branch open, MPF shorted); tests/test_pcell.py builds that
+       variant and refuses one device alone. hyst_th23_1 catching fault th23_no_hysteresis is
+       step 8 (not built)
      - open: fault:th23_no_hysteresis
    * - DR3
      - Writing 1010 to 0101 on x0 and x1 only: x1 reaches 0.72 V and the store returns to 1010

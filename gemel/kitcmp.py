@@ -17,7 +17,8 @@ SLEW_NS = 0.1
 LOAD_PF = 0.01
 
 # the kit's cell compared with each of ours, the family of its function, and the kit's latch
-TWINS = {"gemel_maj3_1": "maj3_1", "gemel_th22_1": "maj3_1", "gemel_dicelat_1": "maj3_1"}
+TWINS = {"gemel_maj3_1": "maj3_1", "gemel_th22_1": "maj3_1", "gemel_th23_1": "maj3_1",
+         "gemel_dicelat_1": "maj3_1"}
 TWIN_FAMILIES = {"maj3_1": "maj3"}
 LATCH = "dlxtp_1"
 LATCH_INPUTS = ("D", "GATE")

@@ -18,7 +18,9 @@ STEP_AGREEMENT_S = 0.5e-12
 # A straight ramp: the 20-80 % slew is 0.6 of the 0-100 % ramp.
 RAMP_PER_SLEW = 1 / 0.6
 LEAD_S = 0.1e-9
-SETTLE_S = 1.0e-9
+# gemel_th23_1 resets through three pfets in series, which leave X 1 % of vdd off its rail 1 ns
+# after the edge at ss.
+SETTLE_S = 1.5e-9
 SETTLE_S_PER_PF = 60e-9
 SETTLED_FRACTION = 0.01
 

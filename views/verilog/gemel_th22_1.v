@@ -31,7 +31,7 @@ module gemel_th22_1 (
   assign X = IQ;
 
   specify
-    (A => X) = (0.233, 0.440);
+    (A => X) = (0.233, 0.441);
     (B => X) = (0.242, 0.450);
   endspecify
 endmodule
