@@ -19,11 +19,11 @@ export PRE_SYNTH_TCL = $(PROJECT_ROOT)/blocks/dont_touch.tcl
 export POST_PDN_TCL = $(PROJECT_ROOT)/blocks/connect_power.tcl
 
 # FLOORPLAN
-# The core is given outright as seven rows of 54 sites, because CORE_UTILIZATION snaps to
+# The core is given outright as seven rows of 56 sites, because CORE_UTILIZATION snaps to
 # whole rows. With the 20-site latch, seven rows of 50 sites fail detailed placement
 # (DPL-0036), as eight rows of 44 did with the 18-site one.
-export DIE_AREA = 0 0 30.36 24.48
-export CORE_AREA = 2.76 2.72 27.60 21.76
+export DIE_AREA = 0 0 31.28 24.48
+export CORE_AREA = 2.76 2.72 28.52 21.76
 export PDN_TCL = $(BLOCK_SOURCE)/pdn.tcl
 
 # PLACEMENT

@@ -1,12 +1,12 @@
 // Triplicated 4-bit register of gemel_dicelat_1 voted by gemel_maj3_1, with a gemel_th22_1
-// completion tree.
-// ACK (gemel_th23_1 of EN) is left out until gemel_th23_1 is drawn.
+// completion tree and a gemel_th23_1 acknowledge of the three enables.
 module tmr4 (
     input  wire [3:0] D,
     input  wire [2:0] EN,
     input  wire [3:0] REQ,
     output wire [3:0] Q,
-    output wire       VALID
+    output wire       VALID,
+    output wire       ACK
 );
   wire [3:0] replica0;
   wire [3:0] replica1;
@@ -40,4 +40,8 @@ module tmr4 (
   gemel_th22_1 complete01 (.A(REQ[0]), .B(REQ[1]), .X(valid01));
   gemel_th22_1 complete23 (.A(REQ[2]), .B(REQ[3]), .X(valid23));
   gemel_th22_1 complete0123 (.A(valid01), .B(valid23), .X(VALID));
+
+  // ACKNOWLEDGE
+  // Set when two replicas are open, reset when all three are closed.
+  gemel_th23_1 acknowledge (.A(EN[0]), .B(EN[1]), .C(EN[2]), .X(ACK));
 endmodule
