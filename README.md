@@ -13,7 +13,7 @@ cells (site unithd, tapless, met1 rails VPWR/VGND, signal pins on li1 at li1/met
 | gemel_dicec22_1 | TH22 on a dual-interlocked (DICE) store |
 | gemel_dicelat_1 | D latch (D GATE Q), transparent while GATE is high, on a DICE store |
 
-gemel_maj3_1, gemel_th22_1 and gemel_dicelat_1 are drawn (`CELLS` in the Makefile). Every cell,
+gemel_maj3_1, gemel_th22_1, gemel_th23_1 and gemel_dicelat_1 are drawn (`CELLS` in the Makefile). Every cell,
 check and fault not met yet stands on `signoff/pending`.
 
 ## Commands
@@ -83,14 +83,14 @@ sky130_fd_sc_hd__maj3_1, gemel_dicelat_1 and sky130_fd_sc_hd__dlxtp_1), and Open
 may otherwise swap one for the other. Note that
 `global_connect` skips dont_touch instances, which leaves their supply pins open: lift the flag
 around it, as blocks/connect_power.tcl does after the PDN. Our cells carry footprints of their
-own (gemel_maj3, gemel_th22, gemel_dicelat) for the same reason.
+own (gemel_maj3, gemel_th22, gemel_th23, gemel_dicelat) for the same reason.
 
 ## The tmr4 block
 
 tmr4 (blocks/tmr4/) is a triplicated 4-bit register: twelve gemel_dicelat_1, four gemel_maj3_1
-voters and a gemel_th22_1 completion tree, placed and routed by ORFS on a fixed core of seven
-rows of 54 sites. The acknowledge of the three enables, a gemel_th23_1, comes with that cell.
-`make test` runs it and reports four things:
+voters, a gemel_th22_1 completion tree and a gemel_th23_1 that acknowledges the three enables
+(set when two replicas are open, reset when all three are closed). ORFS places and routes it on
+a fixed core of seven rows of 56 sites. `make test` runs it and reports four things:
 
 | check | command | what it reports |
 |---|---|---|

@@ -39,7 +39,8 @@ Wall time is in seconds and the result is the last line of the run.
 ## Delay beside the kit's cells
 
 `make test` prints this table after sign-off (`python -m gemel.delaytable`, from the kitcmp
-benches' logs of `signoff run signoff/gemel.toml`). The copy is from the CI run at b598e21.
+benches' logs of `signoff run signoff/gemel.toml`). The copy is from `signoff run
+signoff/gemel.toml` at 248c660 followed by `python -m gemel.delaytable`.
 Delays are in ps; a tpd is the mean of rise and fall from the slowest input, for the latch the
 slower of D to Q and GATE to Q, and each ratio is ours over the kit's cell in the same bench.
 
@@ -47,6 +48,7 @@ slower of D to Q and GATE to Q, and each ratio is ours over the kit's cell in th
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | gemel_maj3_1 | B | 327.1 | B | 539.0 | 333.7 | 547.2 | 361.0 | 582.0 | 0.980 | 0.985 | 0.906 | 0.926 |
 | gemel_th22_1 | B | 346.8 | B | 570.5 | 333.7 | 547.2 | 361.0 | 582.0 | 1.039 | 1.042 | 0.961 | 0.980 |
+| gemel_th23_1 | C | 438.3 | C | 733.7 | 333.7 | 547.2 | 361.0 | 582.0 | 1.313 | 1.341 | 1.214 | 1.261 |
 | gemel_dicelat_1 | D | 442.2 | D | 714.9 | 333.7 | 547.2 | 361.0 | 582.0 | 1.325 | 1.306 | 1.225 | 1.228 |
 
 The latch's ratio over dlxtp_1 here is tpd over tpd, and dlxtp_1's tpd is its GATE to Q; the
@@ -58,6 +60,7 @@ specification's d_q_ratio sets D to Q beside D to Q (1.254 and 1.289).
 |---|---|---|---|---|---|
 | gemel_maj3_1 | 9 | 11.261 | 4.52 (row gemel_maj3_1_width: at most 4.52) | sky130_fd_sc_hd__maj3_1, 8 sites | 10.01 |
 | gemel_th22_1 | 9 | 11.261 | 4.52 (row gemel_th22_1_width: at most 4.52; stretch 3.60, 7 sites, missed) | none (the kit has no C-element) | |
+| gemel_th23_1 | 13 | 16.266 | 6.36 (row gemel_th23_1_width: at most 6.36; stretch 5.44, 11 sites, missed) | sky130_fd_sc_hd__maj3_1 (delay only) | 10.01 |
 | gemel_dicelat_1 | 20 | 25.024 | 9.58 (row gemel_dicelat_1_width: at most 9.58; stretch 6.82, 14 sites, missed) | sky130_fd_sc_hd__dlxtp_1, 12 sites | 15.01 |
 
 The area is lvs's figure gemel_maj3_1.area_um2 and the width is the spec row's figure, both from
@@ -213,6 +216,44 @@ A th22 session holds 101 transients and 6 operating points. The maj3 sessions ra
 decks in 82 and 75 s at 194268c; we have not found the cause of the difference. Ten cells averaging these sessions (about 75 s) make about 750 s on 2 cores,
 12.7 minutes with the step check, within the 15-minute budget; the latch and the setup and hold
 bisections are still to be measured.
+
+## gemel_th23_1 and tmr4 complete (commits 09308dd to 248c660)
+
+The TH23 gate (cells/th23.cdl, 20 devices) sets on a majority, resets only with all three
+inputs low, and holds otherwise. It is drawn by gemel/topologies/th23.py on the strip routine
+(doc/th23_floorplan.md). The hysteresis devices MNF and MPF share one column, which the table
+leaves out when both are deleted; tests/test_pcell.py builds that variant. The figures are from
+`signoff run signoff/gemel.toml` at 248c660 (after `make`, `make block`), `make routecheck`,
+`make kitref` and `python -m gemel.access build/gds/gemel_th23_1.gds gemel_th23_1`.
+
+| figure | tt | ss |
+|---|---|---|
+| width | 6.36 um, 13 sites (row at most 6.36; the 11-site stretch is missed) | |
+| drc, lvs (20 devices, 8 ports), abutment, pex, lef, original | pass | |
+| logic, liberty, arcs, rebuilt | pass, with the other three cells (17, 52, 151 and 10 items) | |
+| pin access, geometric count | A 9, B 4, C 4, X 6 | |
+| antenna areas (`make antennaref`) | A and B gate 0.378 um2, C 0.252, X gate 0.126 and diffusion 0.437 | |
+| kitcmp_th23_1 tpd, slowest input C (ps) | 438.3 | 733.7 |
+| set (X rising) and reset (X falling) from C (ps) | 245.8, 630.8 | 381.4, 1086.0 |
+| sky130_fd_sc_hd__maj3_1 tpd (ps) | 333.7 | 547.2 |
+| delay_ratio over maj3_1 (stretch row of gemel.toml at most 1.0, missed) | 1.313 | 1.341 |
+| energy per transition, ours and maj3_1's (fJ) | 34.0, 31.0 | 26.8, 24.0 |
+| pin capacitance, A / B / C rise (fF) | 4.47 / 4.72 / 3.04 | 4.33 / 4.57 / 2.95 |
+| leakage over the 11 rest states (nW) | 0.016 to 0.023 | 0.017 to 0.026 |
+
+The reset is the slow edge: y rises through A', B' and C' in series (three pfet_01v8_hvt of
+0.42 um), 2.6 times the set at tt. It also set the characteriser's settling window, which grew
+from 1.0 to 1.5 ns because X was still 17 mV off its rail 1 ns after that edge at ss. `make
+kitref` at 248c660 puts kitcmp_th23_1's delays within 0.2 % and its energy within 0.9 % of the
+Liberty at tt and ss. sign-off runs kitcmp_th23_1 because of a stretch row in
+signoff/gemel.toml (gemel_th23_1_delay_ratio_stretch), as the locked rows name no figure of it.
+
+tmr4 now has its acknowledge: ACK is gemel_th23_1 of EN[2:0]. On seven rows of 56 sites
+routecheck passes at 248c660 with utilisation 81.6 % (stretch 80 % met), 0 route, pin-access,
+swapped-cell and antenna violations (all 45 gemel input pins carry antenna areas), and least
+access count 3 (complete01/A); the acknowledge's pins reach A 10, B 4, C 4, X 6 on track.
+OpenROAD counts one more point on A than the geometric count, where its via's own li1 would
+extend the pin (doc/routing.md lists it). routing:tmr4 has left signoff/pending.
 
 ## The latch repair (commits 0afe0ad and acb0463)
 
