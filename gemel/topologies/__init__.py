@@ -31,3 +31,16 @@ def parameter_set(family, drives, drive):
     if drive in drives:
         return dict(drives[drive])
     raise ValueError(f"{family} has no drive {drive} (drawn: {', '.join(map(str, drives))})")
+
+
+def fixed_parameters(family, drives, drive, first, output, what="the first stage is"):
+    """The parameter set of a drive of a family drawn at one size only: the first stage's W
+    (n, p), one output finger and the output stage's W (n, p)."""
+    params = parameter_set(family, drives, drive)
+    if (params["w_n"], params["w_p"]) != first:
+        raise ValueError(f"{family}: {what} drawn at W {first[0]}/{first[1]} only")
+    if params["fingers"] != 1:
+        raise ValueError(f"{family}: an output stage of {params['fingers']} fingers is not drawn")
+    if (params["w_out_n"], params["w_out_p"]) != output:
+        raise ValueError(f"{family}: the output stage is drawn at W {output[0]}/{output[1]} only")
+    return params

@@ -60,17 +60,10 @@ DRIVES = {1: parameters()}
 
 def resolve(drive):
     """The parameter set of a drive number, or a parameter set this layout can draw."""
-    params = topologies.parameter_set(FAMILY, DRIVES, drive)
-    if (params["w_n"], params["w_p"]) != (W_N, W):
-        raise ValueError(f"{FAMILY}: the store and its write stacks are drawn at W "
-                         f"{W_N}/{W} only")
-    if params["fingers"] != 1:
-        raise ValueError(f"{FAMILY}: an output stage of {params['fingers']} fingers is not drawn")
     # Another output W moves the output gate row's rules (licon.14, licon.9 + psdm.5a) and the
     # Q pin's li1 top; neither is drawn for it.
-    if (params["w_out_n"], params["w_out_p"]) != (W_OUT_N, W_OUT_P):
-        raise ValueError(f"{FAMILY}: the output stage is drawn at W {W_OUT_N}/{W_OUT_P} only")
-    return params
+    return topologies.fixed_parameters(FAMILY, DRIVES, drive, (W_N, W), (W_OUT_N, W_OUT_P),
+                                       what="the store and its write stacks are")
 
 
 def devices(drive):

@@ -48,14 +48,7 @@ DRIVES = {1: parameters()}
 
 
 def resolve(drive):
-    params = topologies.parameter_set(FAMILY, DRIVES, drive)
-    if (params["w_n"], params["w_p"]) != (W, W):
-        raise ValueError(f"{FAMILY}: the first stage is drawn at W {W} only")
-    if params["fingers"] != 1:
-        raise ValueError(f"{FAMILY}: an output stage of {params['fingers']} fingers is not drawn")
-    if (params["w_out_n"], params["w_out_p"]) != (W_OUT_N, W_OUT_P):
-        raise ValueError(f"{FAMILY}: the output stage is drawn at W {W_OUT_N}/{W_OUT_P} only")
-    return params
+    return topologies.fixed_parameters(FAMILY, DRIVES, drive, (W, W), (W_OUT_N, W_OUT_P))
 
 
 def devices(drive):
