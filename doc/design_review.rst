@@ -43,9 +43,10 @@ First review
        static majority gate.
      - gemel_th23_1 is drawn with MNF and MPF in one column, which the table leaves out when
        both are deleted (MNF's branch open, MPF shorted); tests/test_pcell.py builds that
-       variant and refuses one device alone. hyst_th23_1 catching fault th23_no_hysteresis is
-       step 8 (not built)
-     - open: fault:th23_no_hysteresis
+       variant. hyst_th23_1 gives 216 steps and 0 errors at tt and ss, and sign-off's faults
+       check plants th23_no_hysteresis, whose cell then gives 36 errors at tt and ss; the
+       patched schematic follows the majority at every step of a direct transient (doc/runs.md)
+     - covered
    * - DR3
      - Writing 1010 to 0101 on x0 and x1 only: x1 reaches 0.72 V and the store returns to 1010
        after GATE falls, at tt and ss.
@@ -104,8 +105,9 @@ First review
        sequences in one transient.
      - ``make all`` runs no bench (Makefile); kitcmp_maj3_1 is one session per corner in
        ``signoff run``; ``make kitref`` repeats its deck once per corner (about 20 s) as the
-       second source of its figures; hyst_th23_1 (step 8)
-     - kitcmp covered; hysteresis open: fault:th23_no_hysteresis
+       second source of its figures; hyst_th23_1 holds all 36 sequences in one transient, one
+       session per corner (about 20 s), and runs again only for the fault
+     - covered
    * - DR9
      - gcd at CORE_UTILIZATION 70: port buffering adds 53 eight-site buffers and placement
        stops at 115.6 %.

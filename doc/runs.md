@@ -220,6 +220,39 @@ decks in 82 and 75 s at 194268c; we have not found the cause of the difference. 
 12.7 minutes with the step check, within the 15-minute budget; the latch and the setup and hold
 bisections are still to be measured.
 
+## Threshold behaviour: hyst_th23_1 and the fault th23_no_hysteresis (commit 09a042b)
+
+hyst_th23_1 (gemel/hysteresis.py) drives gemel_th23_1's inputs through the kit's buf_1 and loads
+X with a kit inv_1. One transient a corner holds every order of raising the three inputs from
+NULL to DATA and of lowering them again, 6 x 6 = 36 sequences of 6 steps, 4 ns a step. X is
+sampled 3.5 ns after each input edge and judged against TH23 (set on a majority, reset only at
+all three low, else hold); an error is X more than 10 % of vdd off the expected rail.
+
+| run | command | tt | ss |
+|---|---|---|---|
+| the drawn cell | `signoff run signoff/gemel.toml` at 09a042b | 216 steps, 0 errors | 216 steps, 0 errors |
+| fault th23_no_hysteresis (MNF deleted, MPF shorted) | the same run's faults check | 36 errors, caught by gemel_th23_1_hysteresis_errors | 36 errors |
+
+The 36 errors are one a sequence, at its fifth step, where one input is still high on the way
+down: the full gate holds X = 1 there and the patched one falls. The slowest reset takes X
+within 10 % of its rail 1.22 ns after the source's edge at ss, the slowest set 0.56 ns, so the
+sample at 3.5 ns leaves 2.3 ns (a copy of the ss deck with a .meas on each of the 72 edges,
+outside the repository). The bench steps at 20 ps; on sequence 1 at tt a 5 ps run gave the
+same samples within 0.1 uV.
+
+Second source: `python -m gemel.hysteresis gemel_th23_1 --check-sequence K --netlist
+build/extracted/gemel_th23_1.spice --corner C` runs sequence K again as its own deck with a
+.meas at each sample time, times computed apart from the bench's, and compares the two within
+1 % of vdd. At 09a042b's code on the extraction of 248c660's layout, sequence 17 at ss (up B A C,
+down C A B) and sequence 1 at tt (up and down A B C) agree at all six steps (0, vdd, vdd, vdd,
+vdd, 0). tests/test_hysteresis.py checks the expected values against hand tables of those two
+sequences and against the cell's Liberty statetable in all 16 states.
+
+Before the fault entry, the patched schematic was run by hand (a direct transient, outside the
+repository) beside the full one: the patched X followed AB + AC + BC at all 26 steps tried,
+the full one held at the 7 steps where they differ, and the extraction of the patched GDS gave
+the same. The patched cell builds and passes drc and lvs (18 devices).
+
 ## gemel_th23_1 and tmr4 complete (commits 09308dd to 248c660)
 
 The TH23 gate (cells/th23.cdl, 20 devices) sets on a majority, resets only with all three
