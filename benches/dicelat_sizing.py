@@ -1,20 +1,18 @@
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from gemel.characterize import grid, measure
 from gemel.characterize.corners import CORNERS, corner as find_corner
-from gemel.characterize.deck import DeckError, models_path, subckt_ports
+from gemel.characterize.deck import (KIT, DeckError, kit_library, kit_subckt, models_path,
+                                     subckt_ports)
 from gemel.characterize.latch import BisectError, least_passing
 from gemel.characterize.ngspice import Session, SessionError
 from gemel.characterize.run import fresh_folder, in_processes
 from gemel.kitcmp import LATCH_D, LATCH_EDGES, LATCH_GATE
 
-KIT = "sky130_fd_sc_hd__"
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
 SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
@@ -133,16 +131,10 @@ def latch_subckt(candidate):
     return "\n".join([*lines, ".ends"])
 
 
-def kit_subckt(cell):
-    path = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBRARY
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise DeckError(f"cannot read the kit's library: {err}") from None
-    found = re.search(rf"^\.subckt {KIT}{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not found:
-        raise DeckError(f"{path}: no .subckt {KIT}{cell}")
-    return found.group(0), found.group(0).split("\n")[0].split()[2:]
+def kit_cell(cell):
+    """A kit cell's subcircuit and its ports."""
+    text = kit_subckt(kit_library(), KIT + cell)
+    return text, text.split("\n")[0].split()[2:]
 
 
 def instance(name, cell, ports, nets):
@@ -189,7 +181,7 @@ def off_rail(data, targets, at):
 
 # WRITE FROM THE KIT'S INV_1
 def write_deck(corner, latch):
-    (driver, driver_ports), (clock, clock_ports) = kit_subckt("inv_1"), kit_subckt("buf_1")
+    (driver, driver_ports), (clock, clock_ports) = kit_cell("inv_1"), kit_cell("buf_1")
     lines = [header("write: the kit's inv_1 drives D of three latches", corner,
                     [latch, driver, clock]),
              "vd d_source 0 pwl(0 0 1 0)",

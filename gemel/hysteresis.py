@@ -9,19 +9,19 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gemel import logic, topologies, writetest
+from gemel import logic, topologies
 from gemel.characterize import grid, measure
 from gemel.characterize.corners import corner as find_corner
-from gemel.characterize.deck import (DeckError, models_path, signoff_environment,
-                                     subckt_ports)
+from gemel.characterize.deck import (BENCH_SUPPLIES, KIT, DeckError, instance, kit_cells,
+                                     models_path, pwl, signoff_environment, subckt_ports)
 from gemel.characterize.ngspice import Session, SessionError
 from gemel.characterize.run import fresh_folder
 
 INPUTS = ("A", "B", "C")
 OUTPUT = "X"
-DRIVER = writetest.KIT + "buf_1"  # on each input, fed by an ideal source
-LOAD = writetest.KIT + "inv_1"  # on X
-SUPPLIES = writetest.SUPPLIES
+DRIVER = KIT + "buf_1"  # on each input, fed by an ideal source
+LOAD = KIT + "inv_1"  # on X
+SUPPLIES = BENCH_SUPPLIES
 SAMPLES = "samples.csv"
 
 # TIMING
@@ -215,14 +215,6 @@ def read_samples(path, sequence):
 
 
 # DECK
-def kit_cells(folder):
-    library = writetest.kit_library()
-    path = folder / "kit_cells.spice"
-    path.write_text("\n\n".join(writetest.kit_subckt(library, name)
-                                for name in (DRIVER, LOAD)) + "\n")
-    return path
-
-
 def circuit(cell, netlist, kit_netlist, steps, vdd):
     """The cell with a kit buffer on each input and a kit inverter on X."""
     cell_ports = subckt_ports(netlist, cell)
@@ -231,13 +223,13 @@ def circuit(cell, netlist, kit_netlist, steps, vdd):
     lines = ["VVPWR vpwr 0 {vdd}"]
     for pin in INPUTS:
         node = pin.lower()
-        lines.append(writetest.pwl(f"V{pin}", f"{node}_in", source_points(steps, pin), vdd))
-        lines.append(writetest.instance(f"XDRIVE_{pin}", DRIVER, driver_ports,
+        lines.append(pwl(f"V{pin}", f"{node}_in", source_points(steps, pin), vdd))
+        lines.append(instance(f"XDRIVE_{pin}", DRIVER, driver_ports,
                                         {**SUPPLIES, "A": f"{node}_in", "X": node}))
-    lines.append(writetest.instance("XDUT", cell, cell_ports,
+    lines.append(instance("XDUT", cell, cell_ports,
                                     {**SUPPLIES, **{pin: pin.lower() for pin in INPUTS},
                                      OUTPUT: OUTPUT.lower()}))
-    lines.append(writetest.instance("XLOAD", LOAD, load_ports,
+    lines.append(instance("XLOAD", LOAD, load_ports,
                                     {**SUPPLIES, "A": OUTPUT.lower(), "Y": "load"}))
     return lines
 
@@ -255,7 +247,7 @@ def deck_text(cell, header, netlist, kit_netlist, steps, vdd):
 
 def simulate(cell, header, netlist, folder, vdd, steps):
     """One session, one transient: the vectors that sample reads."""
-    kit_netlist = kit_cells(folder)
+    kit_netlist = kit_cells(folder, (DRIVER, LOAD))
     deck = folder / "hysteresis.cir"
     deck.write_text(deck_text(cell, header, netlist, kit_netlist, steps, vdd))
     os.chdir(folder)
@@ -350,7 +342,8 @@ def run_bench(cell, corner, netlist, folder):
 def run_direct(cell, corner, netlist, folder, sequence):
     fresh_folder(folder)
     deck = folder / "direct.cir"
-    deck.write_text(direct_deck(cell, corner, netlist, kit_cells(folder), sequence))
+    kit_netlist = kit_cells(folder, (DRIVER, LOAD))
+    deck.write_text(direct_deck(cell, corner, netlist, kit_netlist, sequence))
     done = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, capture_output=True,
                           text=True)
     (folder / "direct.log").write_text(done.stdout + done.stderr)
@@ -404,7 +397,7 @@ def main(argv=None):
                 print("hysteresis: the bench and the direct transient disagree", file=sys.stderr)
                 return 1
     except (HysteresisError, DeckError, SessionError, measure.MeasureError, logic.LogicError,
-            writetest.WriteTestError, KeyError, ValueError) as err:
+            KeyError, ValueError) as err:
         print(f"hysteresis: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -8,11 +8,10 @@ from pathlib import Path
 from gemel import logic, topologies
 from gemel.characterize import measure, sequential
 from gemel.characterize.combinational import Bench
-from gemel.characterize.deck import (DeckError, parameters, signoff_environment, source_line,
-                                     subckt_ports)
+from gemel.characterize.deck import (BENCH_SUPPLIES, KIT, DeckError, parameters,
+                                     signoff_environment, source_line, subckt_ports)
 from gemel.characterize.ngspice import Session, SessionError
 
-KIT = "sky130_fd_sc_hd__"
 SLEW_NS = 0.1
 LOAD_PF = 0.01
 
@@ -33,7 +32,7 @@ LATCH_EDGES = {"d_q_rise": (0, "D", True), "d_q_fall": (1, "D", False),
 EDGE_SLOTS = len(LATCH_D) - 1
 # Each latch's D pin sits behind its own 0 V source, whose current is D's charge into that cell.
 SENSED = ("D",)
-SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+SUPPLIES = BENCH_SUPPLIES
 
 
 class KitcmpError(Exception):

@@ -1,23 +1,20 @@
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from gemel import logic, topologies
 from gemel.characterize import grid, measure
-from gemel.characterize.deck import (DeckError, nodes_present, read_netlist,
-                                     signoff_environment, subckt_ports)
+from gemel.characterize.deck import (BENCH_SUPPLIES, KIT, DeckError, instance, kit_cells,
+                                     nodes_present, pwl, signoff_environment, subckt_ports)
 from gemel.characterize.ngspice import Session, SessionError
 
-KIT = "sky130_fd_sc_hd__"
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DATA_DRIVER = KIT + "inv_1"
 GATE_DRIVER = KIT + "clkbuf_1"
 LOAD = KIT + "inv_1"  # on each Q
 LATCHES = ("xl1", "xl2", "xl3")  # one D net, as in a TMR register
-SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+SUPPLIES = BENCH_SUPPLIES
 
 # WRITE SEQUENCE
 # From 0: 0 over 0, 1 over 0, 1 over 1, 0 over 1, first with D moving while GATE is open, then
@@ -169,35 +166,6 @@ def report(found, vdd):
 
 
 # DECK
-def kit_subckt(library, cell):
-    """A cell's .subckt as the kit's spice library writes it."""
-    text = read_netlist(library)
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text,
-                      re.M | re.I | re.S)
-    if not match:
-        raise WriteTestError(f"{library}: no .subckt {cell} closed by .ends")
-    return match.group(0)
-
-
-def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise WriteTestError("PDK_ROOT is not set")
-    return Path(root) / KIT_LIBRARY
-
-
-def instance(name, cell, ports, nets):
-    unknown = [port for port in ports if port not in nets]
-    if unknown:
-        raise DeckError(f"{cell}: no net for port {' '.join(unknown)}")
-    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
-
-
-def pwl(name, node, points, vdd):
-    pairs = " ".join(f"{time:.9g} {level * vdd:.6g}" for time, level in points)
-    return f"{name} {node} 0 pwl({pairs})"
-
-
 def deck_text(cell, header, netlist, kit_cells, timing, vdd):
     """Three latches on the kit inv_1's output, GATE from the kit's clkbuf_1, a kit inv_1 on each
     Q. The data source is D inverted."""
@@ -230,12 +198,9 @@ def deck_text(cell, header, netlist, kit_cells, timing, vdd):
 
 def simulate(cell, header, netlist, folder, vdd, timing, store):
     """One session, one transient: the vectors that judge_writes reads."""
-    library = kit_library()
-    kit_cells = folder / "kit_cells.spice"
-    kit_cells.write_text("\n\n".join(kit_subckt(library, name) for name in
-                                     dict.fromkeys((DATA_DRIVER, GATE_DRIVER, LOAD))) + "\n")
+    kit_netlist = kit_cells(folder, (DATA_DRIVER, GATE_DRIVER, LOAD))
     deck = folder / "write.cir"
-    deck.write_text(deck_text(cell, header, netlist, kit_cells, timing, vdd))
+    deck.write_text(deck_text(cell, header, netlist, kit_netlist, timing, vdd))
     vectors = ["v(d)", "v(gate)"]
     for latch in LATCHES:
         vectors += [f"v({net})" for net in probes(latch, store).values()]

@@ -31,8 +31,9 @@ def test_every_order_up_and_down_once_in_216_single_input_steps():
             assert step.levels == (0, 0, 0)
 
 
-# Written by hand: the inputs (A B C) and X after each step.
-HAND = {
+# The expected table of sequences 1 and 17, set out step by step: the inputs (A B C) and X
+# after each step.
+STEP_TABLE = {
     1: [((1, 0, 0), 0), ((1, 1, 0), 1), ((1, 1, 1), 1), ((0, 1, 1), 1), ((0, 0, 1), 1),
         ((0, 0, 0), 0)],
     17: [((0, 1, 0), 0), ((1, 1, 0), 1), ((1, 1, 1), 1), ((1, 1, 0), 1), ((0, 1, 0), 1),
@@ -40,12 +41,12 @@ HAND = {
 }
 
 
-@pytest.mark.parametrize("number", sorted(HAND))
+@pytest.mark.parametrize("number", sorted(STEP_TABLE))
 def test_expected_values_against_a_hand_table(number):
     sequence = hysteresis.sequences()[number - 1]
     steps = hysteresis.steps_of([sequence])
     found = list(zip([step.levels for step in steps], hysteresis.expected_values(steps)))
-    assert found == HAND[number]
+    assert found == STEP_TABLE[number]
 
 
 def test_expected_value_agrees_with_the_th23_statetable():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from gemel import logic, writetest
-from gemel.characterize import grid, measure
+from gemel.characterize import deck, grid, measure
 from gemel.characterize.ngspice import SessionError
 
 CASES = Path(__file__).parent / "cases" / "writetest"
@@ -83,13 +83,13 @@ def test_both_values_are_written_from_each_previous_value_in_both_timings():
 
 def test_the_kit_cell_is_taken_whole_and_an_unclosed_one_fails():
     library = CASES / "nokit_library.spice"
-    text = writetest.kit_subckt(library, "nokit_inv_1")
+    text = deck.kit_subckt(library, "nokit_inv_1")
     assert text.startswith(".subckt nokit_inv_1 A VGND") and text.endswith(".ends")
     assert text.count("\nX") == 2
-    with pytest.raises(writetest.WriteTestError):
-        writetest.kit_subckt(library, "nokit_buf_1")
-    with pytest.raises(writetest.WriteTestError):
-        writetest.kit_subckt(library, "nokit_inv_2")
+    with pytest.raises(deck.DeckError):
+        deck.kit_subckt(library, "nokit_buf_1")
+    with pytest.raises(deck.DeckError):
+        deck.kit_subckt(library, "nokit_inv_2")
 
 
 # BENCH

@@ -113,3 +113,49 @@ def signoff_environment(name, bench):
     if not value:
         raise DeckError(f"{name} is not set: {bench} runs as a sign-off command bench")
     return value
+
+
+# THE KIT'S CELLS IN A BENCH
+KIT = "sky130_fd_sc_hd__"
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BENCH_SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeckError("PDK_ROOT is not set")
+    return Path(root) / KIT_LIBRARY
+
+
+def kit_subckt(library, cell):
+    """A cell's .subckt as the kit's spice library writes it."""
+    text = read_netlist(library)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b.*?$", text,
+                      re.M | re.I | re.S)
+    if not match:
+        raise DeckError(f"{library}: no .subckt {cell} closed by .ends")
+    return match.group(0)
+
+
+def kit_cells(folder, cells):
+    """The kit's schematic subcircuits of `cells` in one file of the run folder."""
+    library = kit_library()
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text("\n\n".join(kit_subckt(library, name) for name in dict.fromkeys(cells))
+                    + "\n")
+    return path
+
+
+def instance(name, cell, ports, nets):
+    """An instance line with a net for each port, in the subcircuit's order."""
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise DeckError(f"{cell}: no net for port {' '.join(unknown)}")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def pwl(name, node, points, vdd):
+    """A PWL voltage source from (seconds, level) points, levels in units of vdd."""
+    pairs = " ".join(f"{time:.9g} {level * vdd:.6g}" for time, level in points)
+    return f"{name} {node} 0 pwl({pairs})"

@@ -249,8 +249,8 @@ down C A B) and sequence 1 at tt (up and down A B C) agree at all six steps (0, 
 vdd, 0). tests/test_hysteresis.py checks the expected values against hand tables of those two
 sequences and against the cell's Liberty statetable in all 16 states.
 
-Before the fault entry, the patched schematic was run by hand (a direct transient, outside the
-repository) beside the full one: the patched X followed AB + AC + BC at all 26 steps tried,
+Before the fault entry was added, a direct transient of the patched schematic beside the full
+one (a deck outside the repository) showed that the patched X followed AB + AC + BC at all 26 steps tried,
 the full one held at the 7 steps where they differ, and the extraction of the patched GDS gave
 the same. The patched cell builds and passes drc and lvs (18 devices).
 
