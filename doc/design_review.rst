@@ -124,10 +124,10 @@ First review
      - Blocks read the committed views and fresh GDS; [[rebuilt]] proves the views; ncle
        becomes the [routed] block and signoff/tmr4.toml keeps tmr4 signed off.
      - [[rebuilt]] on the LEF, both libraries and the Verilog model; tmr4 with
-       gemel_dicelat_1 routed from the committed views and fresh GDS, sign-off's routed check
-       passes (runs table); ncle (step 10)
-     - covered for tmr4 without its acknowledge; ncle and the acknowledge open: routing:ncle,
-       routing:tmr4
+       every cell of the first release (its acknowledge a gemel_th23_1) routed from the
+       committed views and fresh GDS, sign-off's routed check passes (runs table); ncle
+       (step 10)
+     - covered for tmr4; ncle open: routing:ncle
    * - DR11
      - Internal li1 and the li1 rails under no PIN or OBS, so ``lef`` fails on every cell.
      - high
