@@ -39,6 +39,7 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 248c660 | 8 | 529 | exit 0; 480 passed; routecheck PASS (tmr4 with its acknowledge); SIGNOFF OPEN: 12 passed (lock among them, arcs 151 of 151), open: spec (hysteresis, seu and later cells) |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 4800a6e | 8 | 610 | exit 0; 480 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them), open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 09a042b | 8 | 569 | exit 0; 503 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock among them, faults 1 of 1), open: spec |
+| CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 492115f | 8 | 564 | exit 0; 503 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock among them, faults 1 of 1), open: spec |
 
 ## Delay beside the kit's cells
 
