@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gemel import logic, topologies
+from gemel.benchrun import BenchRunError, run_command_bench
 from gemel.characterize import grid, measure
 from gemel.characterize.corners import corner as find_corner
 from gemel.characterize.deck import (BENCH_SUPPLIES, KIT, DeckError, instance, kit_cells,
@@ -324,21 +325,6 @@ def compare(bench_volts, direct_volts, vdd):
     return rows
 
 
-def run_bench(cell, corner, netlist, folder):
-    """The bench at one corner, outside sign-off, on the combined models."""
-    fresh_folder(folder)
-    header = folder / "header.spice"
-    header.write_text(f'* {corner.name}\n.lib "{models_path()}" {corner.process}\n'
-                      f".temp {corner.temp:g}\n.option seed=1\n.param vdd={corner.vdd:g}\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_VDD=f"{corner.vdd:g}")
-    done = subprocess.run([sys.executable, "-m", "gemel.hysteresis", cell], env=environment,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise HysteresisError(f"bench at {corner.name} failed: {done.stderr.strip()}")
-    return [line for line in done.stdout.splitlines() if not line.startswith("*")]
-
-
 def run_direct(cell, corner, netlist, folder, sequence):
     fresh_folder(folder)
     deck = folder / "direct.cir"
@@ -361,7 +347,7 @@ def check_sequence(cell, number, netlist, corner_name, out):
     sequence = chosen[number]
     netlist = Path(netlist).resolve()
     folder = Path(out) / corner.name
-    figures = run_bench(cell, corner, netlist, folder / "bench")
+    figures = run_command_bench("gemel.hysteresis", cell, corner, netlist, folder / "bench")
     bench_volts = read_samples(folder / "bench" / SAMPLES, number)
     direct_volts = run_direct(cell, corner, netlist, folder / "direct", sequence)
     rows = compare(bench_volts, direct_volts, corner.vdd)
@@ -396,8 +382,8 @@ def main(argv=None):
                 print("\n".join(lines))
                 print("hysteresis: the bench and the direct transient disagree", file=sys.stderr)
                 return 1
-    except (HysteresisError, DeckError, SessionError, measure.MeasureError, logic.LogicError,
-            KeyError, ValueError) as err:
+    except (HysteresisError, BenchRunError, DeckError, SessionError, measure.MeasureError,
+            logic.LogicError, KeyError, ValueError) as err:
         print(f"hysteresis: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines))

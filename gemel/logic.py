@@ -10,10 +10,13 @@ FUNCTIONS = {
 
 # STATE-HOLDING FAMILIES
 # A Liberty statetable over the inputs and one internal node; the output is a function of both.
+# `store` names the storage nodes of the netlist, each at the stored value (1) or at its inverse
+# (0); the seu benches strike them.
 STATE_FUNCTIONS = {
     "th22": {"inputs": ("A", "B"), "output": "X", "function": "IQ",
              "statetable": {"node": "IQ",
-                            "table": ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")}},
+                            "table": ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N")},
+             "store": {"y": 0, "X": 1}},
     "th23": {"inputs": ("A", "B", "C"), "output": "X", "function": "IQ",
              "statetable": {"node": "IQ",
                             "table": ("L L L : - : L", "H H - : - : H", "H L H : - : H",
@@ -22,8 +25,7 @@ STATE_FUNCTIONS = {
 }
 
 # LATCHES
-# A Liberty latch group. `store` names the storage nodes of the netlist, each at the stored value
-# (1) or at its inverse (0).
+# A Liberty latch group, and the storage nodes as above.
 LATCH_FUNCTIONS = {
     "dicelat": {"inputs": ("D", "GATE"), "output": "Q", "function": "IQ",
                 "latch": {"state": ("IQ", "IQN"), "enable": "GATE", "data_in": "D"},
