@@ -346,7 +346,7 @@ def check_sequence(cell, number, netlist, corner_name, out):
         raise HysteresisError(f"no sequence {number} (1 to {len(chosen)})")
     sequence = chosen[number]
     netlist = Path(netlist).resolve()
-    folder = Path(out) / corner.name
+    folder = (Path(out) / corner.name).resolve()
     figures = run_command_bench("gemel.hysteresis", cell, corner, netlist, folder / "bench")
     bench_volts = read_samples(folder / "bench" / SAMPLES, number)
     direct_volts = run_direct(cell, corner, netlist, folder / "direct", sequence)

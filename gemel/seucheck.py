@@ -173,7 +173,7 @@ def reported_case(records, figure):
 def check(cell, netlist, corner_name, out):
     corner = find_corner(corner_name)
     netlist = Path(netlist).resolve()
-    folder = Path(out) / cell / corner.name
+    folder = (Path(out) / cell / corner.name).resolve()
     lines = run_command_bench("gemel.seu", cell, corner, netlist, folder / "bench")
     records = seu.read_strikes(folder / "bench" / seu.STRIKES)
     kit_netlist = kit_cells(fresh_folder(folder / "kit"),
