@@ -66,19 +66,26 @@ First review
        excursion gives flips; with one interlock cut, x1 and x2 stay upset while Q ends
        unchanged, so counting Q alone misses the fault.
      - medium
-     - A flip is any storage node or Q more than 10 % of vdd off its pre-strike rail 5 ns after
-       the strike; glitches are counted apart; the cut gate of the fault is tied to a rail.
-     - seu_dicelat_1 and fault dicelat_cut_interlock (step 9), on the drawn and extracted
-       gemel_dicelat_1 (1c37d2e); the write test already judges x0..x3 and Q by this 10 % rule
-     - open: fault:dicelat_cut_interlock, gemel:spec:gemel_dicelat_1_single*
+     - A flip is any storage node or Q more than 10 % of vdd off its pre-strike level 5 ns after
+       the strike; a Q excursion that recovers is a glitch, counted apart; the cut gate of the
+       fault is tied to a rail (MN2's gate to VGND).
+     - seu_dicelat_1 in ``signoff run`` (96 single strikes a corner, 0 flips, Q glitches counted
+       apart) and the fault dicelat_cut_interlock, which it catches with 16 flips (tt) and 17
+       (ss) (doc/runs.md); tests/test_seu.py (the worst node decides in both orders, a glitch
+       is not a flip)
+     - covered
    * - DR5
      - A TH22 struck with the wrong polarity never flips, and a bisection capped at 100 fC
        prints about 100 fC, which passes ``max = 100``.
      - medium
-     - Strike at the cap first; no flip there is an error with no figure; the figure is a charge
-       seen to flip.
-     - seu_th22_1; a test with a stub that never flips must fail (step 9)
-     - open: gemel:spec:gemel_th22_1*
+     - Each case is struck at the cap first; a case that holds there has no figure, and a cell
+       with no case that flips is an error with no qcrit_fc; the figure is a charge seen to
+       flip. Every strike's charge, integrated from the source's current, must match the charge
+       asked within 1 % with the sign the node's pre-strike level calls for.
+     - seu_th22_1 in ``signoff run`` at tt and ss; tests/test_seu.py (a stub that never flips
+       gives no figure, a strike of twice the charge or the wrong sign stops the bench);
+       gemel.seucheck (direct transients one step below and at the figure, doc/runs.md)
+     - covered
    * - DR6
      - In Icarus every statetable cell of the NCL-E pipeline starts at X, each xnor2 enable
        stays X and no handshake completes.
@@ -208,8 +215,9 @@ Cases found by reading the plan and the specification; nothing was simulated.
      - medium
      - Both holding input states are struck for th22 and dicec22; seu_dicec22_1 single_strikes
        at least 160.
-     - seu_th22_1 (step 9), seu_dicec22_1 (step 10)
-     - open: gemel:spec:gemel_th22_1*, gemel:spec:gemel_dicec22_1*
+     - seu_th22_1 strikes A=1 B=0 and A=0 B=1, each with X at 0 and at 1 (doc/runs.md);
+       tests/test_seu.py (the four holding states); seu_dicec22_1 (step 10)
+     - covered for th22; dicec22 open: gemel:spec:gemel_dicec22_1*
 
 Review of the changes at the first landing
 ------------------------------------------
@@ -313,8 +321,9 @@ ORFS trials of a 190-cell block.
      - low
      - None now. Raising the two-node charge is later work on the store's sizing.
      - seu_dicelat_1's double_qcrit_fc against the stretch row
-       gemel_dicelat_1_double_qcrit_stretch (not built)
-     - no fix now; open: gemel:spec:gemel_dicelat_1_single*
+       gemel_dicelat_1_double_qcrit_stretch, printed as missed: x2 and x3 holding 0 at
+       15.23 fC (tt) and 9.37 fC (ss) on the repaired latch (doc/runs.md)
+     - no fix now
    * - LR4
      - gemel_th22_1's met1 jumper ends 0.075 um below the wire on the met1 track at y 2.21. In
        the first iteration of a 190-cell block the router puts 5 to 10 spacing markers there.

@@ -44,6 +44,14 @@ storage node or Q is more than 10 % of vdd off its rail 5 ns after GATE falls. `
 by a direct transient 10 ps either side of it and fails unless D is captured past it and missed
 or captured late short of it.
 
+Sign-off's benches seu_dicelat_1 and seu_th22_1 strike the extracted cells' storage nodes with
+ngspice's EXP current (50 ps rise, 200 ps fall) while they hold a state set from the kit's own
+cells: the latch's four nodes one at a time at 12 charges from 1 to 100 fC for each stored value,
+then every pair at once (double_qcrit_fc), and th22's y and X in its four holding states
+(qcrit_fc). `python -m gemel.seucheck CELL --netlist build/extracted/CELL.spice --corner tt`
+re-runs the reported critical charge, one step below it and at it, as two direct transients
+with a PWL strike computed from the double exponential's formula.
+
 `make antennaref` checks the antenna areas of each LEF against the netlist that `signoff
 extract` writes. Every input's ANTENNAGATEAREA must be within 1 % of the summed W x L of the
 gates on its net, and every output's ANTENNADIFFAREA within 1 % of the source and drain areas

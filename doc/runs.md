@@ -222,6 +222,139 @@ decks in 82 and 75 s at 194268c; we have not found the cause of the difference. 
 12.7 minutes with the step check, within the 15-minute budget; the latch and the setup and hold
 bisections are still to be measured.
 
+## Hardening margin: seu_dicelat_1, seu_th22_1 and the fault dicelat_cut_interlock (commit 845a305)
+
+The seu benches (gemel/seu.py) run in `signoff run signoff/gemel.toml` on the extracted cells,
+one ngspice session a cell and corner, one transient a strike. The cell is brought into a
+holding state from the kit's own cells and struck 4 ns into the run with ngspice's EXP current
+source (time constants 50 ps rise, 200 ps fall; the charge is the peak parameter times 150 ps),
+from the node when it stands high and into it when it stands low. A flip is any storage node or
+the output more than 10 % of vdd off its pre-strike level 5 ns after the strike; an output
+excursion past that which recovers is a glitch, counted apart. Every strike's current is read
+through a 0 V source in series and integrated; a strike whose charge is more than 1 % off the
+charge asked, or of the wrong sign for the node's pre-strike level, stops the bench.
+
+- seu_dicelat_1: D from the kit's inv_1, GATE from its clkbuf_1 (open for the first 1 ns), Q on
+  a kit inv_1. Each of x0..x3 at each stored value at 12 charges (1, 2, 3, 5, 7, 10, 15, 20, 30,
+  50, 70, 100 fC); then every pair of storage nodes struck at once with the same charge, the
+  same 12 charges as a sweep and 8 halvings between the last that held and the first that
+  flipped.
+- seu_th22_1: A and B each from the kit's buf_1, X on a kit inv_1. The four holding states (A=1
+  B=0 and A=0 B=1, X at 1 and at 0: both inputs start at X's value and one moves away) and both
+  storage nodes (y, the inverter's input, and X). Each case is struck at the 100 fC cap first;
+  a case that holds there has no figure of its own, and a cell with no case that flips at the
+  cap is an error with no qcrit_fc (DR5). Then 1 fC, then 8 halvings between the last charge
+  that held and the least that flipped; qcrit_fc is the least charge seen to flip over every
+  case.
+
+Run: `signoff run signoff/gemel.toml -v` at 845a305 (whole, 8 cores, 297 s; SIGNOFF FAIL only
+because the two pending rows of these benches had nothing left under them, removed in the
+next commit). Figures from its runs in build/signoff/gemel/spec/seu_*/.
+
+Single strikes on gemel_dicelat_1 (12 a node and value; glitches of Q with the least charge
+that gave one; residual is the furthest any judged node stood from its pre-strike level 5 ns
+after any of the 12 strikes):
+
+| node | stored | flips tt | Q glitches tt | residual tt (mV) | flips ss | Q glitches ss | residual ss (mV) |
+|---|---|---|---|---|---|---|---|
+| x0 | 0 | 0 | 0 | 0.00 | 0 | 0 | 0.00 |
+| x1 | 0 | 0 | 4 (from 30 fC) | 0.10 | 0 | 5 (from 20 fC) | 0.18 |
+| x2 | 0 | 0 | 0 | 0.00 | 0 | 1 (at 100 fC) | 0.00 |
+| x3 | 0 | 0 | 0 | 0.10 | 0 | 0 | 0.18 |
+| x0 | 1 | 0 | 0 | 0.08 | 0 | 0 | 0.15 |
+| x1 | 1 | 0 | 1 (at 100 fC) | 0.00 | 0 | 2 (from 70 fC) | 0.00 |
+| x2 | 1 | 0 | 0 | 0.07 | 0 | 0 | 0.14 |
+| x3 | 1 | 0 | 0 | 0.00 | 0 | 0 | 0.00 |
+| all | | 96 strikes, 0 flips | 5 | | 96 strikes, 0 flips | 8 | |
+
+Two nodes struck at once (the least charge seen to flip, fC; "none" is no flip up to 100 fC):
+
+| pair | stored 0, tt | stored 0, ss | stored 1, tt | stored 1, ss |
+|---|---|---|---|---|
+| x0 x1 | 17.87 | 11.48 | none | none |
+| x0 x2 | 93.44 | 60.62 | 22.46 | 16.17 |
+| x0 x3 | none | none | 15.96 | 9.93 |
+| x1 x2 | none | none | 16.17 | 10.35 |
+| x1 x3 | 23.98 | 17.25 | 94.38 | 61.80 |
+| x2 x3 | **15.23** | **9.37** | none | none |
+
+double_qcrit_fc is 15.23 fC (tt) and 9.37 fC (ss), x2 and x3 struck together holding 0: the
+stretch row gemel_dicelat_1_double_qcrit_stretch (at least 20 fC) is printed as missed at both
+corners (LR3, no fix now). The weakest pairs are adjacent nodes holding opposite values; the
+same-value pairs x0 x2 and x1 x3 take 60 to 94 fC.
+
+gemel_th22_1, the least charge seen to flip (fC) and the last seen to hold below it:
+
+| state | node | tt | ss |
+|---|---|---|---|
+| A=1 B=0 X=1 | y | 38.12 (held 37.74) | 23.43 (held 23.04) |
+| A=1 B=0 X=1 | X | 52.05 (held 51.66) | 42.38 (held 41.99) |
+| A=1 B=0 X=0 | y | 16.47 (held 16.08) | 12.21 (held 11.83) |
+| A=1 B=0 X=0 | X | no flip at 100 fC | 66.74 (held 66.36) |
+| A=0 B=1 X=1 | y | 39.67 (held 39.29) | 24.59 (held 24.20) |
+| A=0 B=1 X=1 | X | 53.21 (held 52.82) | 42.77 (held 42.38) |
+| A=0 B=1 X=0 | y | **15.70** (held 15.31) | **11.44** (held 11.05) |
+| A=0 B=1 X=0 | X | no flip at 100 fC | 67.13 (held 66.74) |
+
+qcrit_fc is 15.70 fC (tt) and 11.44 fC (ss), y struck at A=0 B=1 X=0, within the row's
+`max = 100`; 62 strikes at tt and 80 at ss. At tt, X struck while it stands at 0 holds at the
+cap in both input states: X rises to 0.91 V (A=1 B=0) and 0.87 V (A=0 B=1) and returns
+(the bench's strikes.csv), so those two cases print no figure and are counted as
+cases_held_at_cap = 2.
+
+### The fault dicelat_cut_interlock
+
+tests/faults/dicelat_cut_interlock.patch ties MN2's gate (the nfet from x2 to VGND, gated by x3)
+to VGND in the CDL and the topology table; the cell grows to 21 sites, as MN2 takes a column of
+its own. Its [[fault]] rebuilds the GDS and extraction in a copy of the project and runs
+gemel_dicelat_1_single_flips. In the run above:
+
+| corner | single_flips | where |
+|---|---|---|
+| tt | 16 | x2 holding 0: 12 of 12 (from 1 fC); x1 holding 0: 4 (from 30 fC) |
+| ss | 17 | x2 holding 0: 12 of 12 (from 1 fC); x1 holding 0: 5 (from 20 fC) |
+
+With D = 0 latched nothing holds x2 low, so any charge put into it stays, and x2 at 1 pulls x1
+down. The intact latch gives 0 flips at the same strikes. Before the entry was added, the patch
+was applied to a clone of main, its GDS built and extracted (21 devices, the only difference
+MN2's gate on VGND), and drc, lvs, pex, lef and abutment passed on it with its 21-site LEF.
+
+### Second sources
+
+Charge: in every strike of the runs above the charge integrated from the source's current
+agreed with the charge asked within 1 % and had the sign the node's level calls for (the bench
+stops otherwise); negative is charge put into a node that stands at 0.
+
+Critical charge: `python -m gemel.seucheck CELL --netlist build/extracted/CELL.spice --corner C`
+runs the bench outside sign-off, finds the case that gave the reported figure in its record,
+and re-runs that case at the last charge that held below the figure and at the figure as two
+direct ngspice transients (ngspice -b, a deck of their own): the strike there is a PWL current
+computed from the double exponential's formula (2 ps points over 2 ns), turned by the node's
+level (a source from the node to ground, or from ground into it) rather than by the sign of an
+EXP parameter, and the nodes are read by .meas and judged apart from the bench's code. A bench
+that injected twice the charge would disagree on the charge; one that struck with the wrong
+sign would stop on its own charge check and disagree with the direct run's flip.
+
+Run at 61e059b (whose seu bench is 845a305's; it resolves the run folder, so that the default
+relative --out works), on the extraction of 845a305, `python -m gemel.seucheck CELL --netlist
+build/extracted/CELL.spice --corner C`:
+
+| cell, corner | figure | struck | charge fC | bench | direct | direct charge fC | agree |
+|---|---|---|---|---|---|---|---|
+| gemel_th22_1, tt | qcrit_fc = 15.70 | y, A=0 B=1 X=0 | 15.3086 | holds | holds | 15.3072 | yes |
+| | | | 15.6953 | flip | flip (X 1.8 V off) | 15.6938 | yes |
+| gemel_th22_1, ss | qcrit_fc = 11.44 | y, A=0 B=1 X=0 | 11.0547 | holds | holds | 11.0537 | yes |
+| | | | 11.4414 | flip | flip (X 1.6 V off) | 11.4403 | yes |
+| gemel_dicelat_1, tt | double_qcrit_fc = 15.23 | x2 and x3, holding 0 | 15.2148 | holds | holds | 15.2134 each | yes |
+| | | | 15.2344 | flip | flip (Q 1.8 V off) | 15.2329 each | yes |
+| gemel_dicelat_1, ss | double_qcrit_fc = 9.37 | x2 and x3, holding 0 | 9.3555 | holds | holds | 9.3546 each | yes |
+| | | | 9.3672 | flip | flip (x3 1.05 V off) | 9.3663 each | yes |
+
+The bench's own integrated charges in those runs are 0.01 % over the charge asked (for example
+-15.2164 and +15.2164 fC for 15.2148 fC on x2 and x3), the direct runs' 0.01 % under.
+tests/test_seucheck.py checks the PWL strike's integral against the charge asked (within 0.1 %)
+and its peak at 92.4 ps after the strike's start, where the formula puts it.
+
 ## Threshold behaviour: hyst_th23_1 and the fault th23_no_hysteresis (commit 09a042b)
 
 hyst_th23_1 (gemel/hysteresis.py) drives gemel_th23_1's inputs through the kit's buf_1 and loads
