@@ -35,7 +35,7 @@ VIEWS_LIB := $(VIEW_CORNERS:%=views/lib/gemel_%.lib)
 VIEWS_VERILOG := $(CELLS:%=views/verilog/%.v)
 
 .PHONY: all venv gds lef views access extract characterize kitref antennaref \
-  setupref block routecheck signoff pytest test clean
+  setupref ladder block routecheck signoff pytest test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -135,6 +135,13 @@ setupref: $(RESULTS) $(VENV_STAMP)
 	  $(PYTHON) -m gemel.setupref $$cell --corners $(VIEW_CORNERS) || exit 1; \
 	done
 
+# DRIVE LADDER
+# Each family's delay at 40 fF falls as its drive rises, and its input capacitance grows no
+# faster than the drive, read off the characterised Liberty.
+ladder: $(LIBS) $(VENV_STAMP)
+	$(PYTHON) -m gemel.ladder $(filter-out $(LATCHES),$(CELLS)) \
+	  --lib $(foreach corner,$(VIEW_CORNERS),$(corner)=build/lib/gemel_$(corner).lib)
+
 # BLOCKS
 # The flow starts afresh each time, because ORFS does not rerun a step when config.mk, the
 # Liberty or a hook changes.
@@ -160,6 +167,7 @@ test:
 	$(MAKE) pytest
 	$(MAKE) all
 	$(MAKE) access
+	$(MAKE) ladder
 	$(MAKE) setupref
 	$(MAKE) block
 	$(MAKE) kitref

@@ -15,10 +15,18 @@ from gemel.characterize.ngspice import Session, SessionError
 SLEW_NS = 0.1
 LOAD_PF = 0.01
 
-# the kit's cell compared with each of ours, the family of its function, and the kit's latch
+# THE KIT'S CELLS BESIDE OURS
+# Every cell beside the kit's maj3_1 and its latch at LOAD_PF. A drive above 1 also beside the
+# kit's cell of its drive at that drive's load (DRIVE_TWINS), whose figures carry the load in
+# their names (tpd_20ff_ps); for the maj3 drives that comparison is the delay_ratio, and the one
+# at LOAD_PF is printed as delay_ratio_10ff.
 TWINS = {"gemel_maj3_1": "maj3_1", "gemel_th22_1": "maj3_1", "gemel_th23_1": "maj3_1",
-         "gemel_dicelat_1": "maj3_1"}
-TWIN_FAMILIES = {"maj3_1": "maj3"}
+         "gemel_dicelat_1": "maj3_1", "gemel_maj3_2": "maj3_1", "gemel_maj3_4": "maj3_1",
+         "gemel_th22_2": "maj3_1", "gemel_th23_2": "maj3_1"}
+DRIVE_TWINS = {"gemel_maj3_2": ("maj3_2", 0.02), "gemel_maj3_4": ("maj3_4", 0.04),
+               "gemel_th22_2": ("maj3_2", 0.02), "gemel_th23_2": ("maj3_2", 0.02)}
+DRIVE_RATIO = ("gemel_maj3_2", "gemel_maj3_4")
+TWIN_FAMILIES = {"maj3_1": "maj3", "maj3_2": "maj3", "maj3_4": "maj3"}
 LATCH = "dlxtp_1"
 LATCH_INPUTS = ("D", "GATE")
 
@@ -67,21 +75,50 @@ def sense_current(pin, suffix):
     return f"vsense_{pin.lower()}_{suffix}#branch"
 
 
+def kit_names(cell):
+    """The kit's cells in the deck, in the order of their netlists: the twin, the latch and the
+    drive's twin if there is one."""
+    names = [TWINS[cell], LATCH]
+    if cell in DRIVE_TWINS:
+        names.append(DRIVE_TWINS[cell][0])
+    return names
+
+
+def load_tag(load_pf):
+    return f"{load_pf * 1e3:g}ff"
+
+
+def tagged(printed, tag):
+    """Figures of another load: the tag before the unit (tpd_20ff_ps), or at the end of a
+    ratio."""
+    renamed = {}
+    for name, value in printed.items():
+        if name.endswith(("_ps", "_fj")):
+            renamed[f"{name[:-3]}_{tag}{name[-3:]}"] = value
+        else:
+            renamed[f"{name}_{tag}"] = value
+    return renamed
+
+
 def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin, slots, sensed=()):
-    """Our cell, the kit's twin ({"inputs", "output"}) and the kit's latch on shared sources;
-    each pin in `sensed` reaches our cell and the kit's latch through a sense source of its own.
+    """Our cell, the kit's twin ({"inputs", "output"}), the kit's latch and the drive's twin
+    (instance XD, the twin's pins) on shared sources; each pin in `sensed` reaches our cell and
+    the kit's latch through a sense source of its own.
     """
     twin_cell = KIT + TWINS[cell]
     latch = KIT + LATCH
     all_inputs = sources(inputs, twin["inputs"])
+    drive = [instance("XD", KIT + DRIVE_TWINS[cell][0], kit_netlists[2], "d", twin["inputs"]),
+             f"CD {twin['output'].lower()}_d 0 {{cload}}"] if cell in DRIVE_TWINS else []
     lines = [
-        f"* kitcmp {cell}: {cell} beside {twin_cell} and {latch}",
+        f"* kitcmp {cell}: {cell} beside {' and '.join(KIT + name for name in kit_names(cell))}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         *(f'.include "{path}"' for path in kit_netlists),
         *parameters(all_inputs, slots),
         "",
-        *(f"VVPWR_{suffix} vpwr_{suffix} 0 {{vdd}}" for suffix in ("g", "k", "l")),
+        *(f"VVPWR_{suffix} vpwr_{suffix} 0 {{vdd}}"
+          for suffix in ("g", "k", "l", "d")[:4 if drive else 3]),
         *(source_line(pin, slots) for pin in all_inputs),
         *(sense_source(pin, suffix) for pin in sensed for suffix in ("g", "l")),
         instance("XG", cell, netlist, "g", inputs, sensed),
@@ -90,6 +127,7 @@ def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin, slots, 
         f"CG {output.lower()}_g 0 {{cload}}",
         f"CK {twin['output'].lower()}_k 0 {{cload}}",
         "CL q_l 0 {cload}",
+        *drive,
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -104,7 +142,7 @@ def slowest_input(delays):
     return pin, means[pin]
 
 
-def combinational(bench, inputs, output, expression, suffixes):
+def combinational(bench, inputs, output, expression, suffixes, load_pf=LOAD_PF):
     """Per cell: each input's slowest rise and fall over its side states, and their energy."""
     found = {suffix: {} for suffix in suffixes}
     node = output.lower()
@@ -117,7 +155,7 @@ def combinational(bench, inputs, output, expression, suffixes):
             vectors = [f"v({pin.lower()})"]
             for suffix in suffixes:
                 vectors += [f"v({node}_{suffix})", f"vvpwr_{suffix}#branch"]
-            waves = bench.drive(levels, SLEW_NS, LOAD_PF, vectors)
+            waves = bench.drive(levels, SLEW_NS, load_pf, vectors)
             for suffix in suffixes:
                 for k, in_rising in ((0, True), (1, False)):
                     out_rising = in_rising == positive
@@ -131,13 +169,13 @@ def combinational(bench, inputs, output, expression, suffixes):
     return found
 
 
-def state_holding(bench, output, suffix):
+def state_holding(bench, output, suffix, load_pf=LOAD_PF):
     """Each input's slowest set and reset of our state-holding cell, and their energy."""
     found = {suffix: {}}
     for arc in logic.state_arcs(bench.table):
         pin = arc["pin"]
         for rise, fall in itertools.product(arc["sides"]["rise"], arc["sides"]["fall"]):
-            edges = bench.arc_pair(pin, {"rise": rise, "fall": fall}, SLEW_NS, LOAD_PF,
+            edges = bench.arc_pair(pin, {"rise": rise, "fall": fall}, SLEW_NS, load_pf,
                                    f"{output}_{suffix}", f"vvpwr_{suffix}")
             slot = found[suffix].setdefault(pin, {})
             for key, edge in edges.items():
@@ -257,14 +295,32 @@ def capacitance_printed(latches):
     return printed
 
 
-def figures_of(cell, found, latch_figures):
-    twin = TWINS[cell]
-    printed = {}
-    for suffix, prefix in (("g", ""), ("k", f"{twin}_kit_")):
-        printed.update(twin_printed(found[suffix], prefix))
-    printed.update(latch_printed(latch_figures, f"{LATCH}_kit_"))
+def compared(ours, theirs, twin, beside=None):
+    """Our cell's and a kit cell's figures at one load, those of `beside`, and ours over the
+    kit cell's."""
+    printed = {**twin_printed(ours, ""), **twin_printed(theirs, f"{twin}_kit_"), **(beside or {})}
     printed["delay_ratio"] = printed["tpd_ps"] / printed[f"{twin}_kit_tpd_ps"]
     printed["energy_ratio"] = printed["energy_fj"] / printed[f"{twin}_kit_energy_fj"]
+    return printed
+
+
+def figures_of(cell, found, latch_figures, drive_found=None):
+    """At LOAD_PF beside the twin and the latch; for a drive above 1, at its load beside the
+    drive's twin too (`drive_found`, suffixes g and d)."""
+    printed = compared(found["g"], found["k"], TWINS[cell],
+                       latch_printed(latch_figures, f"{LATCH}_kit_"))
+    if cell not in DRIVE_TWINS:
+        return printed
+    if drive_found is None:
+        raise KitcmpError(f"{cell}: no figures at its drive's load")
+    twin, load_pf = DRIVE_TWINS[cell]
+    drive = tagged(compared(drive_found["g"], drive_found["d"], twin), load_tag(load_pf))
+    if cell in DRIVE_RATIO:
+        tag = load_tag(LOAD_PF)
+        for name in ("delay_ratio", "energy_ratio"):
+            printed[f"{name}_{tag}"] = printed.pop(name)
+            printed[name] = drive.pop(f"{name}_{load_tag(load_pf)}")
+    printed.update(drive)
     return printed
 
 
@@ -279,7 +335,7 @@ def main(argv=None):
         folder = Path(signoff_environment("SIGNOFF_DIR", "kitcmp")).resolve()
         vdd = float(signoff_environment("SIGNOFF_VDD", "kitcmp"))
         kit_netlists = [Path(args.kit_netlists, f"{KIT}{name}.spice").resolve()
-                        for name in (TWINS[args.cell], LATCH)]
+                        for name in kit_names(args.cell)]
         for path in kit_netlists:
             if not path.is_file():
                 raise KitcmpError(f"no kit netlist {path} (make extract)")
@@ -306,11 +362,21 @@ def main(argv=None):
             found = combinational(bench, twin["inputs"], twin["output"], twin["function"],
                                   ("k",))
             found.update(state_holding(bench, output, "g"))
-            printed = figures_of(args.cell, found, latch(bench)["l"])
+            drive_found = None
+            if args.cell in DRIVE_TWINS:
+                load_pf = DRIVE_TWINS[args.cell][1]
+                drive_found = combinational(bench, twin["inputs"], twin["output"],
+                                            twin["function"], ("d",), load_pf)
+                drive_found.update(state_holding(bench, output, "g", load_pf))
+            printed = figures_of(args.cell, found, latch(bench)["l"], drive_found)
         else:
             bench = Bench(session, vdd, sources(inputs, twin["inputs"]), edges=slots)
             found = combinational(bench, inputs, output, facts["function"], ("g", "k"))
-            printed = figures_of(args.cell, found, latch(bench)["l"])
+            drive_found = None
+            if args.cell in DRIVE_TWINS:
+                drive_found = combinational(bench, inputs, output, facts["function"],
+                                            ("g", "d"), DRIVE_TWINS[args.cell][1])
+            printed = figures_of(args.cell, found, latch(bench)["l"], drive_found)
         session.close()
     except (KitcmpError, DeckError, SessionError, measure.MeasureError, logic.LogicError) as err:
         print(f"kitcmp: {err}", file=sys.stderr)

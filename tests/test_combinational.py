@@ -106,3 +106,14 @@ def test_step_comparison_names_the_worst_in_both_orders():
     assert report["worst"] == "fall_transition"
     fine["rise"]["delay_ns"] = 0.2009
     assert compare_steps(coarse, fine)["worst"] == "rise_delay"
+
+
+def test_each_drive_takes_the_kit_drives_load_indices():
+    assert grid.loads_pf(1) == grid.LOADS_PF
+    assert grid.loads_pf(2)[-1] == pytest.approx(0.3049)
+    assert grid.loads_pf(4)[-1] == pytest.approx(0.5347)
+    for drive in (1, 2, 4):
+        loads = grid.loads_pf(drive)
+        assert len(loads) == len(grid.SLEWS_NS) and list(loads) == sorted(loads)
+    with pytest.raises(ValueError, match="drive 3"):
+        grid.loads_pf(3)

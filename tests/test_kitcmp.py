@@ -257,3 +257,59 @@ def test_gate_to_q_is_the_slower_in_either_order():
     slow_data = {**slow_gate, "d_q_rise": 200.0, "d_q_fall": 200.0}
     assert kitcmp.latch_printed(slow_gate, "")["tpd_ps"] == 150.0
     assert kitcmp.latch_printed(slow_data, "")["tpd_ps"] == 200.0
+
+
+# DRIVES ABOVE 1
+def drive_figures():
+    """Our maj3 and the kit's drive twin (d) at the drive's load, slower than at 10 fF."""
+    return {"g": {"A": {"rise": 260.0, "fall": 460.0, "rise_energy_fj": 60.0,
+                        "fall_energy_fj": 40.0}},
+            "d": {"A": {"rise": 240.0, "fall": 400.0, "rise_energy_fj": 70.0,
+                        "fall_energy_fj": 50.0}}}
+
+
+@pytest.mark.parametrize("cell, twin, tag", [("gemel_maj3_2", "maj3_2", "20ff"),
+                                             ("gemel_maj3_4", "maj3_4", "40ff")])
+def test_a_maj3_drive_takes_its_ratio_over_the_kit_drive_at_its_load(cell, twin, tag):
+    found, latch = maj3_figures()
+    printed = kitcmp.figures_of(cell, found, latch, drive_figures())
+    assert printed["delay_ratio"] == pytest.approx(360.0 / 320.0)
+    assert printed["energy_ratio"] == pytest.approx(50.0 / 60.0)
+    assert printed["delay_ratio_10ff"] == pytest.approx(300.0 / 350.0)
+    assert printed[f"tpd_{tag}_ps"] == pytest.approx(360.0)
+    assert printed[f"{twin}_kit_tpd_{tag}_ps"] == pytest.approx(320.0)
+    assert printed["tpd_ps"] == pytest.approx(300.0)
+    assert printed["maj3_1_kit_tpd_ps"] == pytest.approx(350.0)
+    assert f"delay_ratio_{tag}" not in printed
+
+
+def test_a_th22_drive_keeps_its_ratio_over_maj3_1_and_prints_maj3_2_at_20_ff():
+    found, latch = maj3_figures()
+    printed = kitcmp.figures_of("gemel_th22_2", found, latch, drive_figures())
+    assert printed["delay_ratio"] == pytest.approx(300.0 / 350.0)
+    assert printed["delay_ratio_20ff"] == pytest.approx(360.0 / 320.0)
+    assert printed["maj3_2_kit_tpd_20ff_ps"] == pytest.approx(320.0)
+    assert printed["dlxtp_1_kit_tpd_ps"] == pytest.approx(360.0)
+
+
+def test_a_drive_without_its_drive_figures_fails():
+    found, latch = maj3_figures()
+    with pytest.raises(kitcmp.KitcmpError, match="drive's load"):
+        kitcmp.figures_of("gemel_maj3_4", found, latch)
+
+
+def test_the_deck_holds_the_drive_twin_on_its_own_supply_and_load(tmp_path):
+    netlists = []
+    for name in ("maj3_1", "dlxtp_1", "maj3_2"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text(NETLIST.replace("nokit_maj3", kitcmp.KIT + name))
+        netlists.append(path)
+    ours = tmp_path / "ours.spice"
+    ours.write_text(NETLIST.replace("nokit_maj3", "gemel_maj3_2"))
+    facts = logic.family_logic("maj3")
+    text = kitcmp.deck_text("gemel_maj3_2", tmp_path / "header.spice", ours, netlists,
+                            facts["inputs"], facts["output"], facts, 2)
+    assert f"XD A B C 0 0 vpwr_d vpwr_d x_d {kitcmp.KIT}maj3_2" in text
+    assert "CD x_d 0 {cload}" in text
+    assert "VVPWR_d vpwr_d 0 {vdd}" in text
+    assert kitcmp.kit_names("gemel_maj3_1") == ["maj3_1", "dlxtp_1"]

@@ -141,7 +141,7 @@ def slowest(delays):
     return max(range(len(delays)), key=lambda k: (delays[k], -k))
 
 
-def characterize(bench, expression, output):
+def characterize(bench, expression, output, loads=grid.LOADS_PF):
     """Leakage in every state, pin capacitance and the 7 x 7 tables of every arc."""
     result = {"leakage": [], "pins": {}, "arcs": []}
     for values in logic.vectors(bench.inputs):
@@ -149,7 +149,7 @@ def characterize(bench, expression, output):
                                   "value_nw": bench.leakage_nw(values)})
 
     probe_slew = grid.SLEWS_NS[grid.PROBE[0]]
-    probe_load = grid.LOADS_PF[grid.PROBE[1]]
+    probe_load = loads[grid.PROBE[1]]
     for arc in logic.arcs(bench.inputs, expression):
         pin, sides = arc["pin"], arc["sides"]
         positive = arc["sense"] == "positive_unate"
@@ -163,13 +163,13 @@ def characterize(bench, expression, output):
             f"{in_edge[edge]}_capacitance_pf": probes[chosen[edge]][edge]["capacitance_pf"]
             for edge in ("rise", "fall")}
 
-        tables = {edge: {key: [[None] * len(grid.LOADS_PF) for _ in grid.SLEWS_NS]
+        tables = {edge: {key: [[None] * len(loads) for _ in grid.SLEWS_NS]
                          for key in ("delay_ns", "transition_ns", "energy_pj")}
                   for edge in ("rise", "fall")}
         for state in sorted(set(chosen.values())):
             edges_here = [edge for edge in ("rise", "fall") if chosen[edge] == state]
             for i, slew in enumerate(grid.SLEWS_NS):
-                for j, load in enumerate(grid.LOADS_PF):
+                for j, load in enumerate(loads):
                     point = bench.edge_pair(pin, sides[state], positive, slew, load, output)
                     for edge in edges_here:
                         for key in tables[edge]:

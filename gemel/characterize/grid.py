@@ -3,6 +3,14 @@
 SLEWS_NS = (0.01, 0.0231, 0.0531, 0.1225, 0.2823, 0.6507, 1.5)
 LOADS_PF = (0.0005, 0.0013, 0.0034, 0.0088, 0.023, 0.0598, 0.1556)
 
+# Drives 2 and 4 take the load indices of the kit's sky130_fd_sc_hd__maj3_2 and _4, rounded as
+# above; the slews are the same for every drive.
+LOADS_PF_BY_DRIVE = {
+    1: LOADS_PF,
+    2: (0.0005, 0.0015, 0.0042, 0.0123, 0.036, 0.1047, 0.3049),
+    4: (0.0005, 0.0016, 0.0051, 0.0164, 0.0523, 0.1672, 0.5347),
+}
+
 # The side state of an arc is chosen at this point, and pin capacitance is measured there.
 PROBE = (3, 3)
 
@@ -27,6 +35,13 @@ SETTLED_FRACTION = 0.01
 # A latch's output and storage nodes hold a value when they lie within this share of vdd of its
 # rails, as the seu bench judges a flip.
 RAIL_FRACTION = 0.1
+
+
+def loads_pf(drive):
+    if drive not in LOADS_PF_BY_DRIVE:
+        raise ValueError(f"no load indices for drive {drive} (have: "
+                         f"{', '.join(map(str, LOADS_PF_BY_DRIVE))})")
+    return LOADS_PF_BY_DRIVE[drive]
 
 
 def ramp_s(slew_ns):

@@ -86,6 +86,10 @@ def characterize_cell(cell, corner_name, netlist, out, runs):
     corner = find_corner(corner_name)
     facts = cell_facts(cell)
     table = logic.state_table(facts) if "statetable" in facts or "latch" in facts else None
+    _, drive = topologies.split_cell_name(cell)
+    loads = grid.loads_pf(drive)
+    if "latch" in facts and loads != grid.LOADS_PF:
+        raise CharacterizeError(f"{cell}: the latch is characterised at drive 1's loads only")
     session = _open(cell, corner, netlist, Path(runs) / cell / corner_name, facts, table)
     if "latch" in facts:
         bench = latch.Bench(session, corner.vdd, table, facts["latch"], facts["output"],
@@ -93,10 +97,10 @@ def characterize_cell(cell, corner_name, netlist, out, runs):
         tables = latch.characterize(bench)
     elif table:
         bench = sequential.Bench(session, corner.vdd, table)
-        tables = sequential.characterize(bench, facts["output"])
+        tables = sequential.characterize(bench, facts["output"], loads)
     else:
         bench = combinational.Bench(session, corner.vdd, facts["inputs"])
-        tables = combinational.characterize(bench, facts["function"], facts["output"])
+        tables = combinational.characterize(bench, facts["function"], facts["output"], loads)
     session.close()
     result = {
         "cell": cell, **facts,
@@ -104,9 +108,9 @@ def characterize_cell(cell, corner_name, netlist, out, runs):
                    "temp": corner.temp, "library": corner.library},
         "netlist": Path(netlist).name,
         "slews_ns": list(grid.SLEWS_NS),
-        "loads_pf": list(grid.LOADS_PF),
+        "loads_pf": list(loads),
         "max_transition_ns": grid.MAX_TRANSITION_NS,
-        "max_capacitance_pf": grid.MAX_CAPACITANCE_PF,
+        "max_capacitance_pf": loads[-1],
         "step_s": grid.STEP_S,
         **tables,
     }

@@ -201,7 +201,7 @@ def capacitances(chosen):
             for figures in chosen.values()}
 
 
-def arc_tables(bench, arc, output):
+def arc_tables(bench, arc, output, loads=grid.LOADS_PF):
     """The probe of each side state, then the 7 x 7 tables of the slowest for each output edge.
 
     Returns the arc's entry of the result and, for each output edge, the probe figures of its
@@ -211,7 +211,7 @@ def arc_tables(bench, arc, output):
     if not all(sides[edge] for edge in EDGES):
         raise ValueError(f"{pin}: moves {output} one way only, which is not characterised")
     probe_slew = grid.SLEWS_NS[grid.PROBE[0]]
-    probe_load = grid.LOADS_PF[grid.PROBE[1]]
+    probe_load = loads[grid.PROBE[1]]
 
     # One probe run for each side state of the edge that has the most; the other edge repeats
     # its last.
@@ -224,11 +224,11 @@ def arc_tables(bench, arc, output):
     chosen = {edge: slowest(delays[edge]) for edge in EDGES}
 
     chosen_sides = {edge: sides[edge][chosen[edge]] for edge in EDGES}
-    tables = {edge: {key: [[None] * len(grid.LOADS_PF) for _ in grid.SLEWS_NS]
+    tables = {edge: {key: [[None] * len(loads) for _ in grid.SLEWS_NS]
                      for key in ("delay_ns", "transition_ns", "energy_pj")}
               for edge in EDGES}
     for i, slew in enumerate(grid.SLEWS_NS):
-        for j, load in enumerate(grid.LOADS_PF):
+        for j, load in enumerate(loads):
             point = bench.arc_pair(pin, chosen_sides, slew, load, output)
             for edge in EDGES:
                 for key in tables[edge]:
@@ -243,13 +243,13 @@ def arc_tables(bench, arc, output):
                    for edge in EDGES}
 
 
-def characterize(bench, output):
+def characterize(bench, output, loads=grid.LOADS_PF):
     """Leakage in every rest state, pin capacitance and the 7 x 7 tables of every arc."""
     result = {"leakage": bench.leakage_states(output), "pins": {}, "arcs": []}
     for arc in logic.state_arcs(bench.table):
         if arc["sense"] == "non_unate":
             raise ValueError(f"{arc['pin']}: non-unate arcs are not characterised")
-        entry, chosen = arc_tables(bench, arc, output)
+        entry, chosen = arc_tables(bench, arc, output, loads)
         result["pins"][arc["pin"]] = capacitances(chosen)
         result["arcs"].append(entry)
     return result

@@ -21,9 +21,10 @@ check and fault not met yet stands on `signoff/pending`.
     make          builds the library: GDS and LEF of every cell, the netlists that
                   `signoff extract` writes, and the characterised views (Liberty at tt and
                   ss in build/lib/, a Verilog model of each cell in build/verilog/)
-    make test     runs pytest, builds the library, counts pin access, runs the latch's setup
-                  check, routes the tmr4 block, compares kitcmp's figures with the Liberty
-                  tables (build/reports/kitref*.md) and the LEF's antenna areas with the
+    make test     runs pytest, builds the library, counts pin access, checks the drive
+                  ladder (build/reports/ladder.md), runs the latch's setup check, routes
+                  the tmr4 block, compares kitcmp's figures with the Liberty tables
+                  (build/reports/kitref*.md) and the LEF's antenna areas with the
                   extraction (build/reports/antennaref*.md), runs the routing check and
                   `signoff run signoff/gemel.toml` whole, and prints the delay table and
                   signoff/pending
