@@ -40,6 +40,7 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 4800a6e | 8 | 610 | exit 0; 480 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock among them), open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 09a042b | 8 | 569 | exit 0; 503 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock among them, faults 1 of 1), open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 492115f | 8 | 564 | exit 0; 503 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock among them, faults 1 of 1), open: spec |
+| CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | ef14bd4 | 8 | 934 (sign-off's spec 209 and faults 159 with the seu benches) | exit 0; 582 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock 3 of 3, faults 2 of 2), open: spec (later cells only) |
 
 ## Delay beside the kit's cells
 
