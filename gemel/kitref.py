@@ -137,16 +137,20 @@ def figure(figures, name):
     return figures[name]
 
 
-def measured_delays(figures, prefix, pins):
-    return {pin: {edge: figure(figures, f"{prefix}{pin.lower()}_{edge}_ps")
+def measured_delays(figures, prefix, pins, tag=""):
+    """{pin: {"rise", "fall"}} as kitcmp printed them; a `tag` names the figures of a drive's
+    own load (a_rise_20ff_ps)."""
+    tag = f"_{tag}" if tag else ""
+    return {pin: {edge: figure(figures, f"{prefix}{pin.lower()}_{edge}{tag}_ps")
                   for edge in ("rise", "fall")} for pin in pins}
 
 
-def measured_energy(figures, prefix, pins, vdd, load_pf):
+def measured_energy(figures, prefix, pins, vdd, load_pf, tag=""):
     """Rise plus fall energy from the supplies, less the load's CV2 (fJ)."""
     load_fj = load_pf * vdd ** 2 * 1e3
-    return {pin: {"energy": 2 * figure(figures, f"{prefix}{pin.lower()}_energy_fj") - load_fj}
-            for pin in pins}
+    tag = f"_{tag}" if tag else ""
+    return {pin: {"energy": 2 * figure(figures, f"{prefix}{pin.lower()}_energy{tag}_fj")
+                  - load_fj} for pin in pins}
 
 
 def parse_figures(text):
@@ -191,11 +195,22 @@ def kit_reference(facts, cell):
             twin["output"])
 
 
+def passes(facts, cell, load_pf):
+    """(load, figure tag, the kit's cell, its prefix, pins and output) of each comparison that
+    kitcmp makes: at LOAD_PF, and a drive above 1 at its own load beside the kit's drive."""
+    found = [(load_pf, "", *kit_reference(facts, cell))]
+    if cell in kitcmp.DRIVE_TWINS:
+        twin, drive_load = kitcmp.DRIVE_TWINS[cell]
+        family = logic.family_logic(kitcmp.TWIN_FAMILIES[twin])
+        found.append((drive_load, kitcmp.load_tag(drive_load), kitcmp.KIT + twin,
+                      f"{twin}_kit_", family["inputs"], family["output"]))
+    return found
+
+
 def report(cell, corner_names, netlists, views, runs, slew_ns=kitcmp.SLEW_NS,
            load_pf=kitcmp.LOAD_PF):
     family, _ = topologies.split_cell_name(cell)
     facts = logic.family_logic(family)
-    kit_cell, kit_prefix, kit_pins, kit_output = kit_reference(facts, cell)
     corners = [find_corner(name) for name in corner_names]
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
         runs_done = list(pool.map(lambda c: run_kitcmp(cell, c, netlists, Path(runs) / c.name),
@@ -206,19 +221,23 @@ def report(cell, corner_names, netlists, views, runs, slew_ns=kitcmp.SLEW_NS,
         kit_liberty = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBERTY.format(
             conditions=corner.conditions)
         own_liberty = Path(views) / f"gemel_{name}.lib"
-        for title, prefix, liberty, library_cell, gated, pins, output in (
-                (kit_cell, kit_prefix, kit_liberty, kit_cell, name in KIT_GATED_CORNERS,
-                 kit_pins, kit_output),
-                (cell, "", own_liberty, cell, True, facts["inputs"], facts["output"])):
-            where = f"{title} at {name}, against {liberty.name}"
-            delays = compare(measured_delays(figures, prefix, pins),
+        compared = []
+        for load, tag, kit_cell, kit_prefix, kit_pins, kit_output in passes(facts, cell,
+                                                                             load_pf):
+            compared += [(load, tag, kit_cell, kit_prefix, kit_liberty, kit_cell,
+                          name in KIT_GATED_CORNERS, kit_pins, kit_output),
+                         (load, tag, cell, "", own_liberty, cell, True, facts["inputs"],
+                          facts["output"])]
+        for load, tag, title, prefix, liberty, library_cell, gated, pins, output in compared:
+            where = f"{title} at {name}, {load * 1e3:g} fF, against {liberty.name}"
+            delays = compare(measured_delays(figures, prefix, pins, tag),
                              table_delays_ps(liberty, library_cell, output, pins, slew_ns,
-                                             load_pf), gated)
+                                             load), gated)
             # A latch's Liberty, as the kit's dlxtp_1, holds each input's own energy in the
             # input's table, apart from the output's.
-            energy = compare(measured_energy(figures, prefix, pins, corner.vdd, load_pf),
+            energy = compare(measured_energy(figures, prefix, pins, corner.vdd, load, tag),
                              table_energy_fj(liberty, library_cell, output, pins, slew_ns,
-                                             load_pf, own="latch" in facts), gated)
+                                             load, own="latch" in facts), gated)
             rows = delays + energy
             if library_cell == cell and "latch" in facts:
                 data = facts["latch"]["data_in"]

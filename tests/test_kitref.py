@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from gemel import kitref
@@ -93,7 +95,7 @@ def test_th22_is_read_against_its_own_liberty_and_the_kit_maj3_against_the_kit(
     (kit_title, kit_rows), (own_title, own_rows) = sections
     assert kit_title.startswith("sky130_fd_sc_hd__maj3_1 at tt")
     assert {row[0] for row in kit_rows} == {"A", "B", "C"}
-    assert own_title == "gemel_th22_1 at tt, against gemel_tt.lib"
+    assert own_title == "gemel_th22_1 at tt, 10 fF, against gemel_tt.lib"
     assert {row[0] for row in own_rows} == {"A", "B"}
     # 0.1 ns and 10 fF lie between slews 2 and 3 and between loads 3 and 4
     table = th22()["arcs"][0]["tables"]["rise"]["delay_ns"]
@@ -110,7 +112,7 @@ def test_dicelat_is_read_against_its_own_liberty_and_the_kit_latch_against_the_k
     sections = kitref.report("gemel_dicelat_1", ["tt"], tmp_path, tmp_path, tmp_path / "runs")
     (kit_title, kit_rows), (own_title, own_rows) = sections
     assert kit_title.startswith("sky130_fd_sc_hd__dlxtp_1 at tt")
-    assert own_title == "gemel_dicelat_1 at tt, against gemel_tt.lib"
+    assert own_title == "gemel_dicelat_1 at tt, 10 fF, against gemel_tt.lib"
     timing = {(pin, figure) for pin in ("D", "GATE") for figure in ("rise", "fall", "energy")}
     assert {row[:2] for row in kit_rows} == timing
     assert {row[:2] for row in own_rows} == timing | {("D", "capacitance")}
@@ -122,6 +124,36 @@ def test_dicelat_is_read_against_its_own_liberty_and_the_kit_latch_against_the_k
     around = [(arc["tables"]["rise"]["energy_pj"][i][j] + arc["tables"]["fall"]["energy_pj"][i][j]
                + 2 * own[i]) * 1e3 for i in (2, 3) for j in (3, 4)]
     assert min(around) < energy < max(around)
+
+
+def test_a_drive_is_read_at_its_own_load_too_and_its_tagged_figures_are_taken(
+        monkeypatch, tmp_path):
+    result = th22()
+    result["cell"] = "gemel_th22_2"
+    case = tmp_path / "th22_2.json"
+    case.write_text(json.dumps(result))
+    write_library([case], tmp_path / "gemel_tt.lib")
+    figures = {}
+    for tag, kit, rise in (("", "maj3_1", 100.0), ("_20ff", "maj3_2", 300.0)):
+        for prefix, pins in (("", "ab"), (f"{kit}_kit_", "abc")):
+            for pin in pins:
+                figures.update({f"{prefix}{pin}_{edge}{tag}_ps": rise for edge in ("rise", "fall")})
+                figures[f"{prefix}{pin}_energy{tag}_fj"] = 20.0
+    monkeypatch.setattr(kitref, "run_kitcmp", lambda cell, corner, netlists, folder: figures)
+    sections = kitref.report("gemel_th22_2", ["tt"], tmp_path, tmp_path, tmp_path / "runs")
+    titles = [title for title, _ in sections]
+    assert titles[2].startswith("sky130_fd_sc_hd__maj3_2 at tt, 20 fF")
+    assert titles[3] == "gemel_th22_2 at tt, 20 fF, against gemel_tt.lib"
+    own_rows = sections[3][1]
+    rise_a = next(row for row in own_rows if row[:2] == ("A", "rise"))
+    assert rise_a[2] == 300.0
+    # 0.1 ns and 20 fF lie between slews 2 and 3 and between loads 3 and 4
+    table = result["arcs"][0]["tables"]["rise"]["delay_ns"]
+    around = [table[i][j] * 1e3 for i in (2, 3) for j in (3, 4)]
+    assert min(around) < rise_a[3] < max(around)
+    del figures["a_rise_20ff_ps"]
+    with pytest.raises(kitref.KitrefError, match="a_rise_20ff_ps"):
+        kitref.report("gemel_th22_2", ["tt"], tmp_path, tmp_path, tmp_path / "runs")
 
 
 def dicelat_figures(d_cap_ff=10.0):
