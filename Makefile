@@ -1,4 +1,4 @@
-CELLS = gemel_maj3_1 gemel_th22_1 gemel_th23_1 gemel_dicelat_1
+CELLS = gemel_maj3_1 gemel_th22_1 gemel_th23_1 gemel_dicelat_1 gemel_th23_2
 LATCHES = gemel_dicelat_1
 CELL ?= gemel_maj3_1
 
@@ -18,7 +18,8 @@ CHARACTERIZER := $(wildcard gemel/characterize/*.py) gemel/logic.py gemel/libert
 # CORNERS may also hold ff; the committed views are tt and ss.
 CORNERS ?= tt ss
 VIEW_CORNERS := tt ss
-KIT_CELLS := sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dlxtp_1
+KIT_CELLS := sky130_fd_sc_hd__maj3_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__maj3_2 \
+  sky130_fd_sc_hd__maj3_4
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 STEP_CHECK_CELL := gemel_maj3_1
 JOBS ?= $(shell nproc)

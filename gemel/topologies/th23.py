@@ -18,6 +18,13 @@ from gemel.strip import Column, Gap
 # track further right. q and p2 run on li1 above the p-row, so the VPWR contacts under them reach
 # the rail on met1. Every met1 shape is an obstruction in the LEF.
 #
+# A drive is a parameter set: the first stage's W and the output inverter's fingers. Each
+# further finger adds | y | X or | y | VGND/VPWR to the inverter, whose gates are then joined by
+# a poly bridge with y's licon under the first VGND/VPWR contact, and moves the logic strip one
+# site right, so that every lane keeps its tracks. The X contacts between fingers join the high
+# lane. The first stage widens its n-row upwards and its p-row downwards, so that the contacts,
+# the B strap and every lane stay where they are.
+#
 # Without MNF and MPF (a static majority gate) the X column is not drawn: its n-row is cut and
 # its p-row is plain diffusion, which joins y and q.
 
@@ -28,56 +35,101 @@ DIRECTIONS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT",
 USES = {"A": "SIGNAL", "B": "SIGNAL", "C": "SIGNAL", "X": "SIGNAL",
         "VGND": "GROUND", "VNB": "GROUND", "VPB": "POWER", "VPWR": "POWER"}
 
-SITES = 13
+SITES = 13                     # one output finger
 L = strip.L
 C = tech.rule("licon.1")
-W = 0.42                       # every first-stage device
-W_OUT_N, W_OUT_P = 0.65, 1.0   # output stage
-P_LOW = 1.705                  # logic p-row, low enough for the B strap above it
+W = 0.42                       # first stage of drives 1 and 2, and the least W of either device
+W_OUT_N, W_OUT_P = 0.65, 1.0   # one output finger
+P_TOP = 2.125                  # logic p-row's top, low enough for the B strap above it
 HYSTERESIS = ("MNF", "MPF")
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 
 
-def parameters():
-    return dict(w_n=W, w_p=W, w_out_n=W_OUT_N, w_out_p=W_OUT_P, fingers=1)
+def parameters(w_n=W, w_p=W, fingers=1):
+    return dict(w_n=w_n, w_p=w_p, w_out_n=W_OUT_N, w_out_p=W_OUT_P, fingers=fingers)
 
 
-DRIVES = {1: parameters()}
+DRIVES = {1: parameters(), 2: parameters(w_p=0.615, fingers=2)}
+
+
+def widest():
+    """The widest first-stage devices the drawing takes: the n-row stops npc.4 below the
+    gate-contact band, and the p-row licon.9 + psdm.5a above the gate licons.
+
+    Sign-off's decks do not check npc.4 (they pass an n-row up to licon.14, 0.68 um), but the
+    kit's sky130A.lydrc does with its FEOL rules on, so the n-row keeps to it."""
+    n_top = min(NPC[0] - tech.rule("npc.4"), GATE_ROW[0] - tech.rule("licon.14"))
+    p_bottom = max(NPC[1] + tech.rule("npc.4"), GATE_ROW[1] + tech.rule("licon.9+psdm.5a"))
+    return round(n_top - strip.N_BOTTOM, 4), round(P_TOP - p_bottom, 4)
 
 
 def resolve(drive):
-    return topologies.fixed_parameters(FAMILY, DRIVES, drive, (W, W), (W_OUT_N, W_OUT_P))
+    """The parameter set of a drive number, or a parameter set this layout can draw."""
+    params = topologies.parameter_set(FAMILY, DRIVES, drive)
+    missing = [name for name in ("w_n", "w_p", "w_out_n", "w_out_p", "fingers")
+               if name not in params]
+    if missing:
+        raise ValueError(f"{FAMILY}: no {', '.join(missing)} in the parameter set")
+    fingers = params["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"{FAMILY}: fingers {fingers!r}; the output stage needs one finger "
+                         f"or more")
+    if params.get("first_fingers", 1) != 1:
+        raise ValueError(f"{FAMILY}: first_fingers {params['first_fingers']!r}; the first stage "
+                         f"is drawn in one finger")
+    widest_n, widest_p = widest()
+    limits = {"w_n": widest_n, "w_p": widest_p, "w_out_n": W_OUT_N, "w_out_p": W_OUT_P}
+    for name, most in limits.items():
+        value = params[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{FAMILY}: {name} {value!r} is not a width in um")
+        if value < W - 1e-9:
+            raise ValueError(f"{FAMILY}: {name} {value} um is below the device's least W "
+                             f"({W} um)")
+        if value > most + 1e-9:
+            raise ValueError(f"{FAMILY}: {name} {value} um is wider than the drawing takes "
+                             f"({most} um)")
+    if (params["w_out_n"], params["w_out_p"]) != (W_OUT_N, W_OUT_P):
+        raise ValueError(f"{FAMILY}: w_out_n/w_out_p {params['w_out_n']}/{params['w_out_p']}; "
+                         f"an output finger is drawn at W {W_OUT_N}/{W_OUT_P} only")
+    return params
 
 
 def devices(drive):
     params = resolve(drive)
+    n, p = params["w_n"], params["w_p"]
 
     def dev(name, model, d, g, s, b, w):
         return dict(name=name, model=model, d=d, g=g, s=s, b=b, w=w, l=L)
-    return [
-        dev("MNA1", NFET, "n1", "A", "VGND", "VNB", W),
-        dev("MNB1", NFET, "y", "B", "n1", "VNB", W),
-        dev("MNA2", NFET, "n2", "A", "VGND", "VNB", W),
-        dev("MNB2", NFET, "n2", "B", "VGND", "VNB", W),
-        dev("MNC", NFET, "y", "C", "n2", "VNB", W),
-        dev("MNF", NFET, "y", "X", "n3", "VNB", W),
-        dev("MNA3", NFET, "n3", "A", "VGND", "VNB", W),
-        dev("MNB3", NFET, "n3", "B", "VGND", "VNB", W),
-        dev("MNC3", NFET, "n3", "C", "VGND", "VNB", W),
-        dev("MPA1", PFET, "p1", "A", "VPWR", "VPB", W),
-        dev("MPB1", PFET, "q", "B", "p1", "VPB", W),
-        dev("MPA2", PFET, "p2", "A", "VPWR", "VPB", W),
-        dev("MPB2", PFET, "p2", "B", "VPWR", "VPB", W),
-        dev("MPC", PFET, "q", "C", "p2", "VPB", W),
-        dev("MPF", PFET, "y", "X", "q", "VPB", W),
-        dev("MPC3", PFET, "p5", "C", "VPWR", "VPB", W),
-        dev("MPB3", PFET, "p4", "B", "p5", "VPB", W),
-        dev("MPA3", PFET, "y", "A", "p4", "VPB", W),
-        dev("MNX", NFET, "X", "y", "VGND", "VNB", params["w_out_n"]),
-        dev("MPX", PFET, "X", "y", "VPWR", "VPB", params["w_out_p"]),
+    first = [
+        dev("MNA1", NFET, "n1", "A", "VGND", "VNB", n),
+        dev("MNB1", NFET, "y", "B", "n1", "VNB", n),
+        dev("MNA2", NFET, "n2", "A", "VGND", "VNB", n),
+        dev("MNB2", NFET, "n2", "B", "VGND", "VNB", n),
+        dev("MNC", NFET, "y", "C", "n2", "VNB", n),
+        dev("MNF", NFET, "y", "X", "n3", "VNB", n),
+        dev("MNA3", NFET, "n3", "A", "VGND", "VNB", n),
+        dev("MNB3", NFET, "n3", "B", "VGND", "VNB", n),
+        dev("MNC3", NFET, "n3", "C", "VGND", "VNB", n),
+        dev("MPA1", PFET, "p1", "A", "VPWR", "VPB", p),
+        dev("MPB1", PFET, "q", "B", "p1", "VPB", p),
+        dev("MPA2", PFET, "p2", "A", "VPWR", "VPB", p),
+        dev("MPB2", PFET, "p2", "B", "VPWR", "VPB", p),
+        dev("MPC", PFET, "q", "C", "p2", "VPB", p),
+        dev("MPF", PFET, "y", "X", "q", "VPB", p),
+        dev("MPC3", PFET, "p5", "C", "VPWR", "VPB", p),
+        dev("MPB3", PFET, "p4", "B", "p5", "VPB", p),
+        dev("MPA3", PFET, "y", "A", "p4", "VPB", p),
     ]
+    # one n and one p device a finger: MNX and MPX, then MNX2 and MPX2 and so on
+    output = []
+    for finger in range(1, params["fingers"] + 1):
+        suffix = str(finger) if finger > 1 else ""
+        output += [dev("MNX" + suffix, NFET, "X", "y", "VGND", "VNB", params["w_out_n"]),
+                   dev("MPX" + suffix, PFET, "X", "y", "VPWR", "VPB", params["w_out_p"])]
+    return first + output
 
 
 def hysteresis(drive):
@@ -104,8 +156,8 @@ STRIP1_RAIL_P = 2.0            # strip 1's VPWR contact, clear of the high lane
 NPC = (0.975, 1.375)
 
 # POSITIONS ALONG THE ROW (um)
-INVERTER_LICON = 0.57          # left edge of the inverter's gate licon, li.3 clear of the X pin
-Y_DROP = 0.95                  # y leaves the gate row for met1 here
+INVERTER_LICON = 0.57          # one finger: left edge of the gate licon, li.3 clear of the X pin
+Y_DROP = 0.95                  # one finger: y leaves the gate row for met1 here
 B_PIN = (5.205, 5.835)         # B's li1 over tracks 5.29 and 5.75
 LOGIC_X0 = 1.085               # strip 2's diffusion, difftap.3 from strip 1's
 
@@ -119,11 +171,15 @@ PAD_REACH = {6: 0.03}
 
 
 def strips(params, with_x):
-    inverter = strip.place([Gap("X", "X"), Gap("VGND", "VPWR")],
-                           [Column("y", params["w_out_n"], params["w_out_p"])],
+    fingers = params["fingers"]
+    rail, output = Gap("VGND", "VPWR"), Gap("X", "X")
+    inverter = strip.place([output, output if fingers % 2 == 0 else rail],
+                           [Column("y", params["w_out_n"], params["w_out_p"], fingers,
+                                   inner=rail)],
                            x0=tech.rule("difftap.3") / 2)
     strip.move_contact(inverter, 1, tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH)
-    low = dict(p_bottom=P_LOW)
+    w_n, w_p = params["w_n"], params["w_p"]
+    low = dict(p_bottom=round(P_TOP - w_p, 4))
     nets = [("y", "q"), ("n3", "y"), ("VGND", "p4"), ("n3", "p5"), ("VGND", "VPWR"),
             ("n1", "p1"), ("y", "q"), ("n2", "p2"), ("VGND", "VPWR"), ("n2", "p2")]
     contacts = {2: ("n",), 3: ("n",), 5: ()}
@@ -132,12 +188,17 @@ def strips(params, with_x):
         width = LOGIC_GAPS[k - 1] if 0 < k < len(nets) - 1 else None
         gaps.append(Gap(n if (k or with_x) else None, p,
                         contacts=contacts.get(k, strip.ROWS), width=width))
-    columns = [Column("X", W if with_x else None, W, **low)]
-    columns += [Column(g, W, W, **low) for g in "ABCABCAB"]
-    logic = strip.place(gaps, columns, x0=LOGIC_X0)
+    columns = [Column("X", w_n if with_x else None, w_p, **low)]
+    columns += [Column(g, w_n, w_p, **low) for g in "ABCABCAB"]
+    logic = strip.place(gaps, columns, x0=LOGIC_X0 + shift(params))
     # n3's second contact against its left gate, li.3 from C's riser
     strip.move_contact(logic, 3, logic.gate_x[2] + L + tech.rule("licon.11") + C / 2)
     return inverter, logic
+
+
+def shift(params):
+    """The logic strip's move to the right, one site a further output finger."""
+    return round(tech.SITE_W * (params["fingers"] - 1), 4)
 
 
 def layout(drive):
@@ -150,6 +211,7 @@ def layout(drive):
         s[layer].append((net, tuple(round(v, 4) for v in box)))
 
     inverter, logic = strips(params, with_x)
+    fingers, offset = params["fingers"], shift(params)
     h = C / 2
     li5 = tech.rule("li.5")
     enc, enc_a = tech.rule("licon.8"), tech.rule("licon.8a")
@@ -169,10 +231,10 @@ def layout(drive):
 
     # GATES
     x_inv = inverter.gate_x[0]
-    x_x, x_rail1 = inverter.contact_x
+    x_x, x_rail1 = inverter.contact_x[:2]
     gap_x = logic.contact_x
     centre = [logic.gate_centre(k) for k in range(len(logic.columns))]
-    strap_lo = P_LOW + W + endcap + tech.rule("poly.2")
+    strap_lo = P_TOP + endcap + tech.rule("poly.2")
     strap = (strap_lo, strap_lo + L)
     b_columns = [k for k, column in enumerate(logic.columns) if column.gate == "B"]
     extend = {k: (strip.N_BOTTOM - endcap, strap[1]) for k in b_columns}
@@ -184,8 +246,17 @@ def layout(drive):
         "B")
     for net, box in strip.gates(inverter):
         add("poly", box, net)
-    i_licon = (INVERTER_LICON, INVERTER_ROW[0], INVERTER_LICON + C, INVERTER_ROW[1])
-    add("poly", (x_inv, INVERTER_ROW[0] - enc_a, i_licon[2] + enc, INVERTER_ROW[1] + enc_a), "y")
+    if fingers == 1:
+        i_licon = (INVERTER_LICON, INVERTER_ROW[0], INVERTER_LICON + C, INVERTER_ROW[1])
+        add("poly", (x_inv, INVERTER_ROW[0] - enc_a, i_licon[2] + enc, INVERTER_ROW[1] + enc_a),
+            "y")
+        y_drop = Y_DROP
+    else:
+        # a poly bridge over the fingers, y's licon and mcon in the first rail contact's column
+        i_licon = (x_rail1 - h, INVERTER_ROW[0], x_rail1 + h, INVERTER_ROW[1])
+        add("poly", (x_inv, INVERTER_ROW[0] - enc_a, inverter.gate_x[-1] + L,
+                     INVERTER_ROW[1] + enc_a), "y")
+        y_drop = x_rail1
     add("licon1", i_licon, "y")
 
     # GATE CONTACTS
@@ -210,9 +281,14 @@ def layout(drive):
     p_centre = [(P_LICON[0] + P_LICON[1]) / 2]
     x_n = strip.contact_stack(inverter, 0, "n", anchor="low")
     x_p = strip.contact_stack(inverter, 0, "p", anchor="low")
-    contacts = [(inverter, 0, "n", x_n), (inverter, 0, "p", x_p),
-                (inverter, 1, "n", strip.contact_at(inverter, 1, "n", [STRIP1_RAIL_N])),
-                (inverter, 1, "p", strip.contact_at(inverter, 1, "p", [STRIP1_RAIL_P]))]
+    contacts = []
+    for k in range(fingers + 1):
+        if k % 2:
+            contacts += [(inverter, k, "n", strip.contact_at(inverter, k, "n", [STRIP1_RAIL_N])),
+                         (inverter, k, "p", strip.contact_at(inverter, k, "p", [STRIP1_RAIL_P]))]
+        else:
+            contacts += [(inverter, k, "n", strip.contact_stack(inverter, k, "n", anchor="low")),
+                         (inverter, k, "p", strip.contact_stack(inverter, k, "p", anchor="low"))]
     for k, gap in enumerate(logic.gaps):
         for row, net, centres in (("n", gap.n, n_centre), ("p", gap.p, p_centre)):
             if net is not None and row in gap.contacts:
@@ -229,11 +305,17 @@ def layout(drive):
 
     # INVERTER: X on the first li1 track, its rail contacts, y from its gate
     add("li1", (x_x - 0.115, x_n[0] - h, x_x + 0.055, x_p[-1] + h), "X")
-    for cy in x_n + x_p:
-        add("li1", (x_x - h - li5, cy - h, x_x + h + li5, cy + h), "X")
-    add("li1", (x_rail1 - h, -0.085, x_rail1 + h, STRIP1_RAIL_N + h + li5), "VGND")
-    add("li1", (x_rail1 - h, STRIP1_RAIL_P - h - li5, x_rail1 + h, 2.805), "VPWR")
-    add("li1", (i_licon[0] - li5, INVERTER_ROW[0], Y_DROP + h, GATE_ROW[1]), "y")
+    for k, x in enumerate(inverter.contact_x):
+        if k % 2:
+            add("li1", (x - h, -0.085, x + h, STRIP1_RAIL_N + h + li5), "VGND")
+            add("li1", (x - h, STRIP1_RAIL_P - h - li5, x + h, 2.805), "VPWR")
+            continue
+        if k:
+            add("li1", (x - h, x_n[0] - h, x + h, x_p[-1] + h), "X")
+        for cy in x_n + x_p:
+            add("li1", (x - h - li5, cy - h, x + h + li5, cy + h), "X")
+    add("li1", (i_licon[0] - li5, INVERTER_ROW[0], max(i_licon[2] + li5, y_drop + h),
+                GATE_ROW[1]), "y")
 
     # RAILS OF THE LOGIC STRIP
     # VGND contacts reach the li1 rail; the VPWR contacts under the top lane reach the met1 rail.
@@ -245,15 +327,14 @@ def layout(drive):
         mcon("VPWR", gap_x[k], P_LICON[0], across=False)
         add("met1", (gap_x[k] - h - m14, P_LICON[0], gap_x[k] + h + m14, 2.48), "VPWR")
 
-    # Y: the gate row to met1 at Y_DROP, met1 along track 0.51 over its n contacts, up to its p
-    # contact
-    mcon("y", Y_DROP, GATE_ROW[0])
-    add("met1", (Y_DROP - h - m15, T1_LANE[0], Y_DROP + h + m15, GATE_ROW[1]), "y")
+    # Y: the gate row to met1, met1 along track 0.51 over its n contacts, up to its p contact
+    mcon("y", y_drop, GATE_ROW[0])
+    add("met1", (y_drop - h - m15, T1_LANE[0], y_drop + h + m15, GATE_ROW[1]), "y")
     y_end = gap_x[6]
     for k in ((0, 6) if with_x else (6,)):
         n_contact(k, "y")
         mcon("y", gap_x[k], M1_LOW[0])
-    add("met1", (Y_DROP - h - m15, T1_LANE[0], y_end + h + m15, T1_LANE[1]), "y")
+    add("met1", (y_drop - h - m15, T1_LANE[0], y_end + h + m15, T1_LANE[1]), "y")
     p_contact(1, "y")
     mcon("y", gap_x[1], P_LICON[0], across=False)
     add("met1", (gap_x[1] - h - m14, T1_LANE[0], gap_x[1] + h + m14, P_LICON[1]), "y")
@@ -275,16 +356,18 @@ def layout(drive):
     add("li1", (gap_x[0] - h, TOP_LANE[0], gap_x[6] + h, TOP_LANE[1]), "q")
     add("li1", (gap_x[7] - h, TOP_LANE[0], gap_x[9] + h, TOP_LANE[1]), "p2")
 
-    # X BACK TO ITS COLUMN
+    # X BACK TO ITS COLUMN, over the inverter's other X contacts
     if with_x:
         add("li1", (x_x - 0.115, HIGH_LANE[0], centre[0] + h, HIGH_LANE[1]), "X")
         add("li1", (centre[0] - h, GATE_ROW[0], centre[0] + h, HIGH_LANE[1]), "X")
+    elif fingers > 1:
+        add("li1", (x_x - 0.115, HIGH_LANE[0], inverter.contact_x[-1] + h, HIGH_LANE[1]), "X")
 
     # A: the high lane from its first column to past its last
     a_columns = [k for k, column in enumerate(logic.columns) if column.gate == "A"]
     for k in a_columns:
         add("li1", (pads[k] - h, GATE_ROW[0], pads[k] + h, HIGH_LANE[1]), "A")
-    a_end = tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 10 + h
+    a_end = tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 10 + offset + h
     add("li1", (centre[a_columns[0]] - h, HIGH_LANE[0], a_end, HIGH_LANE[1]), "A")
 
     # C: the low lane between its columns
@@ -295,10 +378,10 @@ def layout(drive):
         "C")
 
     # B: the last column's contact and li1 over two tracks
-    add("li1", (B_PIN[0], GATE_ROW[0], B_PIN[1], HIGH_LANE[1]), "B")
+    add("li1", (B_PIN[0] + offset, GATE_ROW[0], B_PIN[1] + offset, HIGH_LANE[1]), "B")
 
     labels = [("li1.label", "X", (x_x - 0.03, 1.53)),
-              ("li1.label", "A", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 5, 1.53)),
-              ("li1.label", "B", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 11, 1.53)),
-              ("li1.label", "C", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 6, 0.85))]
-    return dict(sites=SITES, shapes=s, labels=labels, pins=("A", "B", "C", "X"))
+              ("li1.label", "A", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 5 + offset, 1.53)),
+              ("li1.label", "B", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 11 + offset, 1.53)),
+              ("li1.label", "C", (tech.LI_TRACK_X0 + tech.LI_TRACK_PITCH * 6 + offset, 0.85))]
+    return dict(sites=SITES + fingers - 1, shapes=s, labels=labels, pins=("A", "B", "C", "X"))
