@@ -51,9 +51,24 @@ has one strip break. At 11 sites the eight inner gaps of the logic strip would h
 columns need a 0.5 um pitch (li.3 between their li1) and n3's second contact stands li.3 from
 C's first riser.
 
+## Drive 2
+
+gemel_th23_2 is the same table with another parameter set: two output fingers and the first
+stage's p-row at 0.615 um (cells/th23.cdl holds it as its second subcircuit, MNX2 and MPX2 the
+second finger). Each further finger adds a gate and a contact to the inverter strip, whose gates
+are joined by a poly bridge; the logic strip moves one site right, so every pin keeps its
+tracks, and the cell is 14 sites. The first stage's n-row grows upwards and its p-row downwards,
+so contacts, lanes and pin crossings stay where drive 1 has them. The p-row stops at 0.615 um,
+licon.9 + psdm.5a below the gate contacts and under the B strap above; the n-row at 0.65 um,
+npc.4 below the gate-contact band. The schematic study (benches/drive_sizing.py at bccd4f1)
+found the reset, through three pfets in series, the slow edge, so only the p-row was widened.
+The pins reach A 9, B 4, C 4 and X 8 crossings (`python -m gemel.access`).
+
 ## Removing the hysteresis
 
 The fault of use case 2 deletes MNF and shorts MPF (q becomes y) in the CDL and the table. The
 layout follows the table: with neither device it draws no X gate and no X contact, the n-row
 starts at the n3 gap, and the p-row of the X column is plain diffusion, which joins y and q. A
-table that holds only one of the two is refused.
+table that holds only one of the two is refused. The patch takes them out of both drives'
+subcircuits, since the fault's build makes every cell of the library and the table must match
+the CDL of each.
