@@ -1,4 +1,5 @@
-CELLS = gemel_maj3_1 gemel_th22_1 gemel_th23_1 gemel_dicelat_1 gemel_th23_2
+CELLS = gemel_maj3_1 gemel_th22_1 gemel_th23_1 gemel_dicelat_1 gemel_maj3_2 gemel_maj3_4 \
+  gemel_th22_2 gemel_th23_2
 LATCHES = gemel_dicelat_1
 CELL ?= gemel_maj3_1
 

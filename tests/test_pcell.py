@@ -27,7 +27,10 @@ def test_undrawn_drive_and_family_are_refused():
 
 
 @pytest.mark.parametrize("cell, pins", [("gemel_maj3_1", {"A", "B", "C", "X"}),
+                                        ("gemel_maj3_2", {"A", "B", "C", "X"}),
+                                        ("gemel_maj3_4", {"A", "B", "C", "X"}),
                                         ("gemel_th22_1", {"A", "B", "X"}),
+                                        ("gemel_th22_2", {"A", "B", "X"}),
                                         ("gemel_th23_1", {"A", "B", "C", "X"}),
                                         ("gemel_dicelat_1", {"D", "GATE", "Q"})])
 def test_every_signal_pin_reaches_the_minimum_of_track_crossings(tmp_path, cell, pins):
@@ -41,10 +44,10 @@ def test_every_signal_pin_reaches_the_minimum_of_track_crossings(tmp_path, cell,
 def test_parameters_the_layout_cannot_draw_are_refused():
     table = topologies.load("th22")
     params = dict(table.DRIVES[1])
-    with pytest.raises(ValueError, match="2 fingers is not drawn"):
-        table.layout(dict(params, fingers=2))
-    with pytest.raises(ValueError, match="first stage is drawn at W 0.42"):
-        table.layout(dict(params, w_n=0.5))
+    with pytest.raises(ValueError, match="fingers 3: an output stage of 1 or an even number"):
+        table.layout(dict(params, fingers=3))
+    with pytest.raises(ValueError, match="w_p 0.64 um: the first stage's pfets are at most 0.63"):
+        table.layout(dict(params, w_p=0.64))
 
 
 TH23_DEVICES = topologies.load("th23").devices(1)

@@ -1,5 +1,6 @@
 """Topology tables: one module a cell family (devices, placement and wiring)."""
 import importlib
+import math
 
 FAMILIES = ("maj3", "th22", "th23", "dicelat")
 
@@ -31,6 +32,30 @@ def parameter_set(family, drives, drive):
     if drive in drives:
         return dict(drives[drive])
     raise ValueError(f"{family} has no drive {drive} (drawn: {', '.join(map(str, drives))})")
+
+
+# Least W (um) of the device behind each width parameter.
+LEAST_W = {"w_n": ("nfet_01v8", 0.42), "w_p": ("pfet_01v8_hvt", 0.42),
+           "w_out_n": ("nfet_01v8", 0.42), "w_out_p": ("pfet_01v8_hvt", 0.42)}
+
+
+def check_parameters(family, params):
+    """Refuse, by the parameter's name, a set without whole output fingers or with a W that is
+    no number or below its device's least."""
+    missing = [name for name in (*LEAST_W, "fingers") if name not in params]
+    if missing:
+        raise ValueError(f"{family}: no {', '.join(missing)} in the parameter set")
+    fingers = params["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"{family}: fingers {fingers!r}; the output stage needs one finger "
+                         f"or more")
+    for name, (device, least) in LEAST_W.items():
+        w = params[name]
+        if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w):
+            raise ValueError(f"{family}: {name} {w!r} is not a width in um")
+        if w < least - 1e-9:
+            raise ValueError(f"{family}: {name} {w} um is below the device's least W "
+                             f"({device}, {least} um)")
 
 
 def fixed_parameters(family, drives, drive, first, output, what="the first stage is"):

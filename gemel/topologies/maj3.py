@@ -7,9 +7,13 @@ DIRECTIONS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT",
 USES = {"A": "SIGNAL", "B": "SIGNAL", "C": "SIGNAL", "X": "SIGNAL",
         "VGND": "GROUND", "VNB": "GROUND", "VPB": "POWER", "VPWR": "POWER"}
 
-# Each drive is a set of the PCell's parameters: first-stage and output-stage widths, and the
-# output stage's fingers.
-DRIVES = {1: mirror.parameters()}
+# Each drive is a set of the PCell's parameters: first-stage widths, the width of each output
+# finger and the output stage's fingers.
+DRIVES = {
+    1: mirror.parameters(),
+    2: mirror.parameters(w_p=0.63, fingers=2),
+    4: mirror.parameters(w_n=0.65, w_p=0.63, fingers=4),
+}
 
 
 def devices(drive):

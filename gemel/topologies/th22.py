@@ -8,7 +8,7 @@ USES = {"A": "SIGNAL", "B": "SIGNAL", "X": "SIGNAL",
         "VGND": "GROUND", "VNB": "GROUND", "VPB": "POWER", "VPWR": "POWER"}
 
 # Each drive is a set of the PCell's parameters, as for maj3.
-DRIVES = {1: mirror.parameters()}
+DRIVES = {1: mirror.parameters(), 2: mirror.parameters(w_p=0.63, fingers=2)}
 
 
 def devices(drive):
