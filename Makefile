@@ -112,13 +112,16 @@ access: $(GDS) $(VENV_STAMP)
 	done
 
 # SECOND SOURCE
-# kitcmp's delays and energy beside the kit's Liberty and our own.
+# kitcmp's delays and energy beside the kit's Liberty and our own; gemel_maj3_4 at 10 fF and
+# at its own load of 40 fF, where it is compared with the kit's maj3_4.
 kitref: $(EXTRACTED) $(KIT_EXTRACTED) $(VENV_STAMP)
 	$(PYTHON) -m gemel.kitref gemel_maj3_1 --corners $(VIEW_CORNERS)
 	$(PYTHON) -m gemel.kitref gemel_th22_1 --corners $(VIEW_CORNERS) --out build/reports/kitref_th22.md
 	$(PYTHON) -m gemel.kitref gemel_th23_1 --corners $(VIEW_CORNERS) --out build/reports/kitref_th23.md
 	$(PYTHON) -m gemel.kitref gemel_dicelat_1 --corners $(VIEW_CORNERS) \
 	  --out build/reports/kitref_dicelat.md
+	$(PYTHON) -m gemel.kitref gemel_maj3_4 --corners $(VIEW_CORNERS) \
+	  --out build/reports/kitref_maj3_4.md
 
 # The LEF's antenna areas against the extraction. A kit cell must have the same signal pins,
 # so only gemel_maj3_1 is set beside the kit's maj3.

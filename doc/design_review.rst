@@ -506,3 +506,62 @@ The case was found with scratch ngspice on schematics, with 1 fF stand-ins for t
        steps closed on X = 1.
      - a switch-level check over the CDL (not built); hyst_th23e_1 (not built)
      - open: gemel:spec:gemel_th23e_1*, which holds the rows of hyst_th23e_1
+
+Review at the drive set and the NCL-E and C-element plans
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - CR15
+     - A cell drawn before its block fails sign-off's routed check (``routed:uses/CELL``: tmr4
+       has no instance of it), and the locked rows ``gemel:*:CELL*`` do not match an item that
+       begins with ``uses/``, so the run ends SIGNOFF FAIL.
+     - high
+     - The lock lists ``gemel:routed:uses/CELL`` for the six cells that first route in ncle;
+       each stands in signoff/pending while every other check of the cell passes, and
+       routecheck's probe of the cell placed alone counts its pin access meanwhile.
+     - the rows gemel:routed:uses/gemel_maj3_2, _maj3_4, _th22_2 and _th23_2 in
+       signoff/pending; routecheck's alone probe of each (doc/routing.md)
+     - covered for the four drives; open until ncle: routing:ncle
+   * - CR16
+     - A switch-level drive check inside topology validation makes the cut-interlock fault
+       unbuildable: every cut of one store device leaves a node floating, so the patched cell
+       fails to build, which sign-off counts as a fault not caught.
+     - high
+     - The drive check is its own step over the committed CDL in ``make test``, never part of
+       the GDS build.
+     - the drive check (not built); the fault dicelat_cut_interlock builds its 21-site GDS and
+       is caught by seu_dicelat_1 (doc/runs.md)
+     - open: gemel:spec:gemel_th23e_1* (the drive check comes with th23e)
+   * - CR17
+     - One strike on a shared A' (or B') inverter of dicec22 turns on both reset stacks and flips
+       the store at 40 to 70 fC, while a bench that strikes only x0..x3 prints no flip.
+     - high
+     - Each reset stack has its own A' and B' inverter (26 devices); seu_dicec22_1 strikes every
+       node that gates a write stack too.
+     - seu_dicec22_1 (not built)
+     - open: gemel:spec:gemel_dicec22_1*
+   * - CR18
+     - Sign-off re-simulates th23e's EN pulse width at the lightest load only, and setup and
+       hold at one drawn point, so a pulse width understated at the largest load passes.
+     - medium
+     - ``make setupref`` tries setup, hold and EN's pulse width at the heaviest load index,
+       either side of the stated time, at tt and ss.
+     - setupref for th23e (not built)
+     - open: gemel:spec:gemel_th23e_1*
+   * - CR19
+     - The dicec22 plan quoted another finding as CR7, so a review table built from it would
+       record CR7 against nfet access from the pins (LR1, CR5).
+     - low
+     - CR7 is the write stacks on all four nodes that leave no valid state; that netlist is a
+       test case of the drive check.
+     - this table (CR7 above); the drive check's test (not built)
+     - open: gemel:spec:gemel_dicec22_1*

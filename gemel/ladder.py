@@ -10,6 +10,9 @@ from gemel.liberty_reader import LibertyError
 # capacitance must not grow faster than the drive.
 LOAD_PF = 0.04
 SLEW_NS = kitcmp.SLEW_NS
+# A family whose ladder fails stays in signoff/pending as miss:ladder_FAMILY, printed and
+# not failing; such a row with nothing failing under it fails.
+MISS_PREFIX = "miss:ladder_"
 
 
 class LadderError(Exception):
@@ -53,6 +56,32 @@ def judge(figures):
     return faults
 
 
+def listed_misses(path):
+    """The families that signoff/pending lists as a miss of this check."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise LadderError(f"cannot read {path}: {err}") from None
+    found = set()
+    for line in text.splitlines():
+        fields = line.split(None, 1)
+        if fields and fields[0].startswith(MISS_PREFIX):
+            family = fields[0][len(MISS_PREFIX):]
+            if not family:
+                raise LadderError(f"{path}: '{fields[0]}' names no family")
+            found.add(family)
+    return found
+
+
+def unlisted(faults, listed):
+    """(faults that fail, listed faults, listed families with no fault): faults are
+    (family, text)."""
+    failing = [(family, text) for family, text in faults if family not in listed]
+    missed = [(family, text) for family, text in faults if family in listed]
+    empty = sorted(listed - {family for family, _ in faults})
+    return failing, missed, empty
+
+
 def report(libraries, cells):
     """Markdown lines and faults over every corner's library."""
     lines = [f"Drive ladder at {LOAD_PF * 1e3:g} fF and {SLEW_NS * 1e3:g} ps input slew, from "
@@ -66,7 +95,7 @@ def report(libraries, cells):
         for family, drives in families(cells).items():
             figures = {drive: cell_figures(liberty, cell) for drive, cell in drives}
             found = judge(figures)
-            faults += [f"{corner} {family}: {fault}" for fault in found]
+            faults += [(family, f"{corner} {family}: {fault}") for fault in found]
             below = None
             for drive, cell in drives:
                 pin, tpd, cap = figures[drive]
@@ -86,6 +115,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lib", nargs="+", required=True, metavar="CORNER=LIBERTY")
     parser.add_argument("--out", default="build/reports/ladder.md")
+    parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
     try:
         libraries = {}
@@ -95,16 +125,22 @@ def main(argv=None):
                 raise LadderError(f"'{item}' is not CORNER=LIBERTY")
             libraries[corner] = path
         lines, faults = report(libraries, args.cells)
+        failing, missed, empty = unlisted(faults, listed_misses(args.pending))
     except (LadderError, KitrefError, LibertyError, logic.LogicError, ValueError,
             KeyError) as err:
         print(f"ladder: {err}", file=sys.stderr)
         return 1
+    lines += [""] + [f"- listed miss ({MISS_PREFIX}{family} in {args.pending}): {text}"
+                     for family, text in missed]
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    for fault in faults:
-        print(f"ladder: {fault}", file=sys.stderr)
-    return 1 if faults else 0
+    for _, text in failing:
+        print(f"ladder: {text}", file=sys.stderr)
+    for family in empty:
+        print(f"ladder: nothing fails under {MISS_PREFIX}{family} in {args.pending}: remove the "
+              "row", file=sys.stderr)
+    return 1 if failing or empty else 0
 
 
 if __name__ == "__main__":

@@ -68,6 +68,8 @@ class GemelCell(db.PCellDeclarationHelper):
         for name, description, default in PARAMETERS:
             self.param(name, self.TypeDouble, description, default=default)
         self.param("fingers", self.TypeInt, "Output-stage fingers", default=1)
+        self.param("b_join", self.TypeString, "Join of the mirror's B gates (strap or met1)",
+                   default="strap")
 
     def display_text_impl(self):
         return f"gemel_{self.family} {self.w_out_n}/{self.w_out_p} x{self.fingers}"
@@ -75,6 +77,7 @@ class GemelCell(db.PCellDeclarationHelper):
     def produce_impl(self):
         params = {name: getattr(self, name) for name, _, _ in PARAMETERS}
         params["fingers"] = self.fingers
+        params["b_join"] = self.b_join
         draw(self.layout, self.cell, self.family, params)
 
 

@@ -4,7 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from gemel import pcell, tech, template, topologies, topology
+import klayout.db as db
+
+from gemel import pcell, strip, tech, template, topologies, topology
+from gemel.characterize import run
 from gemel.topologies import mirror
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,6 +71,27 @@ def test_a_wider_first_stage_moves_only_its_p_row_down():
     assert (narrow.p_low, wide.p_low) == (mirror.P_LOW, 1.495)
     assert wide.second.gate_x == narrow.second.gate_x
     assert wide.second.rows(0, "p") == (1.495, mirror.P_TOP_FIRST)
+
+
+def test_drive_4_joins_b_on_met1_and_its_p_row_reaches_the_rows_top():
+    table = topologies.load("maj3")
+    assert table.DRIVES[4]["b_join"] == "met1"
+    placed = mirror.plan(table.DRIVES[4])
+    assert all(placed.second.rows(k, "p") == (1.495, strip.P_TOP) for k in range(4))
+    assert placed.first.rows(4, "p") == (1.495, strip.P_TOP)
+    shapes = table.layout(4)["shapes"]
+    poly_b = [box for net, box in shapes["poly"] if net == "B"]
+    assert max(box[2] - box[0] for box in poly_b) < 0.3
+    assert {net for net, _ in shapes["met1"]} == {"y", "B"}
+
+
+def test_the_pcell_draws_the_b_join_of_the_parameter_set():
+    ly, top = pcell.build_cell("gemel_maj3_4")
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*tech.LAYERS["poly"]))).merged()
+    drawn = db.Region()
+    for _, box in topologies.load("maj3").layout(4)["shapes"]["poly"]:
+        drawn.insert(db.DBox(*box).to_itype(ly.dbu))
+    assert (poly ^ drawn.merged()).is_empty()
 
 
 def test_strip_1_b_gate_jogs_only_where_the_jog_fits():
@@ -136,6 +160,32 @@ def test_the_widest_first_stage_is_drawn_and_a_wider_one_refused():
         mirror.resolve("maj3", {}, dict(widest, w_n=0.651))
 
 
+def test_the_widest_first_stage_joined_on_met1_is_drawn_and_a_wider_one_refused():
+    widest = mirror.parameters(w_n=0.65, w_p=0.99, fingers=4, b_join="met1")
+    assert mirror.resolve("maj3", {}, widest) == widest
+    with pytest.raises(ValueError, match="w_p 0.991 um: the first stage's pfets are at most 0.99 "
+                                         "um, between the gate row and the row's top"):
+        mirror.resolve("maj3", {}, dict(widest, w_p=0.991))
+    with pytest.raises(ValueError, match="w_p 0.64 um: the first stage's pfets are at most 0.63 "
+                                         "um, between the gate row and the B strap"):
+        mirror.resolve("maj3", {}, dict(widest, w_p=0.64, b_join="strap"))
+
+
+@pytest.mark.parametrize("b_join", ["poly", "", None, True])
+def test_a_garbled_b_join_is_refused_by_name(b_join):
+    with pytest.raises(ValueError, match=rf"maj3: b_join {b_join!r}; the B gates are joined by "
+                                         rf"'strap' or 'met1'"):
+        mirror.resolve("maj3", {}, mirror.parameters(fingers=2, b_join=b_join))
+
+
+def test_a_b_join_on_met1_is_refused_with_one_finger_or_the_feedback_lane():
+    with pytest.raises(ValueError, match="maj3: b_join 'met1' is drawn with an even number of "
+                                         "output fingers only"):
+        topologies.load("maj3").layout(mirror.parameters(b_join="met1"))
+    with pytest.raises(ValueError, match="b_join 'met1' is not drawn with the feedback lane"):
+        topologies.load("th22").layout(mirror.parameters(fingers=2, b_join="met1"))
+
+
 def test_an_output_finger_past_its_row_is_refused_by_name():
     with pytest.raises(ValueError, match="w_out_n/w_out_p 0.65/1.006 um: one output finger is "
                                          "at most 0.65/1.005 um"):
@@ -149,3 +199,13 @@ def test_a_fingered_first_stage_is_refused_by_name(first_fingers):
                                          f"is drawn in one finger"):
         mirror.resolve("maj3", {}, params)
     assert mirror.resolve("maj3", {}, dict(params, first_fingers=1))["fingers"] == 2
+
+
+# FOOTPRINT
+@pytest.mark.parametrize("family, drives", [("maj3", (1, 2, 4)), ("th22", (1, 2)),
+                                            ("th23", (1, 2))])
+def test_drives_of_a_family_share_its_footprint_and_differ_in_name(family, drives):
+    facts = {drive: run.cell_facts(f"gemel_{family}_{drive}") for drive in drives}
+    assert {found["footprint"] for found in facts.values()} == {f"gemel_{family}"}
+    assert len({found["area_um2"] for found in facts.values()}) == len(drives)
+    assert len({f"gemel_{family}_{drive}" for drive in drives}) == len(drives)

@@ -8,6 +8,13 @@ from gemel.liberty import write_library
 from cases.results import good
 
 
+# PENDING LIST
+def pending(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{row}  a reason\n" for row in rows))
+    return path
+
+
 # JUDGE
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_the_slower_drive_above_fails_in_both_orders(order):
@@ -91,14 +98,43 @@ def test_the_command_fails_a_drive_no_faster_than_the_one_below(tmp_path, scale,
     liberty = two_drives(tmp_path, scale)
     out = tmp_path / "ladder.md"
     assert ladder.main(["gemel_maj3_1", "gemel_maj3_2", "--lib", f"tt={liberty}",
-                        "--out", str(out)]) == code
+                        "--out", str(out), "--pending", str(pending(tmp_path, []))]) == code
     assert "gemel_maj3_2" in out.read_text()
 
 
 def test_a_missing_library_or_a_garbled_argument_fails(tmp_path):
+    empty = ["--pending", str(pending(tmp_path, []))]
     assert ladder.main(["gemel_maj3_1", "--lib", f"tt={tmp_path / 'none.lib'}",
-                        "--out", str(tmp_path / "l.md")]) == 1
-    assert ladder.main(["gemel_maj3_1", "--lib", "tt", "--out", str(tmp_path / "l.md")]) == 1
+                        "--out", str(tmp_path / "l.md"), *empty]) == 1
+    assert ladder.main(["gemel_maj3_1", "--lib", "tt", "--out", str(tmp_path / "l.md"),
+                        *empty]) == 1
     liberty = two_drives(tmp_path, 0.8)
     assert ladder.main(["gemel_maj3_4", "--lib", f"tt={liberty}",
-                        "--out", str(tmp_path / "l.md")]) == 1
+                        "--out", str(tmp_path / "l.md"), *empty]) == 1
+
+
+# LISTED MISSES
+@pytest.mark.parametrize("rows, code", [((), 1), (("miss:ladder_maj3",), 0),
+                                        (("miss:ladder_th22",), 1)])
+def test_a_failing_family_passes_only_when_pending_lists_it(tmp_path, rows, code):
+    liberty = two_drives(tmp_path, 1.1)
+    out = tmp_path / "ladder.md"
+    assert ladder.main(["gemel_maj3_1", "gemel_maj3_2", "--lib", f"tt={liberty}", "--out",
+                        str(out), "--pending", str(pending(tmp_path, rows))]) == code
+    if code == 0:
+        assert "listed miss (miss:ladder_maj3" in out.read_text()
+
+
+def test_a_listed_miss_with_nothing_failing_under_it_fails(tmp_path):
+    liberty = two_drives(tmp_path, 0.8)
+    assert ladder.main(["gemel_maj3_1", "gemel_maj3_2", "--lib", f"tt={liberty}", "--out",
+                        str(tmp_path / "l.md"), "--pending",
+                        str(pending(tmp_path, ["miss:ladder_maj3"]))]) == 1
+
+
+def test_a_missing_or_garbled_pending_list_fails(tmp_path):
+    liberty = two_drives(tmp_path, 0.8)
+    arguments = ["gemel_maj3_1", "gemel_maj3_2", "--lib", f"tt={liberty}", "--out",
+                 str(tmp_path / "l.md"), "--pending"]
+    assert ladder.main(arguments + [str(tmp_path / "none")]) == 1
+    assert ladder.main(arguments + [str(pending(tmp_path, ["miss:ladder_"]))]) == 1

@@ -16,6 +16,12 @@ from gemel.strip import Column, Gap
 # inverter's gate, and reaches strip 2's last contact through a met1 jumper (an obstruction in
 # the LEF), because the n2 lane closes the li1 way.
 #
+# The strap holds the first-stage p-row below it. A drive joined on met1 (b_join "met1", an even
+# finger count) drops the strap and lets the p-row reach the template's highest p diffusion:
+# strip 1's B gate takes a contact of its own in the gate row, and a met1 wire on the top
+# signal track takes it to the B pin. y then leaves the inverter's gate on met1 down to the
+# jumper, which meets strip 2's first contact there and in the gate row.
+#
 # An even number of output fingers starts strip 1 on a rail gap, with X between finger pairs:
 #
 #     strip 1:  VGND/VPWR | y | X | y | VGND/VPWR | ... | y | VGND/VPWR | B | n2/p2
@@ -33,9 +39,15 @@ P_LOW = 1.705                  # drive 1's first-stage p-row, low enough for the
 P_TOP_FIRST = round(P_LOW + W_P, 4)   # first-stage p-row top, under the B strap
 
 
-def parameters(w_n=W_N, w_p=W_P, w_out_n=0.65, w_out_p=1.0, fingers=1):
-    """A drive: first-stage W (n, p), W of each output finger (n, p) and the output fingers."""
-    return dict(w_n=w_n, w_p=w_p, w_out_n=w_out_n, w_out_p=w_out_p, fingers=fingers)
+B_JOINS = ("strap", "met1")
+B_LANE = (2.14, 2.28)          # B's met1 on the top signal track, m1.2 from C's highest pad
+
+
+def parameters(w_n=W_N, w_p=W_P, w_out_n=0.65, w_out_p=1.0, fingers=1, b_join="strap"):
+    """A drive: first-stage W (n, p), W of each output finger (n, p), the output fingers and
+    the way the B gates of both strips are joined."""
+    return dict(w_n=w_n, w_p=w_p, w_out_n=w_out_n, w_out_p=w_out_p, fingers=fingers,
+                b_join=b_join)
 
 
 def resolve(family, drives, drive):
@@ -49,6 +61,13 @@ def resolve(family, drives, drive):
     if fingers > 1 and fingers % 2:
         raise ValueError(f"{family}: fingers {fingers}: an output stage of 1 or an even number "
                          f"of fingers is drawn")
+    b_join = params.setdefault("b_join", "strap")
+    if b_join not in B_JOINS:
+        raise ValueError(f"{family}: b_join {b_join!r}; the B gates are joined by "
+                         f"{' or '.join(repr(j) for j in B_JOINS)}")
+    if b_join == "met1" and fingers == 1:
+        raise ValueError(f"{family}: b_join 'met1' is drawn with an even number of output "
+                         f"fingers only")
     # one finger reaches from the row's edge to licon.14 (n) or licon.9 + psdm.5a (p) short of
     # the inverter's gate licon
     widest_n = round(INVERTER_ROW[0] - tech.rule("licon.14") - strip.N_BOTTOM, 4)
@@ -56,16 +75,18 @@ def resolve(family, drives, drive):
     if params["w_out_n"] > widest_n + 1e-9 or params["w_out_p"] > widest_p + 1e-9:
         raise ValueError(f"{family}: w_out_n/w_out_p {params['w_out_n']}/{params['w_out_p']} "
                          f"um: one output finger is at most {widest_n}/{widest_p} um")
-    # The first-stage p-row grows down from under the B strap to licon.9 + psdm.5a above the
-    # gate row (and the n-well's edge by difftap.8). The gate row cannot move down: the n2 lane
-    # under it keeps li.3 from the y contact's li1, whose mcon keeps m1.2 from the VGND rail.
-    # The n-row, no wider than an output finger, ends licon.14 below the gate row.
+    # The first-stage p-row grows down from under the B strap (or from the row's top without
+    # it) to licon.9 + psdm.5a above the gate row (and the n-well's edge by difftap.8). The gate
+    # row cannot move down: the n2 lane under it keeps li.3 from the y contact's li1, whose
+    # mcon keeps m1.2 from the VGND rail. The n-row, no wider than an output finger, ends
+    # licon.14 below the gate row.
     lowest = round(max(GATE_ROW[1] + tech.rule("licon.9+psdm.5a"),
                        template.NWELL_Y[0] + tech.rule("difftap.8")), 4)
     if first_p_bottom(params) < lowest - 1e-9:
+        top, above = ((P_TOP_FIRST, "the B strap") if b_join == "strap"
+                      else (strip.P_TOP, "the row's top"))
         raise ValueError(f"{family}: w_p {params['w_p']} um: the first stage's pfets are at "
-                         f"most {round(P_TOP_FIRST - lowest, 4)} um, between the gate row and "
-                         f"the B strap")
+                         f"most {round(top - lowest, 4)} um, between the gate row and {above}")
     for first, output in (("w_n", "w_out_n"), ("w_p", "w_out_p")):
         if params[output] < params[first] - 1e-9:
             raise ValueError(f"{family}: {output} {params[output]} um is narrower than the first "
@@ -74,8 +95,10 @@ def resolve(family, drives, drive):
 
 
 def first_p_bottom(params):
-    """A wider first-stage pfet keeps its top under the B strap and grows down."""
-    return min(P_LOW, round(P_TOP_FIRST - params["w_p"], 4))
+    """A wider first-stage pfet keeps its top under the B strap, or without the strap under
+    the row's top, and grows down."""
+    top = P_TOP_FIRST if params.get("b_join", "strap") == "strap" else strip.P_TOP
+    return min(P_LOW, round(top - params["w_p"], 4))
 
 
 # LI1 TRACKS UNDER THE PINS (drive 1)
@@ -253,6 +276,9 @@ def layout(third, params, feedback=False):
     placed = plan(params)
     first, second = placed.first, placed.second
     fingers = params["fingers"]
+    strap = params.get("b_join", "strap") == "strap"
+    if feedback and not strap:
+        raise ValueError("b_join 'met1' is not drawn with the feedback lane")
     track_t, track_a, track_b = placed.tracks
     h = C / 2
     li5 = tech.rule("li.5")
@@ -302,11 +328,17 @@ def layout(third, params, feedback=False):
         add("poly", (x_b1, y_bot, x_b1 + L, ipad_y[0] - JOG_CLEAR), "B")
         add("poly", (jog_x, jog_lo, jog_x + L, jog_hi), "B")
         add("poly", (x_b1, ipad_y[1] + JOG_CLEAR, x_b1 + L, strap_y[1]), "B")
-    else:
+    elif strap:
         add("poly", (x_b1, y_bot, x_b1 + L, strap_y[1]), "B")
-    for net, box in strip.gates(second, extend={3: (y_bot, strap_y[1])}):
-        add("poly", box, net)
-    add("poly", (x_b1, strap_y[0], x_b2 + L, strap_y[1]), "B")
+    else:
+        add("poly", strip.gates(first)[fingers][1], "B")
+    if strap:
+        for net, box in strip.gates(second, extend={3: (y_bot, strap_y[1])}):
+            add("poly", box, net)
+        add("poly", (x_b1, strap_y[0], x_b2 + L, strap_y[1]), "B")
+    else:
+        for net, box in strip.gates(second):
+            add("poly", box, net)
     add("poly", (x_a1, gpad_y[0], x_a2 + L, gpad_y[1]), "A")
 
     # GATE CONTACTS
@@ -317,6 +349,12 @@ def layout(third, params, feedback=False):
         add("licon1", box, net)
     add("poly", (t_licon[0] - enc, gpad_y[0], t_licon[2] + enc, gpad_y[1]), third)
     add("poly", (b_licon[0] - enc, gpad_y[0], b_licon[2] + enc, gpad_y[1]), "B")
+    if not strap:
+        # strip 1's B contact flush with its gate's left edge: centred, its corner would come
+        # within licon.9 + psdm.5a of the last finger's wider p-row
+        b1_licon = (x_b1, GATE_ROW[0], x_b1 + C, GATE_ROW[1])
+        add("licon1", b1_licon, "B")
+        add("poly", (b1_licon[0] - enc, gpad_y[0], b1_licon[2] + enc, gpad_y[1]), "B")
 
     # DIFFUSION CONTACTS
     # A rail left of the last X gap has a lane or X's spur over it, so its VPWR contact sits
@@ -414,7 +452,8 @@ def layout(third, params, feedback=False):
     else:
         y_row_left = i_licon[0] - li5
         add("li1", (y_row_left, INVERTER_ROW[0], i_licon[2] + li5, INVERTER_ROW[1]), "y")
-    add("li1", (y_row_left, GATE_ROW[0], x_y1 + h, GATE_ROW[1]), "y")
+    if strap:
+        add("li1", (y_row_left, GATE_ROW[0], x_y1 + h, GATE_ROW[1]), "y")
     if feedback:
         # the feedback lane passes between the gate row and this p-contact, which joins y
         # on met1
@@ -423,24 +462,28 @@ def layout(third, params, feedback=False):
         add("li1", (x_y1 - h, GATE_ROW[0], x_y1 + h, Y_P_Y + h + li5), "y")
     add("li1", (x_y1 - h - li5, Y_SIGNAL_N - h, x_y1 + h + li5, JUMPER_Y[1]), "y")
     add("li1", (x_y2 - h, Y_SIGNAL_N - h - li5, x_y2 + h, Y_P_Y + h + li5), "y")
-    # met1 jumper: gate-row wire, strip 2's first n-contact, strip 2's last contact
     m15, m14 = tech.rule("m1.5"), tech.rule("m1.4")
-    # the jumper's gate-row mcon one m1.2 left of the met1 that strip 2's first y contact takes
-    jumper_x = x_y1 - h - m14 - tech.rule("m1.2") - m15 - C
-    mc_gate = (jumper_x, GATE_ROW[0], jumper_x + C, GATE_ROW[1])
-    mc_first = (x_y1 - h, JUMPER_Y[0], x_y1 + h, JUMPER_Y[1])
-    mc_last = (x_y2 - h, JUMPER_Y[0], x_y2 + h, JUMPER_Y[1])
-    for m in (mc_gate, mc_first, mc_last):
-        add("mcon", m, "y")
-        add("met1", (m[0] - m15, m[1] - m14, m[2] + m15, m[3] + m14), "y")
-    low = JUMPER_Y[0] + 0.03
-    add("met1", (mc_gate[0] - m15, low, mc_gate[2] + m15, mc_gate[3]), "y")
-    add("met1", (mc_gate[0] - m15, mc_first[1] - m14, mc_first[2] + m15, mc_first[3] + m14), "y")
-    add("met1", (mc_gate[0] - m15, low, mc_last[2] + m15, JUMPER_Y[1]), "y")
-    if feedback:
-        mc_up = (x_y1 - h, y_p_first - h, x_y1 + h, y_p_first + h)
-        add("mcon", mc_up, "y")
-        add("met1", (mc_up[0] - m14, mc_first[1] - m14, mc_up[2] + m14, mc_up[3] + m15), "y")
+    if not strap:
+        _join_on_met1(add, i_licon, b1_licon, (x_y1, x_y2, track_b))
+    else:
+        # met1 jumper: gate-row wire, strip 2's first n-contact, strip 2's last contact;
+        # its gate-row mcon one m1.2 left of the met1 that strip 2's first y contact takes
+        jumper_x = x_y1 - h - m14 - tech.rule("m1.2") - m15 - C
+        mc_gate = (jumper_x, GATE_ROW[0], jumper_x + C, GATE_ROW[1])
+        mc_first = (x_y1 - h, JUMPER_Y[0], x_y1 + h, JUMPER_Y[1])
+        mc_last = (x_y2 - h, JUMPER_Y[0], x_y2 + h, JUMPER_Y[1])
+        for m in (mc_gate, mc_first, mc_last):
+            add("mcon", m, "y")
+            add("met1", (m[0] - m15, m[1] - m14, m[2] + m15, m[3] + m14), "y")
+        low = JUMPER_Y[0] + 0.03
+        add("met1", (mc_gate[0] - m15, low, mc_gate[2] + m15, mc_gate[3]), "y")
+        add("met1", (mc_gate[0] - m15, mc_first[1] - m14, mc_first[2] + m15,
+                     mc_first[3] + m14), "y")
+        add("met1", (mc_gate[0] - m15, low, mc_last[2] + m15, JUMPER_Y[1]), "y")
+        if feedback:
+            mc_up = (x_y1 - h, y_p_first - h, x_y1 + h, y_p_first + h)
+            add("mcon", mc_up, "y")
+            add("met1", (mc_up[0] - m14, mc_first[1] - m14, mc_up[2] + m14, mc_up[3] + m15), "y")
 
     # X BACK TO THE THIRD COLUMN
     if feedback:
@@ -455,7 +498,46 @@ def layout(third, params, feedback=False):
     add("li1", (a_licon[0] - li5, GATE_ROW[0], a_licon[2] + li5, GATE_ROW[1]), "A")
     add("li1", (track_b - 0.085, 0.765, track_b + 0.11, 2.295), "B")
 
-    pins = ["A", "B", third, "X"] if third != "X" else ["A", "B", "X"]
-    labels = [("li1.label", pin, (x, 1.53)) for pin, x in
-              (("A", track_a), ("B", track_b), (third, track_t), ("X", x_x)) if pin in pins]
-    return dict(sites=SITES + placed.shift, shapes=s, labels=labels, pins=tuple(pins))
+    return dict(sites=SITES + placed.shift, shapes=s, labels=_labels(placed, third, x_x),
+                pins=_pins(third))
+
+
+def _pins(third):
+    return ("A", "B", third, "X") if third != "X" else ("A", "B", "X")
+
+
+def _labels(placed, third, x_x):
+    track_t, track_a, track_b = placed.tracks
+    return [("li1.label", pin, (x, 1.53)) for pin, x in
+            (("A", track_a), ("B", track_b), (third, track_t), ("X", x_x)) if pin in _pins(third)]
+
+
+def _join_on_met1(add, i_licon, b1_licon, columns):
+    """y from the inverter's gate down to the jumper, which meets strip 2's first contact in
+    the gate row and at its n-contact; strip 1's B contact up to B_LANE and over to the B pin."""
+    x_y1, x_y2, track_b = columns
+    h = C / 2
+    m15, m14 = tech.rule("m1.5"), tech.rule("m1.4")
+
+    # Y
+    mc_gate = i_licon
+    mc_up = (x_y1 - h, GATE_ROW[0], x_y1 + h, GATE_ROW[1])
+    mc_first = (x_y1 - h, JUMPER_Y[0], x_y1 + h, JUMPER_Y[1])
+    mc_last = (x_y2 - h, JUMPER_Y[0], x_y2 + h, JUMPER_Y[1])
+    for m in (mc_gate, mc_up, mc_first, mc_last):
+        add("mcon", m, "y")
+    low = JUMPER_Y[0] + 0.03
+    add("met1", (mc_gate[0] - m15, low, mc_gate[2] + m15, mc_gate[3] + m14), "y")
+    add("met1", (mc_up[0] - m15, mc_first[1] - m14, mc_up[2] + m15, mc_up[3] + m14), "y")
+    add("met1", (mc_last[0] - m15, mc_last[1] - m14, mc_last[2] + m15, mc_last[3] + m14), "y")
+    add("met1", (mc_gate[0] - m15, low, mc_last[2] + m15, JUMPER_Y[1]), "y")
+
+    # B
+    li5 = tech.rule("li.5")
+    add("li1", (b1_licon[0] - li5, GATE_ROW[0], b1_licon[2] + li5, GATE_ROW[1]), "B")
+    mc_pin = (track_b - h, B_LANE[0] - 0.015, track_b + h, B_LANE[1] + 0.015)
+    for m in (b1_licon, mc_pin):
+        add("mcon", m, "B")
+    add("met1", (b1_licon[0] - m14, b1_licon[1] - m15, b1_licon[2] + m14, B_LANE[1]), "B")
+    add("met1", (mc_pin[0] - m15, mc_pin[1] - m14, mc_pin[2] + m15, mc_pin[3] + m14), "B")
+    add("met1", (b1_licon[0] - m14, B_LANE[0], mc_pin[2] + m15, B_LANE[1]), "B")
