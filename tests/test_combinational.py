@@ -117,3 +117,10 @@ def test_each_drive_takes_the_kit_drives_load_indices():
         assert len(loads) == len(grid.SLEWS_NS) and list(loads) == sorted(loads)
     with pytest.raises(ValueError, match="drive 3"):
         grid.loads_pf(3)
+
+
+def test_a_stronger_drive_is_given_a_shorter_window_at_the_same_load():
+    base = grid.ramp_s(0.1) + grid.SETTLE_S
+    assert grid.window_s(0.1, 0.5) == pytest.approx(base + 30e-9)
+    assert grid.window_s(0.1, 0.5, 4) == pytest.approx(base + 7.5e-9)
+    assert grid.window_s(0.1, 0.5, 2) > grid.window_s(0.1, 0.5, 4)

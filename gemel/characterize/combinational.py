@@ -65,12 +65,13 @@ class Bench:
     places the spare edge times after its end.
     """
 
-    def __init__(self, session, vdd, inputs, step=grid.STEP_S, edges=2):
+    def __init__(self, session, vdd, inputs, step=grid.STEP_S, edges=2, strength=1):
         self.session = session
         self.vdd = vdd
         self.inputs = tuple(inputs)
         self.step = step
         self.edges = edges
+        self.strength = strength  # the cell's drive, which shortens its windows
 
     def _levels(self, pin_levels):
         params = {}
@@ -94,7 +95,7 @@ class Bench:
         bench's time step.
         """
         edges = max(len(levels) for levels in pin_levels.values()) - 1
-        window = grid.window_s(slew_ns, load_pf)
+        window = grid.window_s(slew_ns, load_pf, self.strength)
         if windows is None:
             times = [grid.LEAD_S + k * window for k in range(edges)]
             stop = times[-1] + window

@@ -48,6 +48,8 @@ def ramp_s(slew_ns):
     return slew_ns * 1e-9 * RAMP_PER_SLEW
 
 
-def window_s(slew_ns, load_pf):
-    """Time allowed from the start of an input ramp to a settled output."""
-    return ramp_s(slew_ns) + SETTLE_S + SETTLE_S_PER_PF * load_pf
+def window_s(slew_ns, load_pf, drive=1):
+    """Time allowed from the start of an input ramp to a settled output; an output stage of
+    `drive` fingers charges the load that many times faster. The bench's settled check fails
+    an output that is still moving at the window's end."""
+    return ramp_s(slew_ns) + SETTLE_S + SETTLE_S_PER_PF * load_pf / drive

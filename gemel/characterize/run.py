@@ -96,10 +96,10 @@ def characterize_cell(cell, corner_name, netlist, out, runs):
                             store_vectors(cell, netlist))
         tables = latch.characterize(bench)
     elif table:
-        bench = sequential.Bench(session, corner.vdd, table)
+        bench = sequential.Bench(session, corner.vdd, table, strength=drive)
         tables = sequential.characterize(bench, facts["output"], loads)
     else:
-        bench = combinational.Bench(session, corner.vdd, facts["inputs"])
+        bench = combinational.Bench(session, corner.vdd, facts["inputs"], strength=drive)
         tables = combinational.characterize(bench, facts["function"], facts["output"], loads)
     session.close()
     result = {

@@ -103,9 +103,10 @@ class Bench(combinational.Bench):
     where it was is given the window of an unloaded output.
     """
 
-    def __init__(self, session, vdd, table, inputs=None, step=grid.STEP_S, edges=None):
+    def __init__(self, session, vdd, table, inputs=None, step=grid.STEP_S, edges=None,
+                 strength=1):
         super().__init__(session, vdd, inputs or table.inputs, step,
-                         edges if edges is not None else edge_slots(table))
+                         edges if edges is not None else edge_slots(table), strength)
         self.table = table
 
     def run(self, levels, outputs, slew_ns, load_pf, vectors, windows, step=None):
@@ -132,7 +133,7 @@ class Bench(combinational.Bench):
         capacitance_pf.
         """
         levels, measured, outputs = plan(self.table, pin, sides)
-        full = grid.window_s(slew_ns, load_pf)
+        full = grid.window_s(slew_ns, load_pf, self.strength)
         windows = [full if before != after else hold_window_s(slew_ns)
                    for before, after in zip(outputs, outputs[1:])]
         node = output.lower()
