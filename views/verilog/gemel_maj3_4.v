@@ -11,9 +11,9 @@ module gemel_maj3_4 (
   assign X = (((A & B) | (A & C)) | (B & C));
 
   specify
-    (A => X) = (0.207, 0.511);
-    (B => X) = (0.213, 0.521);
-    (C => X) = (0.206, 0.487);
+    (A => X) = (0.218, 0.380);
+    (B => X) = (0.228, 0.385);
+    (C => X) = (0.216, 0.359);
   endspecify
 endmodule
 `endcelldefine
