@@ -371,8 +371,11 @@ routecheck's reader on the new key (CR8), and by reading (CR7).
      - A drive sets its first stage too, by a measured run, in fingers where width would cost
        access points. With about the kit's first stage (0.65/1.0 um) maj3_4 is 0.93 times. The
        row stays.
-     - the delay_ratio rows of kitcmp_maj3_4 and kitcmp_maj3_2 (not built)
-     - open: gemel:spec:gemel_maj3_4*, gemel:spec:gemel_maj3_2*
+     - kitcmp_maj3_2 and kitcmp_maj3_4 in ``signoff run``: 0.973 / 0.977 and 0.979 / 0.983
+       (tt / ss) with first stages 0.42/0.63 and 0.65/0.99, the latter on a met1 join of the B
+       gates; ``make ladder``, which failed maj3_4 at 0.65/0.63 (no faster than maj3_2 at 40
+       fF) and passes it now; tests/test_ladder.py (doc/runs.md, the drive set)
+     - covered
    * - CR7
      - dicec22 write stacks gated by A and B on all four nodes pull them all low at A = B = 1
        (all high at A = B = 0), while x0 and x2 must be opposite to x1 and x3, so the store

@@ -13,8 +13,8 @@ cells (site unithd, tapless, met1 rails VPWR/VGND, signal pins on li1 at li1/met
 | gemel_dicec22_1 | TH22 on a dual-interlocked (DICE) store |
 | gemel_dicelat_1 | D latch (D GATE Q), transparent while GATE is high, on a DICE store |
 
-gemel_maj3_1, gemel_th22_1, gemel_th23_1 and gemel_dicelat_1 are drawn (`CELLS` in the Makefile). Every cell,
-check and fault not met yet stands on `signoff/pending`.
+gemel_maj3_1, _2 and _4, gemel_th22_1 and _2, gemel_th23_1 and _2, and gemel_dicelat_1 are drawn
+(`CELLS` in the Makefile). Every cell, check and fault not met yet stands on `signoff/pending`.
 
 ## Commands
 

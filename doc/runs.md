@@ -46,9 +46,10 @@ Wall time is in seconds and the result is the last line of the run.
 
 `make test` prints this table after sign-off (`python -m gemel.delaytable`, from the kitcmp
 benches' logs of `signoff run signoff/gemel.toml`). The copy is from `signoff run
-signoff/gemel.toml` at 248c660 followed by `python -m gemel.delaytable`.
-Delays are in ps; a tpd is the mean of rise and fall from the slowest input, for the latch the
-slower of D to Q and GATE to Q, and each ratio is ours over the kit's cell in the same bench.
+signoff/gemel.toml -v` on c87f65a's tree followed by `python -m gemel.delaytable`.
+Delays are in ps at 10 fF; a tpd is the mean of rise and fall from the slowest input, for the
+latch the slower of D to Q and GATE to Q, and each ratio is ours over the kit's cell in the same
+bench. The drives above 1 are compared at their own loads in the drive set's section below.
 
 | cell | slowest input tt | tpd tt | slowest input ss | tpd ss | maj3_1 tt | maj3_1 ss | dlxtp_1 tt | dlxtp_1 ss | over maj3_1 tt | over maj3_1 ss | over dlxtp_1 tt | over dlxtp_1 ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -56,6 +57,10 @@ slower of D to Q and GATE to Q, and each ratio is ours over the kit's cell in th
 | gemel_th22_1 | B | 346.8 | B | 570.5 | 333.7 | 547.2 | 361.0 | 582.0 | 1.039 | 1.042 | 0.961 | 0.980 |
 | gemel_th23_1 | C | 438.3 | C | 733.7 | 333.7 | 547.2 | 361.0 | 582.0 | 1.313 | 1.341 | 1.214 | 1.261 |
 | gemel_dicelat_1 | D | 442.2 | D | 714.9 | 333.7 | 547.2 | 361.0 | 582.0 | 1.325 | 1.306 | 1.225 | 1.228 |
+| gemel_maj3_2 | B | 292.6 | B | 460.2 | 333.7 | 547.2 | 361.0 | 582.0 | 0.877 | 0.841 | 0.810 | 0.791 |
+| gemel_maj3_4 | B | 282.5 | B | 429.4 | 333.7 | 547.2 | 361.0 | 582.0 | 0.846 | 0.785 | 0.782 | 0.738 |
+| gemel_th22_2 | B | 305.4 | B | 480.6 | 333.7 | 547.2 | 361.0 | 582.0 | 0.915 | 0.878 | 0.846 | 0.826 |
+| gemel_th23_2 | C | 395.1 | B | 625.8 | 333.7 | 547.2 | 361.0 | 582.0 | 1.184 | 1.144 | 1.094 | 1.075 |
 
 The latch's ratio over dlxtp_1 here is tpd over tpd, and dlxtp_1's tpd is its GATE to Q; the
 specification's d_q_ratio sets D to Q beside D to Q (1.254 and 1.289).
@@ -68,10 +73,14 @@ specification's d_q_ratio sets D to Q beside D to Q (1.254 and 1.289).
 | gemel_th22_1 | 9 | 11.261 | 4.52 (row gemel_th22_1_width: at most 4.52; stretch 3.60, 7 sites, missed) | none (the kit has no C-element) | |
 | gemel_th23_1 | 13 | 16.266 | 6.36 (row gemel_th23_1_width: at most 6.36; stretch 5.44, 11 sites, missed) | sky130_fd_sc_hd__maj3_1 (delay only) | 10.01 |
 | gemel_dicelat_1 | 20 | 25.024 | 9.58 (row gemel_dicelat_1_width: at most 9.58; stretch 6.82, 14 sites, missed) | sky130_fd_sc_hd__dlxtp_1, 12 sites | 15.01 |
+| gemel_maj3_2 | 10 | 12.512 | 4.98 (row: at most 5.44; stretch 4.52, the kit's 9 sites, missed) | sky130_fd_sc_hd__maj3_2, 9 sites | 11.26 |
+| gemel_maj3_4 | 12 | 15.014 | 5.90 (row: at most 6.82; stretch 5.44, the kit's 11 sites, missed) | sky130_fd_sc_hd__maj3_4, 11 sites | 13.76 |
+| gemel_th22_2 | 10 | 12.512 | 4.98 (row: at most 4.98) | none | |
+| gemel_th23_2 | 14 | 17.517 | 6.82 (row: at most 6.82) | sky130_fd_sc_hd__maj3_2 (delay only) | 11.26 |
 
 The area is lvs's figure gemel_maj3_1.area_um2 and the width is the spec row's figure, both from
 `signoff run signoff/gemel.toml -v` at 28884c2 (gemel_dicelat_1's at acb0463, after the latch
-repair; it was 18 sites before). The stretch row gemel_maj3_1_width_kit (at most
+repair; it was 18 sites before; the four second drives' on c87f65a's tree). The stretch row gemel_maj3_1_width_kit (at most
 4.06 um, the kit's 8 sites) is missed by one site.
 
 ## gemel_maj3_1
@@ -222,6 +231,91 @@ A th22 session holds 101 transients and 6 operating points. The maj3 sessions ra
 decks in 82 and 75 s at 194268c; we have not found the cause of the difference. Ten cells averaging these sessions (about 75 s) make about 750 s on 2 cores,
 12.7 minutes with the step check, within the 15-minute budget; the latch and the setup and hold
 bisections are still to be measured.
+
+## Full drive set, first part: gemel_maj3_2, gemel_maj3_4, gemel_th22_2, gemel_th23_2 (commits ffcd2fb to c87f65a)
+
+Each new cell is another parameter set of its family's PCell and a second subcircuit in the
+family's CDL: the output inverter's fingers (each nfet 0.65, pfet_01v8_hvt 1.0 um, separate
+devices MNX1..MNXn and MPX1..MPXn) and the first stage's W, one W a row for every first-stage
+device. The first stages were chosen from a schematic study (benches/drive_sizing.py at bccd4f1,
+`.venv/bin/python benches/drive_sizing.py --corner tt ss`, outside sign-off), which measured 25
+candidates against the kit's maj3_2 at 20 fF and maj3_4 at 40 fF; the drawings then set how wide
+each row can go.
+
+| cell | sites (limit; kit) | width um | first stage n/p um | output fingers | pins: track crossings |
+|---|---|---|---|---|---|
+| gemel_maj3_2 | 10 (11; maj3_2 9) | 4.98 | 0.42 / 0.63 | 2 | A 3, B 5, C 3, X 6 |
+| gemel_maj3_4 | 12 (14; maj3_4 11) | 5.90 | 0.65 / 0.99 | 4 | A 3, B 3, C 3, X 6 |
+| gemel_th22_2 | 10 (10) | 4.98 | 0.42 / 0.63 | 2 | A 3, B 5, X 8 |
+| gemel_th23_2 | 14 (14) | 6.82 | 0.42 / 0.615 | 2 | A 9, B 4, C 4, X 8 |
+
+Widths are sign-off's bounding boxes; crossings are from `python -m gemel.access` on each GDS
+(routecheck's probe of each cell alone finds the same least counts, doc/routing.md). In the
+mirror drawing (maj3, th22) the first-stage p-row sits between the gate-contact row and the poly
+strap that joins the B gates above it, which stops it at 0.63 um; th23's p-row stops at 0.615
+um, licon.9 + psdm.5a from its gate contacts and under its B strap. gemel_maj3_4 joins its B
+gates on met1 (a gate contact on strip 1's B column and a wire on the 2.21 um track to the B
+pin), so its p-row rises to the row's top at 0.99 um; the drawing takes that join only for two
+or more output fingers and without th22's feedback lane. drc, lvs, pex, lef (antenna areas
+included), abutment and original pass for all eight cells.
+
+Sign-off, `signoff run signoff/gemel.toml -v` on c87f65a's tree (SIGNOFF OPEN: 12 passed, open
+only the later cells' spec rows and the four `routed:uses` rows; logic 33 of 33, liberty 96 of
+96, arcs 300 of 300, rebuilt 18 of 18). kitcmp at the drive's own load (ps, fJ):
+
+| cell | corner | ours | kit's | delay ratio | our energy | kit's energy |
+|---|---|---|---|---|---|---|
+| gemel_maj3_2 at 20 fF, beside maj3_2 | tt | 330.0 | 339.2 | **0.973** | 53.0 | 53.3 |
+| | ss | 515.5 | 527.6 | **0.977** | 42.7 | 42.6 |
+| gemel_maj3_4 at 40 fF, beside maj3_4 | tt | 344.5 | 351.9 | **0.979** | 102.1 | 102.3 |
+| | ss | 520.1 | 528.9 | **0.983** | 80.8 | 81.8 |
+| gemel_th22_2 at 20 fF, beside maj3_2 | tt | 342.3 | 339.2 | 1.009 | 56.9 | 53.3 |
+| | ss | 535.0 | 527.6 | 1.014 | 45.6 | 42.6 |
+| gemel_th23_2 at 20 fF, beside maj3_2 | tt | 435.4 | 339.2 | 1.284 | 58.3 | 53.3 |
+| | ss | 685.4 | 527.6 | 1.299 | 46.4 | 42.6 |
+
+The maj3 rows (at most 1.25) pass and meet their 1.0 stretch. th22_2 and th23_2 have no row of
+their own; their goals beside maj3_2 (gemel_th22_2_delay_ratio_stretch and
+gemel_th23_2_delay_ratio_stretch, 1.0) are printed as missed. At 10 fF beside the kit's maj3_1
+they are 0.915 / 0.878 (th22_2) and 1.184 / 1.144 (th23_2), tt / ss, in the delay table above.
+
+Drive ladder (`make ladder` on the Liberty of `make characterize JOBS=2` at a51ff74): at 40 fF
+and 100 ps input slew, the slowest input's mean of rise and fall, and the largest input
+capacitance.
+
+| family | drive | tpd tt ps | tpd ss ps | input fF, tt | tpd over the drive below, tt / ss | capacitance over the drive below |
+|---|---|---|---|---|---|---|
+| maj3 | 1 | 504.0 | 794.3 | 3.59 | | |
+| | 2 | 393.1 | 606.5 | 3.96 | 0.780 / 0.764 | 1.10 |
+| | 4 | 342.6 | 516.9 | 5.65 | 0.871 / 0.852 | 1.43 |
+| th22 | 1 | 523.8 | 825.5 | 3.53 | | |
+| | 2 | 405.5 | 625.9 | 3.90 | 0.774 / 0.758 | 1.11 |
+| th23 | 1 | 624.3 | 1003.4 | 4.68 | | |
+| | 2 | 502.7 | 782.7 | 5.20 | 0.805 / 0.780 | 1.11 |
+
+Every delay falls as the drive rises and no input capacitance grows faster than the drive. The
+check failed on maj3_4 as first drawn (first stage 0.65 / 0.63 under the B strap, f05d46c): 407.7
+ps against maj3_2's 393.1 at tt, 627.7 against 606.5 at ss, with y rising through two 0.63 um
+pfets into four output fingers; it stood as miss:ladder_maj3 until the met1 join took the p-row
+to 0.99 um. As a second source for the 40 fF figures, kitcmp's maj3_4 at 40 fF (344.5 and 520.1
+ps, a separate transient with its own load) lies 0.6 % from the Liberty's 342.6 and 516.9; `make
+kitref` compares every edge at 40 fF (build/reports/kitref_maj3_4.md).
+
+Characterisation time, `make characterize JOBS=2` (all eight cells at tt and ss and the step
+check), on a machine of 8 cores; a routecheck run (one OpenROAD process) shared the machine for
+the first two minutes at d594cd3, and nothing else heavy ran beside the others:
+
+| commit | wall time | against 15 minutes |
+|---|---|---|
+| d594cd3 (maj3_4 at 0.65 / 0.63) | 999 s | over |
+| f05d46c (maj3_4 at 0.65 / 0.99) | 1078 s | over |
+| a51ff74 (windows shrink with the drive) | **786 s** | within |
+
+The drive-4 sessions ran longest, about 4 minutes each, because each transient's window allowed
+60 ns a pF for the output to settle, 32 ns at maj3_4's largest load of 0.535 pF. From a51ff74 an
+output of d fingers is allowed 60/d ns a pF; the bench's settled check (within 1 % of vdd at the
+window's end) is unchanged, and the ladder's delays at 40 fF moved by 0.2 ps at most.
+
 
 ## Hardening margin: seu_dicelat_1, seu_th22_1 and the fault dicelat_cut_interlock (commit 845a305)
 
