@@ -2,7 +2,7 @@ import os
 import subprocess
 import sys
 
-from gemel.characterize.deck import models_path
+from gemel.characterize.deck import corner_lines
 from gemel.characterize.run import fresh_folder
 
 
@@ -11,8 +11,7 @@ class BenchRunError(Exception):
 
 
 def header_text(corner):
-    return (f'* {corner.name}\n.lib "{models_path()}" {corner.process}\n'
-            f".temp {corner.temp:g}\n.option seed=1\n.param vdd={corner.vdd:g}\n")
+    return "\n".join([f"* {corner.name}", *corner_lines(corner), ".option seed=1"]) + "\n"
 
 
 def run_command_bench(module, cell, corner, netlist, folder):

@@ -13,8 +13,9 @@ from gemel import logic, topologies
 from gemel.benchrun import BenchRunError, run_command_bench
 from gemel.characterize import grid, measure
 from gemel.characterize.corners import corner as find_corner
-from gemel.characterize.deck import (BENCH_SUPPLIES, KIT, DeckError, instance, kit_cells,
-                                     models_path, pwl, signoff_environment, subckt_ports)
+from gemel.characterize.deck import (BENCH_SUPPLIES, KIT, DeckError, corner_lines, deck_lines,
+                                     instance, kit_cells, pwl, signoff_environment,
+                                     subckt_ports)
 from gemel.characterize.ngspice import Session, SessionError
 from gemel.characterize.run import fresh_folder
 
@@ -236,13 +237,9 @@ def circuit(cell, netlist, kit_netlist, steps, vdd):
 
 
 def deck_text(cell, header, netlist, kit_netlist, steps, vdd):
-    lines = [f"* hyst: {cell} through every order of NULL to DATA and back",
-             f'.include "{header}"',
-             f'.include "{netlist}"',
-             f'.include "{kit_netlist}"',
-             "",
-             *circuit(cell, netlist, kit_netlist, steps, vdd),
-             ".end"]
+    lines = deck_lines(f"hyst: {cell} through every order of NULL to DATA and back",
+                       (header, netlist, kit_netlist),
+                       circuit(cell, netlist, kit_netlist, steps, vdd))
     return "\n".join(lines) + "\n"
 
 
@@ -285,9 +282,7 @@ def direct_deck(cell, corner, netlist, kit_netlist, sequence):
     """One sequence alone, from NULL at power-up, X read by .meas at each sample time."""
     steps = steps_of([sequence])
     lines = [f"* {cell} at {corner.name}: {sequence} alone",
-             f'.lib "{models_path()}" {corner.process}',
-             f".temp {corner.temp:g}",
-             f".param vdd={corner.vdd:g}",
+             *corner_lines(corner),
              f'.include "{netlist}"',
              f'.include "{kit_netlist}"',
              "",

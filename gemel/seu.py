@@ -8,8 +8,9 @@ from pathlib import Path
 
 from gemel import logic, topologies
 from gemel.characterize import grid, measure
-from gemel.characterize.deck import (BENCH_SUPPLIES, KIT, DeckError, instance, kit_cells,
-                                     nodes_present, pwl, signoff_environment, subckt_ports)
+from gemel.characterize.deck import (BENCH_SUPPLIES, KIT, DeckError, deck_lines, instance,
+                                     kit_cells, nodes_present, pwl, signoff_environment,
+                                     subckt_ports)
 from gemel.characterize.ngspice import Session, SessionError
 
 SUPPLIES = BENCH_SUPPLIES
@@ -319,15 +320,10 @@ def source_lines(bench, hold, vdd):
 def deck_text(bench, header, netlist, kit_netlist, vdd):
     """The first holding state's sources, the circuit and a silent strike source on each storage
     node; each strike alters them."""
-    lines = [f"* seu: {bench.cell} holding, its storage nodes struck",
-             f'.include "{header}"',
-             f'.include "{netlist}"',
-             f'.include "{kit_netlist}"',
-             "",
-             *source_lines(bench, bench.holds[0], vdd),
-             *bench.circuit,
-             *strike_lines(bench.nets, bench.store),
-             ".end"]
+    lines = deck_lines(f"seu: {bench.cell} holding, its storage nodes struck",
+                       (header, netlist, kit_netlist),
+                       [*source_lines(bench, bench.holds[0], vdd), *bench.circuit,
+                        *strike_lines(bench.nets, bench.store)])
     return "\n".join(lines) + "\n"
 
 

@@ -10,7 +10,7 @@ from gemel import logic, seu
 from gemel.benchrun import BenchRunError, run_command_bench
 from gemel.characterize import grid
 from gemel.characterize.corners import corner as find_corner
-from gemel.characterize.deck import DeckError, kit_cells, models_path
+from gemel.characterize.deck import DeckError, corner_lines, kit_cells
 from gemel.characterize.run import fresh_folder
 
 NGSPICE = "ngspice"
@@ -72,9 +72,7 @@ def measure_lines(bench, nodes):
 def direct_deck(bench, corner, netlist, kit_netlist, hold, nodes, charge_fc):
     lines = [f"* seucheck: {bench.cell} at {corner.name}, {' and '.join(nodes)} struck with "
              f"{charge_fc:.6g} fC, {hold.name}",
-             f'.lib "{models_path()}" {corner.process}',
-             f".temp {corner.temp:g}",
-             f".param vdd={corner.vdd:g}",
+             *corner_lines(corner),
              f'.include "{netlist}"',
              f'.include "{kit_netlist}"',
              "",

@@ -147,6 +147,17 @@ def kit_cells(folder, cells):
     return path
 
 
+def corner_lines(corner):
+    """The models, temperature and vdd of a corner, for a deck run outside sign-off."""
+    return [f'.lib "{models_path()}" {corner.process}', f".temp {corner.temp:g}",
+            f".param vdd={corner.vdd:g}"]
+
+
+def deck_lines(title, includes, body):
+    """A bench's deck: its title line, the files it includes, its circuit and .end."""
+    return [f"* {title}", *(f'.include "{path}"' for path in includes), "", *body, ".end"]
+
+
 def instance(name, cell, ports, nets):
     """An instance line with a net for each port, in the subcircuit's order."""
     unknown = [port for port in ports if port not in nets]

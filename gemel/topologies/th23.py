@@ -68,14 +68,7 @@ def widest():
 def resolve(drive):
     """The parameter set of a drive number, or a parameter set this layout can draw."""
     params = topologies.parameter_set(FAMILY, DRIVES, drive)
-    missing = [name for name in ("w_n", "w_p", "w_out_n", "w_out_p", "fingers")
-               if name not in params]
-    if missing:
-        raise ValueError(f"{FAMILY}: no {', '.join(missing)} in the parameter set")
-    fingers = params["fingers"]
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"{FAMILY}: fingers {fingers!r}; the output stage needs one finger "
-                         f"or more")
+    topologies.check_parameters(FAMILY, params)
     if params.get("first_fingers", 1) != 1:
         raise ValueError(f"{FAMILY}: first_fingers {params['first_fingers']!r}; the first stage "
                          f"is drawn in one finger")
@@ -83,11 +76,6 @@ def resolve(drive):
     limits = {"w_n": widest_n, "w_p": widest_p, "w_out_n": W_OUT_N, "w_out_p": W_OUT_P}
     for name, most in limits.items():
         value = params[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ValueError(f"{FAMILY}: {name} {value!r} is not a width in um")
-        if value < W - 1e-9:
-            raise ValueError(f"{FAMILY}: {name} {value} um is below the device's least W "
-                             f"({W} um)")
         if value > most + 1e-9:
             raise ValueError(f"{FAMILY}: {name} {value} um is wider than the drawing takes "
                              f"({most} um)")
