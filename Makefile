@@ -37,7 +37,7 @@ VIEWS_LIB := $(VIEW_CORNERS:%=views/lib/gemel_%.lib)
 VIEWS_VERILOG := $(CELLS:%=views/verilog/%.v)
 
 .PHONY: all venv gds lef views access extract characterize kitref antennaref \
-  setupref ladder block routecheck signoff pytest test clean
+  setupref ladder drivecheck block routecheck signoff pytest test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -140,6 +140,13 @@ setupref: $(RESULTS) $(VENV_STAMP)
 	  $(PYTHON) -m gemel.setupref $$cell --corners $(VIEW_CORNERS) || exit 1; \
 	done
 
+# DRIVE CHECK
+# Every storage node driven by one network in every input combination and stored state, read
+# off the committed CDL with each device an ideal switch; never part of the GDS build, so that a
+# fault patch that floats a node still builds and is caught by its bench.
+drivecheck: $(VENV_STAMP)
+	$(PYTHON) -m gemel.drivecheck $(CELLS)
+
 # DRIVE LADDER
 # Each family's delay at 40 fF falls as its drive rises, and its input capacitance grows no
 # faster than the drive, read off the characterised Liberty.
@@ -170,6 +177,7 @@ pytest: $(VENV_STAMP)
 # Sub-makes keep the order under -j, and the open list is printed whatever the verdict.
 test:
 	$(MAKE) pytest
+	$(MAKE) drivecheck
 	$(MAKE) all
 	$(MAKE) access
 	$(MAKE) ladder

@@ -123,19 +123,23 @@ def gate_area(devices, net):
 
 
 def shared_kind(devices, net):
-    """The n devices, or else the p devices, with a source or drain on net, if more than one."""
+    """The n devices, or else the p devices, with a source or drain on net, if more than one
+    and not all fingers of one stage (one gate net, one W and one L)."""
     for kind in "np":
-        names = sorted({item.name for item in devices
-                        if item.kind == kind and net in (item.drain, item.source)})
-        if len(names) > 1:
-            return names
+        found = [item for item in devices
+                 if item.kind == kind and net in (item.drain, item.source)]
+        stages = {(item.gate, item.parameters["w"], item.parameters["l"]) for item in found}
+        if len(found) > 1 and len(stages) > 1:
+            return sorted({item.name for item in found})
     return []
 
 
 def diffusion_area(path, devices, net):
     """Sum of the source and drain areas on net (um2)."""
-    # Magic gives the whole area of a diffusion shared by two devices to each of them, so the
-    # sum is only trusted when at most one n device and one p device touch the net.
+    # Magic splits a diffusion between the fingers that share it (gemel_maj3_2's X: 0.14 um2 to
+    # each of the two p fingers of a 0.28 um2 region, their sum the LEF's traced area), so the
+    # sum is trusted for one stage's fingers; how it divides a diffusion among devices of other
+    # gates or sizes has not been seen, so such a net is refused.
     names = shared_kind(devices, net)
     if names:
         raise AntennarefError(f"{path}: {net} has diffusions of {' '.join(names)}, which may "

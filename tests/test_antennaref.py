@@ -111,11 +111,35 @@ def test_output_gate_without_a_lef_figure_fails(tmp_path, monkeypatch):
         tmp_path / "report.md").read_text()
 
 
-def test_shared_output_diffusion_is_refused(tmp_path, monkeypatch, capsys):
-    netlist = NETLIST.replace("Cw0", "X6 X y VGND VNB sky130_fd_pr__nfet_01v8 ad=0.17225 pd=1.83 "
+def test_output_diffusion_shared_with_another_gate_is_refused(tmp_path, monkeypatch, capsys):
+    netlist = NETLIST.replace("Cw0", "X6 X B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.17225 pd=1.83 "
                                      "as=0.097 ps=0.975 w=0.65 l=0.15\nCw0")
     assert run(tmp_path, monkeypatch, netlist=netlist) == 2
     assert "X has diffusions of X4 X6" in capsys.readouterr().err
+
+
+def finger_netlist():
+    """The output stage in two fingers whose shared X diffusion Magic splits: 0.0455 um2 of n
+    and 0.07 um2 of p each, beside their outer VGND and VPWR diffusions."""
+    fingers = ("X4 X y VGND VNB sky130_fd_pr__nfet_01v8 ad=0.0455 pd=0.465 as=0.17225 ps=1.83 "
+               "w=0.65 l=0.15\n"
+               "X6 VGND y X VNB sky130_fd_pr__nfet_01v8 ad=0.17225 pd=1.83 as=0.0455 ps=0.465 "
+               "w=0.65 l=0.15\n"
+               "X5 X y VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.07 pd=0.64 as=0.265 ps=2.53 "
+               "w=1 l=0.15\n"
+               "X7 VPWR y X VPB sky130_fd_pr__pfet_01v8_hvt ad=0.265 pd=2.53 as=0.07 ps=0.64 "
+               "w=1 l=0.15\n")
+    lines = [line for line in NETLIST.splitlines(keepends=True)
+             if not line.startswith(("X4 ", "X5 "))]
+    return "".join(lines).replace("Cw0", fingers + "Cw0")
+
+
+@pytest.mark.parametrize("lef_area, code", [(0.231, 0), (0.2333, 0), (0.2334, 1), (0.1155, 1),
+                                            (0.462, 1)])
+def test_fingers_of_one_output_stage_are_summed(tmp_path, monkeypatch, lef_area, code):
+    # 2 x 0.0455 + 2 x 0.07 = 0.231 um2; half or twice of it fails
+    pins = dict(GOOD, X=("OUTPUT", None, lef_area))
+    assert run(tmp_path, monkeypatch, pins, finger_netlist()) == code
 
 
 def test_shared_input_diffusion_is_recorded(tmp_path, monkeypatch):

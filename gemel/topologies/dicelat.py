@@ -46,6 +46,7 @@ P_LOW = 1.705                 # store p-rows, low enough for the GATE strap abov
 W_OUT_N, W_OUT_P = 0.65, 1.0  # output stage
 
 WRITE_SOURCES = ("s0", "s13", "s2", "s13")
+STORAGE = ("x0", "x1", "x2", "x3")
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"

@@ -6,6 +6,7 @@ DIRECTIONS = {"A": "INPUT", "B": "INPUT", "C": "INPUT", "X": "OUTPUT",
               "VGND": "INOUT", "VNB": "INOUT", "VPB": "INOUT", "VPWR": "INOUT"}
 USES = {"A": "SIGNAL", "B": "SIGNAL", "C": "SIGNAL", "X": "SIGNAL",
         "VGND": "GROUND", "VNB": "GROUND", "VPB": "POWER", "VPWR": "POWER"}
+STORAGE = ()  # combinational
 
 # Each drive is a set of the PCell's parameters: first-stage widths, the width of each output
 # finger, the output stage's fingers and the join of the B gates. Drive 4 joins them on met1,

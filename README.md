@@ -21,8 +21,9 @@ gemel_maj3_1, _2 and _4, gemel_th22_1 and _2, gemel_th23_1 and _2, and gemel_dic
     make          builds the library: GDS and LEF of every cell, the netlists that
                   `signoff extract` writes, and the characterised views (Liberty at tt and
                   ss in build/lib/, a Verilog model of each cell in build/verilog/)
-    make test     runs pytest, builds the library, counts pin access, checks the drive
-                  ladder (build/reports/ladder.md), runs the latch's setup check, routes
+    make test     runs pytest and the switch-level drive check over the CDL, builds the
+                  library, counts pin access, checks the drive ladder
+                  (build/reports/ladder.md), runs the latch's setup check, routes
                   the tmr4 block, compares kitcmp's figures with the Liberty tables
                   (build/reports/kitref*.md) and the LEF's antenna areas with the
                   extraction (build/reports/antennaref*.md), runs the routing check and
@@ -56,8 +57,10 @@ with a PWL strike computed from the double exponential's formula.
 `make antennaref` checks the antenna areas of each LEF against the netlist that `signoff
 extract` writes. Every input's ANTENNAGATEAREA must be within 1 % of the summed W x L of the
 gates on its net, and every output's ANTENNADIFFAREA within 1 % of the source and drain areas
-on it. An output whose net touches the diffusions of two n or two p devices is refused, because
-Magic gives a shared diffusion's whole area to both devices. The report for gemel_maj3_1
+on it. The fingers of one output stage (one gate, one W) are summed, as
+Magic splits the diffusion they share between them; an output whose net touches the diffusions
+of n or p devices of different gates or sizes is refused, since how Magic divides those has
+not been seen. The report for gemel_maj3_1
 (build/reports/antennaref.md) also lists the figures of sky130_fd_sc_hd__maj3_1 from the kit's
 LEF.
 
