@@ -383,9 +383,11 @@ routecheck's reader on the new key (CR8), and by reading (CR7).
      - medium
      - Set pulls x1 and x3 low through A.B nfet stacks, and reset pulls x0 and x2 low through
        A'.B' nfet stacks, with A' and B' from inverters inside the cell.
-     - a switch-level check over the CDL (not built); sign-off's logic check once
-       gemel_dicec22_1 is drawn
-     - open: gemel:spec:gemel_dicec22_1*
+     - the switch-level drive check (``make drivecheck``, in ``make test``):
+       tests/test_drivecheck.py fails tests/cases/drivecheck/dicec22_cr7.cdl with no stored
+       state at A = B = 1 and at A = B = 0, and passes the 26-device dicec22.cdl; sign-off's
+       logic check once gemel_dicec22_1 is drawn
+     - open: gemel:spec:gemel_dicec22_1* (the cell)
    * - CR8
      - Copying the lock adds antenna_violations_max to spec/routing.toml, and routecheck's
        reader refuses it as a key it does not know. That is an error, which no pending row can
@@ -507,8 +509,10 @@ The case was found with scratch ngspice on schematics, with 1 fF stand-ins for t
      - The hold networks are gated by EN' as well (26 devices). On the schematic this gate has
        0 errors in 648 steps at tt and ss, and a reset that ignores EN fails 214 of the 216
        steps closed on X = 1.
-     - a switch-level check over the CDL (not built); hyst_th23e_1 (not built)
-     - open: gemel:spec:gemel_th23e_1*, which holds the rows of hyst_th23e_1
+     - the switch-level drive check: tests/test_drivecheck.py fails
+       tests/cases/drivecheck/th23e_floating.cdl naming Zb floating with EN = 0 at DATA and at
+       NULL, and passes the 26-device th23e.cdl; hyst_th23e_1 (not built)
+     - open: gemel:spec:gemel_th23e_1*, which holds the cell and the rows of hyst_th23e_1
 
 Review at the drive set and the NCL-E and C-element plans
 ---------------------------------------------------------
@@ -541,9 +545,11 @@ Review at the drive set and the NCL-E and C-element plans
      - high
      - The drive check is its own step over the committed CDL in ``make test``, never part of
        the GDS build.
-     - the drive check (not built); the fault dicelat_cut_interlock builds its 21-site GDS and
-       is caught by seu_dicelat_1 (doc/runs.md)
-     - open: gemel:spec:gemel_th23e_1* (the drive check comes with th23e)
+     - ``make drivecheck`` reads the committed CDL and is no part of the GDS build; on the cut
+       latch it reports x2 floating at D = 0 and D = 1 with GATE low, and
+       tests/test_drivecheck.py builds that latch's GDS from a patched copy; the fault
+       dicelat_cut_interlock builds and is caught by seu_dicelat_1 (doc/runs.md)
+     - covered
    * - CR17
      - One strike on a shared A' (or B') inverter of dicec22 turns on both reset stacks and flips
        the store at 40 to 70 fC, while a bench that strikes only x0..x3 prints no flip.
@@ -566,5 +572,6 @@ Review at the drive set and the NCL-E and C-element plans
      - low
      - CR7 is the write stacks on all four nodes that leave no valid state; that netlist is a
        test case of the drive check.
-     - this table (CR7 above); the drive check's test (not built)
-     - open: gemel:spec:gemel_dicec22_1*
+     - this table (CR7 above); tests/cases/drivecheck/dicec22_cr7.cdl in the drive check's
+       tests
+     - covered

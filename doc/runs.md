@@ -41,6 +41,7 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 09a042b | 8 | 569 | exit 0; 503 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock among them, faults 1 of 1), open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 492115f | 8 | 564 | exit 0; 503 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock among them, faults 1 of 1), open: spec |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | ef14bd4 | 8 | 934 (sign-off's spec 209 and faults 159 with the seu benches) | exit 0; 582 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock 3 of 3, faults 2 of 2), open: spec (later cells only) |
+| CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | caab90c | 8 | 1350 (eight cells; characterisation with `JOBS=nproc`) | exit 0; 725 passed; drive check 8 of 8; ladder pass; routecheck PASS; SIGNOFF OPEN: 12 passed (lock 3 of 3, arcs 300 of 300, faults 2 of 2), open: routed (the four `uses` rows of the second drives), spec (later cells only) |
 
 ## Delay beside the kit's cells
 
@@ -316,6 +317,35 @@ The drive-4 sessions ran longest, about 4 minutes each, because each transient's
 output of d fingers is allowed 60/d ns a pF; the bench's settled check (within 1 % of vdd at the
 window's end) is unchanged, and the ladder's delays at 40 fF moved by 0.2 ps at most.
 
+
+## The switch-level drive check (commit caab90c, `make drivecheck`)
+
+gemel/drivecheck.py reads the committed CDL with every device an ideal switch (nfet on at 1,
+pfet_01v8_hvt on at 0) and the storage nodes the topology table names (STORAGE: th22 and th23
+their inner node y, the latch x0..x3, maj3 none). For every input combination it finds the
+stored states, the assignments of the storage nodes that every network driving them agrees
+with, and fails a node that no network drives, a node that both drive in a stored state, a gate
+or output node that is not driven by exactly one network, and an input combination with no
+stored state. A write that fights the store counts only in the state it leaves. It runs in
+`make test`, never in the GDS build.
+
+| cell | input combinations | stored states | result |
+|---|---|---|---|
+| gemel_maj3_1, _2, _4 | 8 | (no storage node) | pass |
+| gemel_th22_1, _2 | 4 | 6 | pass |
+| gemel_th23_1, _2 | 8 | 11 | pass |
+| gemel_dicelat_1 | 4 | 6 | pass |
+
+The test netlists in tests/cases/drivecheck/ (tests/test_drivecheck.py): th23's hold networks
+reused in an enabled TH23 (CR14) fail with Zb floating at EN = 0 at DATA (for example A = 1 B =
+1 C = 0, state Zb = 1) and at NULL (state Zb = 0), while the 26-device gate with EN' in its hold
+networks passes; the C-element with write stacks on all four DICE nodes (CR7) has no stored
+state at A = B = 1 or at A = B = 0, while the 26-device dicec22 passes with 6 stored states; a
+th22 and a maj3 with a node pulled both ways, a floating node, an unknown device and an
+unconnected gate fail. On the latch patched by dicelat_cut_interlock it reports x2 floating at D
+= 0 and at D = 1 with GATE low; the test builds that latch's GDS from a patched copy all the
+same (CR16). The check shows that every node is driven, not that a write wins: sizing stays with
+write_dicelat_1 and the seu benches.
 
 ## Hardening margin: seu_dicelat_1, seu_th22_1 and the fault dicelat_cut_interlock (commit 845a305)
 
