@@ -22,6 +22,12 @@ STATE_FUNCTIONS = {
                             "table": ("L L L : - : L", "H H - : - : H", "H L H : - : H",
                                       "L H H : - : H", "L L H : - : N", "L H L : - : N",
                                       "H L L : - : N")}},
+    # NCL-E TH23: with EN high as th23, with EN low it holds.
+    "th23e": {"inputs": ("A", "B", "C", "EN"), "output": "X", "function": "IQ",
+              "statetable": {"node": "IQ",
+                             "table": ("H H - H : - : H", "H - H H : - : H", "- H H H : - : H",
+                                       "L L L H : - : L", "L L H H : - : N", "L H L H : - : N",
+                                       "H L L H : - : N", "- - - L : - : N")}},
 }
 
 # LATCHES

@@ -1,7 +1,7 @@
 import pytest
 
 from gemel import logic
-from cases.results import th23_mismatches
+from cases.results import th23_mismatches, th23_next
 
 MAJ3 = "(A&B) | (A&C) | (B&C)"
 
@@ -152,3 +152,52 @@ def test_latch_arcs_data_positive_and_enable_opening_either_way():
 def test_latch_with_wrong_pins_fails(latch, message):
     with pytest.raises(logic.LogicError, match=message):
         logic.latch_rows(latch, ("D", "GATE"))
+
+
+# THE NCL-E GATE
+def th23e_mismatches(table):
+    """Each input vector and present state in which `table` leaves TH23 with EN high, or
+    changes its state with EN low."""
+    found = []
+    for values in logic.vectors(table.inputs):
+        data = {pin: level for pin, level in values.items() if pin != "EN"}
+        for present in (0, 1):
+            following = table.next_states[table.vector(values), present]
+            wanted = th23_next(data, present) if values["EN"] else present
+            if following != wanted:
+                found.append(f"{logic.when(values)} with {table.node}={present}: {following}, "
+                             f"not {wanted}")
+    return found
+
+
+def test_th23e_is_th23_with_en_high_and_holds_with_en_low():
+    table = logic.state_table(logic.family_logic("th23e"))
+    assert table.inputs == ("A", "B", "C", "EN")
+    assert th23e_mismatches(table) == []
+
+
+@pytest.mark.parametrize("old, new", [("- - - L : - : N", "- - - L : - : L"),
+                                      ("L L L H : - : L", "L L L H : - : N"),
+                                      ("H L L H : - : N", "H L L H : - : H")])
+def test_a_wrong_th23e_row_is_found(old, new):
+    rows = [new if row == old else row
+            for row in logic.family_logic("th23e")["statetable"]["table"]]
+    table = logic.StateTable(("A", "B", "C", "EN"), "IQ", rows, "IQ")
+    assert th23e_mismatches(table)
+
+
+def test_a_th23e_row_that_disagrees_with_another_is_refused():
+    rows = [*logic.family_logic("th23e")["statetable"]["table"], "H H H L : - : H"]
+    with pytest.raises(logic.LogicError):
+        logic.StateTable(("A", "B", "C", "EN"), "IQ", rows, "IQ")
+
+
+def test_en_sets_x_at_data_and_resets_it_at_null():
+    table = logic.state_table(logic.family_logic("th23e"))
+    arcs = {arc["pin"]: arc for arc in logic.state_arcs(table)}
+    enable = arcs["EN"]
+    assert enable["sense"] == "non_unate"
+    assert all(side["IQ"] == 0 and side["A"] + side["B"] + side["C"] >= 2
+               for side in enable["sides"]["rise"])
+    assert enable["sides"]["fall"] == [{"A": 0, "B": 0, "C": 0, "IQ": 1}]
+    assert all(arcs[pin]["sense"] == "positive_unate" for pin in "ABC")
