@@ -59,6 +59,11 @@ PARAMETERS = (
 )
 
 
+# klayout's PCell wrapper prints an exception raised in produce_impl and goes on with an empty
+# cell, so the drawing's own errors are kept here and raised by build_cell.
+FAILURES = []
+
+
 class GemelCell(db.PCellDeclarationHelper):
     """One gemel cell: a family's topology table, the W of each stage and the output fingers."""
 
@@ -78,7 +83,11 @@ class GemelCell(db.PCellDeclarationHelper):
         params = {name: getattr(self, name) for name, _, _ in PARAMETERS}
         params["fingers"] = self.fingers
         params["b_join"] = self.b_join
-        draw(self.layout, self.cell, self.family, params)
+        try:
+            draw(self.layout, self.cell, self.family, params)
+        except Exception as err:
+            FAILURES.append(f"gemel_{self.family}: {type(err).__name__}: {err}")
+            raise
 
 
 class GemelLibrary(db.Library):
@@ -104,12 +113,17 @@ def build_cell(cell_name):
     ly = db.Layout()
     ly.dbu = tech.DBU
     top = ly.create_cell(cell_name)
+    FAILURES.clear()
     variant = ly.create_cell("GemelCell", LIBRARY_NAME, {"family": family, **params})
     if variant is None:
         raise RuntimeError(f"PCell library '{LIBRARY_NAME}' did not give GemelCell")
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
     top.flatten(True)
     ly.cleanup()
+    if FAILURES:
+        raise RuntimeError(f"{cell_name}: the drawing failed: {'; '.join(FAILURES)}")
+    if top.bbox().empty():
+        raise RuntimeError(f"{cell_name}: the PCell drew nothing")
     return ly, top
 
 

@@ -135,3 +135,15 @@ def test_pins_are_the_labelled_li1(tmp_path):
     gds = pcell.write_gds("gemel_maj3_1", str(tmp_path / "gemel_maj3_1.gds"))
     layout, cell = lef.read_cell(gds, "gemel_maj3_1")
     assert set(lef.signal_pins(layout, cell)) == {"A", "B", "C", "X"}
+
+
+def test_a_drawing_that_raises_fails_the_build(monkeypatch, tmp_path):
+    # klayout's PCell wrapper swallows the error; the build must not write an empty cell
+    from gemel.topologies import th22
+
+    def broken(drive):
+        raise ValueError("planted: no layout")
+    monkeypatch.setattr(th22, "layout", broken)
+    with pytest.raises(RuntimeError, match="planted: no layout"):
+        pcell.write_gds("gemel_th22_1", str(tmp_path / "gemel_th22_1.gds"))
+    assert not (tmp_path / "gemel_th22_1.gds").exists()
