@@ -14,7 +14,7 @@ def header_text(corner):
     return "\n".join([f"* {corner.name}", *corner_lines(corner), ".option seed=1"]) + "\n"
 
 
-def run_command_bench(module, cell, corner, netlist, folder):
+def run_command_bench(module, cell, corner, netlist, folder, arguments=()):
     """A sign-off command bench at one corner outside sign-off, on the combined models, in a
     fresh folder: its printed lines that are not comments."""
     folder = fresh_folder(folder)
@@ -23,7 +23,7 @@ def run_command_bench(module, cell, corner, netlist, folder):
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_VDD=f"{corner.vdd:g}",
                        SIGNOFF_CORNER=corner.name)
-    done = subprocess.run([sys.executable, "-m", module, cell], env=environment,
+    done = subprocess.run([sys.executable, "-m", module, cell, *arguments], env=environment,
                           capture_output=True, text=True)
     (folder / "bench.txt").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

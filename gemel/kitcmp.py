@@ -118,7 +118,7 @@ def deck_text(cell, header, netlist, kit_netlists, inputs, output, twin, slots, 
         *parameters(all_inputs, slots),
         "",
         *(f"VVPWR_{suffix} vpwr_{suffix} 0 {{vdd}}"
-          for suffix in ("g", "k", "l", "d")[:4 if drive else 3]),
+          for suffix in ("g", "k", "l", *(("d",) if drive else ()))),
         *(source_line(pin, slots) for pin in all_inputs),
         *(sense_source(pin, suffix) for pin in sensed for suffix in ("g", "l")),
         instance("XG", cell, netlist, "g", inputs, sensed),

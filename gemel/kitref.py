@@ -2,16 +2,15 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from bisect import bisect_right
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gemel import kitcmp, logic, topologies
+from gemel.benchrun import BenchRunError, run_command_bench
 from gemel.characterize.corners import corner as find_corner
-from gemel.characterize.deck import DeckError, models_path
-from gemel.characterize.run import fresh_folder
+from gemel.characterize.deck import DeckError
 from gemel.liberty_reader import LibertyError, read_cell
 
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{conditions}.lib"
@@ -170,19 +169,13 @@ def parse_figures(text):
 
 def run_kitcmp(cell, corner, netlists, folder):
     """kitcmp at one corner, outside sign-off: the same deck on the combined models."""
-    fresh_folder(folder)
-    header = folder / "header.spice"
-    header.write_text(f'* {corner.name}\n.lib "{models_path()}" {corner.process}\n'
-                      f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str((Path(netlists) / f"{cell}.spice").resolve()),
-                       SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_VDD=f"{corner.vdd:g}")
-    done = subprocess.run([sys.executable, "-m", "gemel.kitcmp", cell, "--kit-netlists",
-                           str(Path(netlists).resolve())],
-                          env=environment, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise KitrefError(f"kitcmp {cell} at {corner.name} failed: {done.stderr.strip()}")
-    return parse_figures(done.stdout)
+    try:
+        lines = run_command_bench("gemel.kitcmp", cell, corner,
+                                  (Path(netlists) / f"{cell}.spice").resolve(), folder,
+                                  ("--kit-netlists", str(Path(netlists).resolve())))
+    except BenchRunError as err:
+        raise KitrefError(str(err)) from None
+    return parse_figures("\n".join(lines))
 
 
 def kit_reference(facts, cell):

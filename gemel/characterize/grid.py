@@ -15,7 +15,6 @@ LOADS_PF_BY_DRIVE = {
 PROBE = (3, 3)
 
 MAX_TRANSITION_NS = SLEWS_NS[-1]
-MAX_CAPACITANCE_PF = LOADS_PF[-1]
 
 # Time step of every transient (at most 5 ps), and of the check against it.
 STEP_S = 5e-12
