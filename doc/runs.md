@@ -43,6 +43,7 @@ Wall time is in seconds and the result is the last line of the run.
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | ef14bd4 | 8 | 934 (sign-off's spec 209 and faults 159 with the seu benches) | exit 0; 582 passed; routecheck PASS; SIGNOFF OPEN: 13 passed (lock 3 of 3, faults 2 of 2), open: spec (later cells only) |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | caab90c | 8 | 1350 (eight cells; characterisation with `JOBS=nproc`) | exit 0; 725 passed; drive check 8 of 8; ladder pass; routecheck PASS; SIGNOFF OPEN: 12 passed (lock 3 of 3, arcs 300 of 300, faults 2 of 2), open: routed (the four `uses` rows of the second drives), spec (later cells only) |
 | CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | 96a0b2c | 8 | 1265 | exit 0; 732 passed; drive check 8 of 8; ladder pass; routecheck PASS; SIGNOFF OPEN: 12 passed (lock 3 of 3, arcs 300 of 300, faults 2 of 2), open: routed (the four `uses` rows), spec (later cells only) |
+| CI on a clean clone beside ../shared, empty HOME | `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` | e06d17e | 8 | 1200 | exit 0; 732 passed; routecheck PASS; SIGNOFF OPEN: 12 passed (lock 3 of 3, arcs 300 of 300, faults 2 of 2), open: routed (the four `uses` rows), spec (later cells only) |
 
 ## Delay beside the kit's cells
 
